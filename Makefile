@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RUN := build/run
 SPICE := PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b
 
-.PHONY: netlist typ test signoff clean
+.PHONY: netlist sim typ test signoff clean
 
 netlist: $(NETLISTS) build/spiceinit/.spiceinit
 
@@ -25,5 +25,19 @@ sim: netlist
 	@mkdir -p $(RUN)/$(basename $(notdir $(DECK)))
 	cd $(RUN)/$(basename $(notdir $(DECK))) && $(SPICE) $(CURDIR)/$(DECK) | tee run.log
 
+# the whole converter at tt on a slow ramp: codes to CSV, then DNL and INL
+typ: netlist
+	@mkdir -p $(RUN)/typ
+	cd $(RUN)/typ && $(SPICE) $(CURDIR)/benches/ramp.sp > run.log
+	$(PYTHON) tools/convert.py $(RUN)/typ
+	$(PYTHON) tools/linearity.py $(RUN)/typ/codes.csv
+	@echo "codes in $(RUN)/typ/codes.csv"
+
 clean:
 	rm -rf build
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/goda.toml -j $$(nproc)

@@ -1,0 +1,62 @@
+* goda: 4-bit flash converter, top level
+.include ../build/netlist/ladder.spice
+.include ../build/netlist/sample_hold.spice
+.include ../build/netlist/level_shifter.spice
+.include ../build/netlist/clock_gen.spice
+.include ../build/netlist/bias.spice
+.include slice.spice
+.include coder.spice
+.include sg13g2_stdcell.spice
+
+.subckt goda VIN VREFP VREFN IBIAS CLK RST_N D0 D1 D2 D3 VALID DCLK VDD VDDH VSS
+
+* front end
+xsh VIN vh trkh trkhb VSS sample_hold
+xshift trk trkb trkh trkhb VDD VDDH VSS level_shifter
+xclock CLK trkh trk trkb rclk latb eval DCLK VDD VSS clock_gen
+xbias IBIAS vb VDDH VSS bias
+xladder VREFP VREFN t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 VSS ladder
+
+* comparators
+xslice1 vh t1 vb latb c1 cb1 VDDH VDD VSS slice
+xslice2 vh t2 vb latb c2 cb2 VDDH VDD VSS slice
+xslice3 vh t3 vb latb c3 cb3 VDDH VDD VSS slice
+xslice4 vh t4 vb latb c4 cb4 VDDH VDD VSS slice
+xslice5 vh t5 vb latb c5 cb5 VDDH VDD VSS slice
+xslice6 vh t6 vb latb c6 cb6 VDDH VDD VSS slice
+xslice7 vh t7 vb latb c7 cb7 VDDH VDD VSS slice
+xslice8 vh t8 vb latb c8 cb8 VDDH VDD VSS slice
+xslice9 vh t9 vb latb c9 cb9 VDDH VDD VSS slice
+xslice10 vh t10 vb latb c10 cb10 VDDH VDD VSS slice
+xslice11 vh t11 vb latb c11 cb11 VDDH VDD VSS slice
+xslice12 vh t12 vb latb c12 cb12 VDDH VDD VSS slice
+xslice13 vh t13 vb latb c13 cb13 VDDH VDD VSS slice
+xslice14 vh t14 vb latb c14 cb14 VDDH VDD VSS slice
+xslice15 vh t15 vb latb c15 cb15 VDDH VDD VSS slice
+
+xcoder c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
++ cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 cb15
++ eval b0 b1 b2 b3 VDD VSS coder
+
+* output register, kit flip-flops until the output logic is synthesised
+xd0 D0 dn0 rclk b0 RST_N VDD VSS sg13g2_dfrbp_1
+xd1 D1 dn1 rclk b1 RST_N VDD VSS sg13g2_dfrbp_1
+xd2 D2 dn2 rclk b2 RST_N VDD VSS sg13g2_dfrbp_1
+xd3 D3 dn3 rclk b3 RST_N VDD VSS sg13g2_dfrbp_1
+xfirst first firstn rclk VDD RST_N VDD VSS sg13g2_dfrbp_1
+xvalid VALID validn rclk first RST_N VDD VSS sg13g2_dfrbp_1
+
+* wire loads between blocks: vh and latb run along the 15 slices at about 20 um pitch
+xwire_vh vh VSS cparasitic c=60f
+xwire_latb latb VSS cparasitic c=60f
+xwire_vb vb VSS cparasitic c=40f
+xwire_eval eval VSS cparasitic c=15f
+xwire_rclk rclk VSS cparasitic c=15f
+xwire_trkh trkh VSS cparasitic c=10f
+xwire_trkhb trkhb VSS cparasitic c=10f
+xwire_b0 b0 VSS cparasitic c=5f
+xwire_b1 b1 VSS cparasitic c=5f
+xwire_b2 b2 VSS cparasitic c=5f
+xwire_b3 b3 VSS cparasitic c=5f
+
+.ends goda
