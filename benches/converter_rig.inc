@@ -1,5 +1,7 @@
 .include ../design/goda.spice
-.options method=gear reltol=1e-4
+* rshunt puts 1 Tohm on every node so that the operating point finds the floating hold node and precharged
+* bit lines; without it gmin and source stepping both fail after minutes. It leaks 4 uV from VH over a hold.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and references
 vvdd vdd 0 {vdd}
@@ -10,9 +12,9 @@ ibias ibias 0 10u
 
 * input source vvin on node vsrc comes from the deck; input and clock both through 50 ohm, clock edges 50 ps
 rvin vsrc vin 50
-vclock clock 0 pulse(0 {vdd} 0.975n 50p 50p {period/2 - 50p} {period})
+vclock clock 0 pulse(0 {vdd} {start - 25p} 50p 50p {period/2 - 50p} {period})
 rclock clock clk 50
-vreset rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
+vreset rst_n 0 pwl(0 0 {start + 1n} 0 {start + 1.05n} {vdd})
 
 xgoda vin vrefp vrefn ibias clk rst_n d0 d1 d2 d3 valid dclk vdd vddh 0 goda
 
@@ -27,7 +29,7 @@ cdclk dclk 0 50f
 .save v(vsrc) v(xgoda.trkh) v(xgoda.rclk) v(valid) v(d0) v(d1) v(d2) v(d3)
 + v(xgoda.b0) v(xgoda.b1) v(xgoda.b2) v(xgoda.b3) v(vdd) v(vddh) v(vrefp) v(vrefn)
 + i(vvdd) i(vvddh) i(vvrefp) i(vvrefn)
-.tran 2p {stop}
+.tran 50p {stop}
 
 .control
 run

@@ -15,7 +15,7 @@ from pathlib import Path
 CODES = 16
 FAR = 7.8
 EDGE_EDGE = 50e-12
-START = 1e-9
+START = 2e-9
 
 
 def level(lsb_units):

@@ -4,7 +4,7 @@ goda converter, slow ramp across the range at 200 MS/s, 1/8 LSB a conversion
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
-.param period=5n stop={133*period + 2n}
+.param period=5n start=2n stop={start + 133*period + 1n}
 vvin vsrc 0 pwl(0 0.08 {stop} {0.08 + 133*0.9/128})
 .include converter_rig.inc
 .end

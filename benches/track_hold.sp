@@ -1,0 +1,96 @@
+track and hold with level shifter and 15 preamplifiers
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/level_shifter.spice
+.include ../build/netlist/sample_hold.spice
+.include ../build/netlist/preamp.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/ladder.spice
+.param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
+.options method=gear reltol=1e-4
+
+* supplies and references
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+ibias ibias 0 10u
+
+* track phase 0.5 ns to 3.0 ns of every 5 ns period, 50 ps edges through 100 ohm
+vtrk trk_source 0 pulse(0 {vdd} 0.475n 50p 50p 2.45n 5n)
+vtrkb trkb_source 0 pulse({vdd} 0 0.475n 50p 50p 2.45n 5n)
+rtrk trk_source trk 100
+rtrkb trkb_source trkb 100
+
+* full-scale steps both ways, then two periods at each inner level
+vin vin_source 0 pwl(0 0.1
++ 10.475n 0.1 10.525n 1.0
++ 20.475n 1.0 20.525n 0.1
++ 30.475n 0.1 30.525n 0.325
++ 40.475n 0.325 40.525n 0.55
++ 50.475n 0.55 50.525n 0.775)
+rin vin_source vin 50
+
+xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
+xhold vin vh trkh trkhb 0 sample_hold
+xbias ibias vb vddh 0 bias
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
+xpre1 vh t1 outp1 outn1 vb vddh 0 preamp
+xpre2 vh t2 outp2 outn2 vb vddh 0 preamp
+xpre3 vh t3 outp3 outn3 vb vddh 0 preamp
+xpre4 vh t4 outp4 outn4 vb vddh 0 preamp
+xpre5 vh t5 outp5 outn5 vb vddh 0 preamp
+xpre6 vh t6 outp6 outn6 vb vddh 0 preamp
+xpre7 vh t7 outp7 outn7 vb vddh 0 preamp
+xpre8 vh t8 outp8 outn8 vb vddh 0 preamp
+xpre9 vh t9 outp9 outn9 vb vddh 0 preamp
+xpre10 vh t10 outp10 outn10 vb vddh 0 preamp
+xpre11 vh t11 outp11 outn11 vb vddh 0 preamp
+xpre12 vh t12 outp12 outn12 vb vddh 0 preamp
+xpre13 vh t13 outp13 outn13 vb vddh 0 preamp
+xpre14 vh t14 outp14 outn14 vb vddh 0 preamp
+xpre15 vh t15 outp15 outn15 vb vddh 0 preamp
+
+.save v(vh)
+.tran 5p 61n
+
+.control
+run
+
+* held values 2.3 ns after each nominal hold instant
+meas tran held_low find v(vh) at=10.3n
+meas tran held_up find v(vh) at=15.3n
+meas tran held_high find v(vh) at=20.3n
+meas tran held_down find v(vh) at=25.3n
+meas tran held_low2 find v(vh) at=30.3n
+meas tran held_325 find v(vh) at=40.3n
+meas tran held_550 find v(vh) at=50.3n
+meas tran held_775 find v(vh) at=60.3n
+
+* a step is judged against the next period at the same input, so the pedestal drops out
+let settle_up = abs(held_up - held_high)
+let settle_down = abs(held_down - held_low2)
+let settling_mv = 1000 * settle_up
+if settle_down > settle_up
+  let settling_mv = 1000 * settle_down
+end
+
+let ped_low = 1000 * abs(held_low - 0.1)
+let ped_high = 1000 * abs(held_high - 1.0)
+let ped_low2 = 1000 * abs(held_low2 - 0.1)
+let ped_325 = 1000 * abs(held_325 - 0.325)
+let ped_550 = 1000 * abs(held_550 - 0.55)
+let ped_775 = 1000 * abs(held_775 - 0.775)
+let pedestal_mv = 0
+foreach level ped_low ped_high ped_low2 ped_325 ped_550 ped_775
+  if $level > pedestal_mv
+    let pedestal_mv = $level
+  end
+end
+
+echo "settling_mv = $&settling_mv"
+echo "pedestal_mv = $&pedestal_mv"
+.endc
+.end
