@@ -1,0 +1,75 @@
+# GODA
+
+GODA is a 4-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 for the error channel of a digital DC-DC
+controller. It converts 0.1 V to 1.0 V between the bench references VREFN and VREFP (1 LSB = 56.25 mV),
+with its core on 1.08 V to 1.32 V and its front end on 3.0 V to 3.6 V, over -40 C to 105 C.
+
+An hv NMOS switch with half-size dummies samples VIN on a MIM hold capacitor. Fifteen slices compare the
+held voltage with the taps of a 16-segment rppd ladder. Each slice is an hv PMOS preamplifier with rppd
+loads, an lv StrongARM latch and a NAND SR latch. The thermometer code goes to 15 three-input boundary
+gates, each of which drives one row of a precharged 15-by-4 NOR ROM only when C(k-1) and C(k) are high and
+C(k+1) is low, so a single bubble next to the transition still selects one row. Kit flip-flops register
+the code on RCLK.
+
+```
+VIN -50R-> sample_hold --VH--+--> slice 1 ... slice 15 --C,CB--> coder --B[3:0]--> register --> D[3:0] VALID
+             ^ TRKH/TRKHB    |       ^ tap k (ladder)    ^ LATB       ^ EVAL           ^ RCLK
+     level_shifter <-TRK- clock_gen <- CLK               bias <- IBIAS   (VB to 15 tails)
+```
+
+## Results
+
+Every figure below is from the schematic (xschem leaves netlisted with the kit's junction areas and
+estimated wire loads), simulated by `signoff sim signoff/goda.toml BENCH` at the corner named. No block is
+drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet.
+The corners are tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives) and ff (1.32 V, 3.6 V,
+105 C, bcs passives).
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| function: wrong mid-level codes, 200 MS/s | 0 | 0 | SS_FUNCTION | FF_FUNCTION | converter |
+| edge_codes: wrong codes 0.3 LSB from a transition | 0 | 0 | SS_EDGE | FF_EDGE | converter |
+| function_typ: wrong codes of a 64-sample sine | 0 | SINE_WRONG | | | converter_sine |
+| power, 200 MS/s | at most 10 mW | SINE_POWER mW | | | converter_sine |
+| dnl, inl (no mismatch) | at most 0.35 LSB | 0.000 | 0.000 | 0.000 | transfer_dc |
+| offset: slice sigma, 30 seeds | at most 5 mV | | 3.89 mV (-40 C), 3.98 mV (105 C) | | slice_offset |
+| decision_time at 2 mV | at most 2.5 ns | 0.56 ns | 1.07 ns | 0.39 ns | slice_decision |
+| decision_errors | 0 | 0 | 0 | 0 | slice_decision |
+| hold_settling, full-scale step | at most 10 mV | | 1.03 mV | | track_hold |
+| hold_pedestal | at most 10 mV | | 1.33 mV | | track_hold |
+
+The rows that are not met, and the parts that are not built yet, are listed in `signoff/pending`, which
+CI prints. The preamplifier gain is below its plan budget at every corner (3.7 at ss, -40 C), and the
+level shifter is 50 ps over its 0.5 ns budget at ss, 105 C.
+
+## Tools
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI,
+xschem, GNU make, Python 3 with NumPy and pytest, and `signoff`, the tested sign-off command of this
+machine. `signoff run signoff/goda.toml` judges the design against the rows of the specification. Its last
+line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
+the pending list.
+
+## Use
+
+```
+make typ     # the whole converter at tt on a slow ramp: codes to CSV, DNL and INL
+make test    # the tests of the measurement scripts
+```
+
+`make netlist` writes the leaf netlists into `build/netlist`, `make sim DECK=benches/NAME.sp` runs one
+deck at tt by hand, and `make signoff` runs the whole sign-off. `make typ` converts 133 samples on a ramp
+of 1/8 LSB a conversion, so its transitions are known to 1/16 LSB. `.ci/run` installs what it uses, builds
+from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the
+pending list.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| design | xschem leaf cells, and the hand-written SPICE of slice, coder and the top level goda |
+| benches | ngspice testbenches, with the generators of the longer stimuli |
+| tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, wrong codes, power |
+| tests | pytest tests of the measurements, their input cases, and the planted faults |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design review, design notes, failure notes and CPU times |
