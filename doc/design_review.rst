@@ -22,8 +22,8 @@ specification was eased by any fix.
      - fatal
      - Active levels are named at every clocked gate. The StrongARM takes LATB (low regenerates,
        high resets) and the ROM takes EVAL (high evaluates, low precharges).
-     - Row ``function`` (converter, every corner). The strongarm testbench prints ``reset_v``, the
-       highest latch node while LATB is high, as a project row at every corner.
+     - Row ``function`` (converter, every corner). Project row ``strongarm_reset``: the strongarm
+       testbench prints the highest latch node while LATB is high, at every corner.
    * - 2
      - The register clock was a buffered latch clock, while B moved four gate delays after it. At
        ff a full-scale step could register a half-precharged B.
@@ -52,9 +52,10 @@ specification was eased by any fix.
        not flip.
      - serious
      - Sized and budgeted at ss, -40 C, 1.08 V with 3.6 V.
-     - The level_shifter testbench at that crossing,
-       ``signoff sim signoff/goda.toml level_shifter --corner ss --at vddh=3.6``, in the crossing
-       runs before the corners close. It becomes a row if it fails.
+     - Project row ``shifter_delay_crossing``: the level_shifter testbench at ss with 1.08 V and 3.6 V,
+       at -40 C and 105 C (``signoff sim signoff/goda.toml level_shifter --corner ss --at vddh=3.6``).
+       It is met at -40 C (0.48 ns) and missed at 105 C (0.56 ns), which stands on the pending list.
+       The other crossings of the corner work run before the corners close.
    * - 6
      - The planted layout fault (ties 30 um apart) cannot fail, because every point stays within
        19.8 um of some tie.

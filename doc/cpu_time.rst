@@ -1,0 +1,81 @@
+CPU time of the testbenches
+===========================
+
+Each figure is the user CPU time of one ngspice run on one thread, from ``/usr/bin/time`` around
+``ngspice -b run.sp`` in the run folder that ``signoff sim signoff/goda.toml BENCH --corner CORNER``
+wrote, so the deck is the one that sign-off runs, with the kit's models of that corner. The converter at
+tt is the wall time of the ``signoff sim`` command, which ran alone on one core. All runs are of the
+schematic. The budgets are those of the GODA architecture (Corners and benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corner
+     - CPU time
+     - Budget
+   * - converter
+     - tt
+     - 600 s
+     - 14 min
+   * - converter
+     - ss
+     - 722 s
+     - 14 min
+   * - converter
+     - ff
+     - 639 s
+     - 14 min
+   * - converter_sine
+     - tt
+     - 693 s
+     - 14 min
+   * - converter_fast
+     - tt
+     - 200 s
+     - 4 min
+   * - transfer_dc
+     - tt
+     - 16.2 s
+     - 1 min
+   * - slice_offset
+     - ss, -40 C, one sample
+     - 1.6 s
+     - 20 s
+   * - slice_decision
+     - tt
+     - 5.8 s
+     - 30 s
+   * - track_hold
+     - tt
+     - 18.3 s
+     - 1 min
+   * - coder
+     - tt
+     - 16.0 s
+     -
+   * - clock_gen
+     - tt
+     - 15.1 s
+     -
+   * - strongarm
+     - tt
+     - 4.3 s
+     -
+   * - level_shifter
+     - tt
+     - 1.5 s
+     -
+   * - preamp
+     - tt
+     - 1.2 s
+     -
+   * - ladder
+     - tt
+     - 0.5 s
+     -
+
+``make typ`` (133 conversions on a ramp) took 22.3 minutes of CPU at tt. From the table, the whole
+sign-off adds up to about 62 CPU minutes of simulation: 33 for the converter at three corners, 12 for the
+sine, about 11 for the three 250 MS/s runs, and 6 for the 60 offset samples, the short benches and the
+reruns of the planted faults. The 250 MS/s runs at ss and ff are counted at the tt time.

@@ -27,20 +27,27 @@ The corners are tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives)
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| function: wrong mid-level codes, 200 MS/s | 0 | 0 | SS_FUNCTION | FF_FUNCTION | converter |
-| edge_codes: wrong codes 0.3 LSB from a transition | 0 | 0 | SS_EDGE | FF_EDGE | converter |
-| function_typ: wrong codes of a 64-sample sine | 0 | SINE_WRONG | | | converter_sine |
-| power, 200 MS/s | at most 10 mW | SINE_POWER mW | | | converter_sine |
-| dnl, inl (no mismatch) | at most 0.35 LSB | 0.000 | 0.000 | 0.000 | transfer_dc |
-| offset: slice sigma, 30 seeds | at most 5 mV | | 3.89 mV (-40 C), 3.98 mV (105 C) | | slice_offset |
-| decision_time at 2 mV | at most 2.5 ns | 0.56 ns | 1.07 ns | 0.39 ns | slice_decision |
+| function: wrong mid-level codes, 200 MS/s | 0 | 0 | 0 | 0 | converter |
+| edge_codes: wrong codes 0.3 LSB from a transition | 0 | 0 | 0 | 0 | converter |
+| function_typ: wrong codes of a 64-sample sine | 0 | 0 | | | converter_sine |
+| power at 200 MS/s, VDD, VDDH, VREFP and VREFN | at most 10 mW | 4.88 mW | | | converter_sine |
+| dnl and inl, no mismatch | at most 0.35 LSB | 0.00 | 0.00 | 0.00 | transfer_dc |
+| offset: slice sigma over 30 seeds | at most 5 mV | | 3.89 mV at -40 C, 3.98 mV at 105 C | | slice_offset |
+| decision_time at 2 mV overdrive | at most 2.5 ns | 0.56 ns | 1.07 ns | 0.39 ns | slice_decision |
 | decision_errors | 0 | 0 | 0 | 0 | slice_decision |
-| hold_settling, full-scale step | at most 10 mV | | 1.03 mV | | track_hold |
+| hold_settling after a full-scale step | at most 10 mV | | 1.03 mV | | track_hold |
 | hold_pedestal | at most 10 mV | | 1.33 mV | | track_hold |
+| speed_250 (stretch): wrong codes at 250 MS/s | 0 | 0 | 0 | 0 | converter_fast |
+| hold margin of B at the register (project row) | at least 0.1 ns | 0.98 ns | 1.43 ns | 0.77 ns | converter |
+
+The power splits into 4.07 mW from VDDH, 0.54 mW from VDD, 0.30 mW from VREFP and -0.03 mW from VREFN,
+which absorbs the ladder current. The dnl and inl rows are run on nominal devices, so they show only the
+ladder's systematic error. The yield and model rows, which take mismatch, wait for the model.
 
 The rows that are not met, and the parts that are not built yet, are listed in `signoff/pending`, which
-CI prints. The preamplifier gain is below its plan budget at every corner (3.7 at ss, -40 C), and the
-level shifter is 50 ps over its 0.5 ns budget at ss, 105 C.
+CI prints. Three block budgets of the plan are missed: the preamplifier gain at every corner (3.7 at ss,
+-40 C, against 4 to 8), the level shifter delay at ss, 105 C (0.55 ns against 0.5 ns), and the slice
+sigma (3.98 mV against 3.5 mV, which still meets the 5 mV row).
 
 ## Tools
 
@@ -59,7 +66,9 @@ make test    # the tests of the measurement scripts
 
 `make netlist` writes the leaf netlists into `build/netlist`, `make sim DECK=benches/NAME.sp` runs one
 deck at tt by hand, and `make signoff` runs the whole sign-off. `make typ` converts 133 samples on a ramp
-of 1/8 LSB a conversion, so its transitions are known to 1/16 LSB. `.ci/run` installs what it uses, builds
+of 1/8 LSB a conversion, so its transitions are known to 1/16 LSB. Its run at tt put every transition
+4 mV above the ideal one, within that grid, with |DNL| and |INL| below the grid's resolution, and read
+no wrong code more than 0.3 LSB from a transition. `.ci/run` installs what it uses, builds
 from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the
 pending list.
 
