@@ -79,3 +79,7 @@ schematic. The budgets are those of the GODA architecture (Corners and benches).
 sign-off adds up to about 62 CPU minutes of simulation: 33 for the converter at three corners, 12 for the
 sine, about 11 for the three 250 MS/s runs, and 6 for the 60 offset samples, the short benches and the
 reruns of the planted faults. The 250 MS/s runs at ss and ff are counted at the tt time.
+
+The whole of ``bash .ci/run`` in a fresh clone with an empty HOME, on 8 cores, took 14.3 minutes of wall
+time and 70.6 minutes of CPU, of which ``signoff run signoff/goda.toml`` spent 812 s in the spec check and
+37 s in the planted faults.

@@ -54,7 +54,8 @@ specification was eased by any fix.
      - Sized and budgeted at ss, -40 C, 1.08 V with 3.6 V.
      - Project row ``shifter_delay_crossing``: the level_shifter testbench at ss with 1.08 V and 3.6 V,
        at -40 C and 105 C (``signoff sim signoff/goda.toml level_shifter --corner ss --at vddh=3.6``).
-       It is met at -40 C (0.48 ns) and missed at 105 C (0.56 ns), which stands on the pending list.
+       It is met at -40 C (0.48 ns) and missed at 105 C (0.56 ns), both on the schematic, and the miss
+       stands on the pending list.
        The other crossings of the corner work run before the corners close.
    * - 6
      - The planted layout fault (ties 30 um apart) cannot fail, because every point stays within

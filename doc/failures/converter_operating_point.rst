@@ -18,3 +18,5 @@ hold, far below any figure of interest.
 The same run was also slowed by ``.tran 2p``, since ngspice takes the print step as its largest time step.
 With a 50 ps print step the run is limited by its edges alone, and 62 conversions take 10 minutes of CPU
 at tt (``signoff sim signoff/goda.toml converter --corner tt``).
+
+All figures in this note are from the schematic.
