@@ -64,10 +64,11 @@ def fast_levels():
 
 
 def pwl(name, levels, period):
-    points = []
+    points, before = [], level(levels[0])
     for number, units in enumerate(levels):
         start = START + number * period
-        points += [f"{start:.4e} {points and points[-1].split()[1] or f'{level(units):.6f}'}", f"{start + EDGE_EDGE:.4e} {level(units):.6f}"]
+        points += [f"{start:.4e} {before:.6f}", f"{start + EDGE_EDGE:.4e} {level(units):.6f}"]
+        before = level(units)
     lines = [f"vvin {name} 0 pwl("] + [f"+ {point}" for point in points] + ["+ )"]
     return "\n".join(lines) + "\n"
 
