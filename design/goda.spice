@@ -46,17 +46,4 @@ xd3 D3 dn3 rclk b3 RST_N VDD VSS sg13g2_dfrbp_1
 xfirst first firstn rclk VDD RST_N VDD VSS sg13g2_dfrbp_1
 xvalid VALID validn rclk first RST_N VDD VSS sg13g2_dfrbp_1
 
-* wire loads between blocks: vh and latb run along the 15 slices at about 20 um pitch
-xwire_vh vh VSS cparasitic c=60f
-xwire_latb latb VSS cparasitic c=60f
-xwire_vb vb VSS cparasitic c=40f
-xwire_eval eval VSS cparasitic c=15f
-xwire_rclk rclk VSS cparasitic c=15f
-xwire_trkh trkh VSS cparasitic c=10f
-xwire_trkhb trkhb VSS cparasitic c=10f
-xwire_b0 b0 VSS cparasitic c=5f
-xwire_b1 b1 VSS cparasitic c=5f
-xwire_b2 b2 VSS cparasitic c=5f
-xwire_b3 b3 VSS cparasitic c=5f
-
 .ends goda
