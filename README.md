@@ -20,7 +20,9 @@ VIN -50R-> sample_hold --VH--+--> slice 1 ... slice 15 --C,CB--> coder --B[3:0]-
 ## Results
 
 Every figure below is from the schematic (xschem leaves netlisted with the kit's junction areas and
-estimated wire loads), simulated by `signoff sim signoff/goda.toml BENCH` at the corner named. No block is
+estimated wire loads), from the run of `signoff run signoff/goda.toml` inside `bash .ci/run` in a fresh
+clone, which leaves them in `build/signoff/goda/spec/values.csv`. The Run column names the testbench and
+the column the corner. No block is
 drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet.
 The corners are tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives) and ff (1.32 V, 3.6 V,
 105 C, bcs passives).
@@ -30,7 +32,7 @@ The corners are tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives)
 | function: wrong mid-level codes, 200 MS/s | 0 | 0 | 0 | 0 | converter |
 | edge_codes: wrong codes 0.3 LSB from a transition | 0 | 0 | 0 | 0 | converter |
 | function_typ: wrong codes of a 64-sample sine | 0 | 0 | | | converter_sine |
-| power at 200 MS/s, VDD, VDDH, VREFP and VREFN | at most 10 mW | 4.88 mW | | | converter_sine |
+| power at 200 MS/s, VDD, VDDH, VREFP and VREFN | at most 10 mW | 4.81 mW | | | converter_sine |
 | dnl and inl, no mismatch | at most 0.35 LSB | 0.00 | 0.00 | 0.00 | transfer_dc |
 | offset: slice sigma over 30 seeds | at most 5 mV | | 3.89 mV at -40 C, 3.98 mV at 105 C | | slice_offset |
 | decision_time at 2 mV overdrive | at most 2.5 ns | 0.56 ns | 1.07 ns | 0.39 ns | slice_decision |
@@ -38,9 +40,9 @@ The corners are tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives)
 | hold_settling after a full-scale step | at most 10 mV | | 1.03 mV | | track_hold |
 | hold_pedestal | at most 10 mV | | 1.33 mV | | track_hold |
 | speed_250 (stretch): wrong codes at 250 MS/s | 0 | 0 | 0 | 0 | converter_fast |
-| hold margin of B at the register (project row) | at least 0.1 ns | 0.98 ns | 1.43 ns | 0.77 ns | converter |
+| hold margin of B at the register (project row) | at least 0.1 ns | 0.92 ns | 1.33 ns | 0.72 ns | converter |
 
-The power splits into 4.07 mW from VDDH, 0.54 mW from VDD, 0.30 mW from VREFP and -0.03 mW from VREFN,
+The power splits into 4.03 mW from VDDH, 0.51 mW from VDD, 0.30 mW from VREFP and -0.03 mW from VREFN,
 which absorbs the ladder current. The dnl and inl rows are run on nominal devices, so they show only the
 ladder's systematic error. The yield and model rows, which take mismatch, wait for the model.
 
