@@ -80,7 +80,7 @@ sign-off adds up to about 62 CPU minutes of simulation: 33 for the converter at 
 sine, about 11 for the three 250 MS/s runs, and 6 for the 60 offset samples, the short benches and the
 reruns of the planted faults. The 250 MS/s runs at ss and ff are counted at the tt time.
 
-The converter times above were measured before the top level's duplicate wire loads (about 200 fF over
+The converter times above were measured before the top level's duplicate wire loads (230 fF over
 eleven nets) were dropped. The whole of ``bash .ci/run`` in a fresh clone with an empty HOME, on 8 cores, took 14.4 minutes of wall
 time and 71.4 minutes of CPU after that change, of which ``signoff run signoff/goda.toml`` spent 819 s in
 the spec check and 34 s in the planted faults.

@@ -68,7 +68,7 @@ make test    # the tests of the measurement scripts
 
 `make netlist` writes the leaf netlists into `build/netlist`, `make sim DECK=benches/NAME.sp` runs one
 deck at tt by hand, and `make signoff` runs the whole sign-off. `make typ` converts 133 samples on a ramp
-of 1/8 LSB a conversion, so its transitions are known to 1/16 LSB. Its run at tt put every transition
+of 1/8 LSB a conversion, so its transitions are known to 1/16 LSB. Its run at tt, made before the top level's duplicate wire loads were dropped, put every transition
 4 mV above the ideal one, within that grid, with |DNL| and |INL| below the grid's resolution, and read
 no wrong code more than 0.3 LSB from a transition. `.ci/run` installs what it uses, builds
 from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the
