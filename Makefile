@@ -4,9 +4,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := ladder sample_hold level_shifter clock_gen bias preamp strongarm sr_latch boundary_gate rom
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RUN := build/run
+JOBS ?= $(shell nproc)
 SPICE := PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b
 
-.PHONY: netlist sim typ test signoff clean
+.PHONY: netlist sim typ test signoff clean python-packages
 
 netlist: $(NETLISTS) build/spiceinit/.spiceinit
 
@@ -25,18 +26,20 @@ sim: netlist
 	@mkdir -p $(RUN)/$(basename $(notdir $(DECK)))
 	cd $(RUN)/$(basename $(notdir $(DECK))) && $(SPICE) $(CURDIR)/$(DECK) | tee run.log
 
-# the whole converter at tt on a slow ramp: codes to CSV, then DNL and INL
-typ: netlist
-	@mkdir -p $(RUN)/typ
-	cd $(RUN)/typ && $(SPICE) $(CURDIR)/benches/ramp.sp > run.log
-	$(PYTHON) tools/convert.py $(RUN)/typ
+# the whole converter at tt on a slow ramp, in pieces that run in parallel: codes to CSV, then DNL and INL
+typ: netlist python-packages
+	@rm -rf $(RUN)/typ
+	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit $(PYTHON) tools/typ.py $(RUN)/typ --jobs $(JOBS)
 	$(PYTHON) tools/linearity.py $(RUN)/typ/codes.csv
 	@echo "codes in $(RUN)/typ/codes.csv"
+
+python-packages:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 clean:
 	rm -rf build
 
-test:
+test: python-packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

@@ -4,7 +4,10 @@ goda converter, slow ramp across the range at 200 MS/s, 1/8 LSB a conversion
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
-.param period=5n start=2n stop={start + 133*period + 1n}
-vvin vsrc 0 pwl(0 0.08 {stop} {0.08 + 133*0.9/128})
+.param first=0 count=136
+.param period=5n start=2n step={(vrefp - vrefn)/128} stop={start + count*period + 1n}
+
+* conversion n of this run sees the level that conversion first + n of one long ramp would see
+vvin vsrc 0 pwl(0 {0.08 + first*step} {stop} {0.08 + (first + stop/period)*step})
 .include converter_rig.inc
 .end
