@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RUN := build/run
 SPICE := PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b
 
-.PHONY: netlist sim typ test signoff clean
+.PHONY: netlist layout pex sim typ test signoff clean
 
 netlist: $(NETLISTS) build/spiceinit/.spiceinit
 
@@ -14,6 +14,15 @@ build/netlist/%.spice: design/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# drawn cells with the kit's PCells, and their extraction
+layout: build/layout/ladder.gds
+
+build/layout/ladder.gds: layout/draw_ladder.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+pex: netlist layout
+	signoff extract signoff/ladder.toml ladder
 
 # the kit's start-up file, with one thread a run
 build/spiceinit/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
