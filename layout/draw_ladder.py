@@ -87,9 +87,9 @@ def draw_ladder(layout):
 
     # end dummies shorted to their reference under the row
     low = -1.5
-    for pad, junction in ((edges[0], junctions[0]), (edges[-1] - GAP, junctions[-1])):
-        outer = pad + 0.3 if pad == edges[0] else pad - 0.3
-        box(cell, "Metal1", pad, low, outer, 0.02)
+    for pad, inner, junction in ((edges[0], edges[0] + 0.3, junctions[0]),
+                                 (edges[-1] - GAP, edges[-1] - GAP - 0.3, junctions[-1])):
+        box(cell, "Metal1", pad, low, inner, 0.02)
         box(cell, "Metal1", pad, low, junction, low + 0.6)
         box(cell, "Metal1", junction - 0.82, low, junction + 0.82, 0.02)
 
@@ -128,8 +128,7 @@ def draw_ladder(layout):
         plate = x + DECAP_GAP
         device(cell, "cmim", {"w": f"{DECAP}u", "l": f"{DECAP}u"}, db.DTrans(plate, DECAP_Y))
         middle = DECAP_Y + DECAP / 2
-        device(cell, "via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
-                                   "vt1_columns": 1, "vt1_rows": 1}, db.DTrans(x, middle))
+        via(cell, "Metal2", "TopMetal1", x, middle)
         box(cell, "TopMetal1", x - 0.82, middle - 1.0, plate + 1.0, middle + 1.0)
         centre = plate + DECAP / 2
         box(cell, "Metal5", centre - 2, rail - 1, centre + 2, DECAP_Y)
