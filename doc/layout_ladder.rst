@@ -13,7 +13,7 @@ at each end lie in one row 80 um long at the bottom of the cell. Each segment is
 current runs along the row, and neighbours face each other with their contact heads. A Metal1 strap of
 1.64 um by 3.96 um joins each pair of heads and forms a junction: VREFN at the left end, the taps T1 to
 T15, and VREFP at the right end. Each end dummy is shorted to its reference by a Metal1 loop below the
-row. A ring of substrate ties (ptap1, 1 um wide) surrounds the row 3 um away and ties the rppd body to
+row. A ring of substrate ties (ptap1, 1 um wide) surrounds the row 2 um to 3 um away and ties the rppd body to
 VSS.
 
 The references leave their end junctions on Metal2 (2 um wide) to the bottom edge. Each tap rises on
