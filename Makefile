@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RUN := build/run
 SPICE := PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b
 
-.PHONY: netlist sim typ test signoff clean
+.PHONY: netlist sim typ test signoff clean layout pex
 
 netlist: $(NETLISTS) build/spiceinit/.spiceinit
 
@@ -32,6 +32,15 @@ typ: netlist
 	$(PYTHON) tools/convert.py $(RUN)/typ
 	$(PYTHON) tools/linearity.py $(RUN)/typ/codes.csv
 	@echo "codes in $(RUN)/typ/codes.csv"
+
+# drawn cells, from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+
+# capacitance of the drawn cells into build/extracted
+pex: layout netlist
+	signoff extract signoff/slice.toml slice
+	signoff extract signoff/slice_pair.toml slice_pair
 
 clean:
 	rm -rf build

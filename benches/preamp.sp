@@ -25,6 +25,14 @@ xbias ibias vb vddh 0 bias
 xpre inp inn outp outn vb vddh 0 preamp
 xlatch outp outn latb latp latn vdd 0 strongarm
 
+* wire loads of the leaves: preamplifier outputs to the latch, latch nodes, latch outputs
+xwire_outp outp 0 cparasitic C=4f
+xwire_outn outn 0 cparasitic C=4f
+xwire_lp xlatch.lp 0 cparasitic C=2f
+xwire_ln xlatch.ln 0 cparasitic C=2f
+xwire_latp latp 0 cparasitic C=3f
+xwire_latn latn 0 cparasitic C=3f
+
 .save v(outp) v(outn) v(inp) v(inn) v(vb)
 
 .control

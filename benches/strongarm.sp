@@ -25,6 +25,14 @@ cn inn 0 10f
 xlatch inp inn latb outp outn vdd 0 strongarm
 xsr outp outn q qb vdd 0 sr_latch
 
+* wire loads of the leaves: latch nodes, latch outputs, sr latch outputs
+xwire_lp xlatch.lp 0 cparasitic C=2f
+xwire_ln xlatch.ln 0 cparasitic C=2f
+xwire_outp outp 0 cparasitic C=3f
+xwire_outn outn 0 cparasitic C=3f
+xwire_q q 0 cparasitic C=2f
+xwire_qb qb 0 cparasitic C=2f
+
 .save v(latb) v(outp) v(outn) v(xlatch.lp) v(xlatch.ln)
 
 .control

@@ -53,6 +53,38 @@ xpre13 vh t13 outp13 outn13 vb vddh 0 preamp
 xpre14 vh t14 outp14 outn14 vb vddh 0 preamp
 xpre15 vh t15 outp15 outn15 vb vddh 0 preamp
 
+* wire loads of the preamplifier outputs to their latches
+xwire_outp1 outp1 0 cparasitic C=4f
+xwire_outn1 outn1 0 cparasitic C=4f
+xwire_outp2 outp2 0 cparasitic C=4f
+xwire_outn2 outn2 0 cparasitic C=4f
+xwire_outp3 outp3 0 cparasitic C=4f
+xwire_outn3 outn3 0 cparasitic C=4f
+xwire_outp4 outp4 0 cparasitic C=4f
+xwire_outn4 outn4 0 cparasitic C=4f
+xwire_outp5 outp5 0 cparasitic C=4f
+xwire_outn5 outn5 0 cparasitic C=4f
+xwire_outp6 outp6 0 cparasitic C=4f
+xwire_outn6 outn6 0 cparasitic C=4f
+xwire_outp7 outp7 0 cparasitic C=4f
+xwire_outn7 outn7 0 cparasitic C=4f
+xwire_outp8 outp8 0 cparasitic C=4f
+xwire_outn8 outn8 0 cparasitic C=4f
+xwire_outp9 outp9 0 cparasitic C=4f
+xwire_outn9 outn9 0 cparasitic C=4f
+xwire_outp10 outp10 0 cparasitic C=4f
+xwire_outn10 outn10 0 cparasitic C=4f
+xwire_outp11 outp11 0 cparasitic C=4f
+xwire_outn11 outn11 0 cparasitic C=4f
+xwire_outp12 outp12 0 cparasitic C=4f
+xwire_outn12 outn12 0 cparasitic C=4f
+xwire_outp13 outp13 0 cparasitic C=4f
+xwire_outn13 outn13 0 cparasitic C=4f
+xwire_outp14 outp14 0 cparasitic C=4f
+xwire_outn14 outn14 0 cparasitic C=4f
+xwire_outp15 outp15 0 cparasitic C=4f
+xwire_outn15 outn15 0 cparasitic C=4f
+
 .save v(vh)
 .tran 5p 61n
 

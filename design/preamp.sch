@@ -37,10 +37,3 @@ C {lab_pin.sym} -140 70 0 0 {name=l14 lab=VSS}
 C {sg13g2_pr/rppd.sym} 80 40 0 0 {name=R2 w=1e-6 l=32e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 80 10 0 0 {name=l15 lab=OUTP}
 C {lab_pin.sym} 80 70 0 0 {name=l16 lab=VSS}
-T {route to the latch inputs} 200 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 220 40 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 220 10 0 0 {name=l17 lab=OUTP}
-C {lab_pin.sym} 220 70 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 40 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 300 10 0 0 {name=l19 lab=OUTN}
-C {lab_pin.sym} 300 70 0 0 {name=l20 lab=VSS}

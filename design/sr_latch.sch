@@ -54,9 +54,3 @@ C {lab_pin.sym} 160 70 0 0 {name=l29 lab=n2}
 C {lab_pin.sym} 120 100 0 0 {name=l30 lab=Q}
 C {lab_pin.sym} 160 130 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 160 100 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 -60 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 360 -90 0 0 {name=l33 lab=Q}
-C {lab_pin.sym} 360 -30 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 440 -60 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 440 -90 0 0 {name=l35 lab=QB}
-C {lab_pin.sym} 440 -30 0 0 {name=l36 lab=VSS}

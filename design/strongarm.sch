@@ -93,15 +93,3 @@ C {lab_pin.sym} 520 -90 0 0 {name=l57 lab=OUTN}
 C {lab_pin.sym} 480 -60 0 0 {name=l58 lab=lp}
 C {lab_pin.sym} 520 -30 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 520 -60 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 -150 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 -180 0 0 {name=l61 lab=lp}
-C {lab_pin.sym} 700 -120 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 780 -150 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 780 -180 0 0 {name=l63 lab=ln}
-C {lab_pin.sym} 780 -120 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 -60 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 700 -90 0 0 {name=l65 lab=OUTP}
-C {lab_pin.sym} 700 -30 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 780 -60 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 780 -90 0 0 {name=l67 lab=OUTN}
-C {lab_pin.sym} 780 -30 0 0 {name=l68 lab=VSS}
