@@ -26,7 +26,7 @@ sim: netlist
 	cd $(RUN)/$(basename $(notdir $(DECK))) && $(SPICE) $(CURDIR)/$(DECK) | tee run.log
 
 # the whole converter at tt on a slow ramp: codes to CSV, then DNL and INL
-typ: netlist
+typ: pex
 	@mkdir -p $(RUN)/typ
 	cd $(RUN)/typ && $(SPICE) $(CURDIR)/benches/ramp.sp > run.log
 	$(PYTHON) tools/convert.py $(RUN)/typ

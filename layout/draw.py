@@ -5,7 +5,7 @@ import pya
 PITCH = 40.0
 CENTER = PITCH / 2
 HEIGHT = 51.65
-OUT = os.path.join(os.environ.get("LAYOUT_DIR", "build/layout"))
+OUT = "build/layout"
 
 LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
@@ -82,7 +82,6 @@ class Device:
             trans = pya.DTrans(pya.DVector(x, y))
         cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
         self.cell = cell
-        self.width = ng * (l + 0.38) + 0.3
         self.top = y + self.finger
 
     def strip(self, i):
@@ -217,8 +216,6 @@ def draw_preamp(cell):
         box(cell, "Metal1", device.strip(0) - 0.08, device.top, device.strip(1) + 0.08, device.gate_y() + 0.15)
         wire(cell, "Metal1", device.gate(0), device.gate_y(), device.gate(0), 17.7, 0.3)
 
-    return tail, pair
-
 
 def draw_loads(cell):
     # substrate under the loads tied to VSS
@@ -303,9 +300,10 @@ def draw_latch(cell):
         via(cell, x, y, 1, 3)
         wire(cell, "Metal3", x, y, x, 47.9, 0.3)
 
-    # channel on Metal2, gates rise or drop on Metal1; LATB runs on both sides of the lp and ln pair so that
-    # both couple alike to the clock, which would otherwise give the latch an offset of several mV
-    tracks = {"LATB": 43.8, "lp": 44.45, "ln": 45.1, "LATB2": 45.75, "RB": 46.4, "SB": 47.05}
+    # channel on Metal2, gates rise or drop on Metal1
+    # LATB runs on both sides of the lp and ln tracks, because a clock track beside only one of them
+    # gives the latch an offset of several mV. Q and QB share the lp and ln heights left of the StrongARM.
+    tracks = {"LATB": 43.8, "lp": 44.45, "ln": 45.1, "LATB2": 45.75, "RB": 46.4, "SB": 47.05, "Q": 44.45, "QB": 45.1}
     gates = [  # x, from, to track
         (29.5, 43.0, "LATB"), (27.915, 43.0, "lp"), (31.085, 43.0, "ln"),
         (28.855, 47.25, "LATB2"), (30.145, 47.25, "LATB2"), (24.995, 47.25, "LATB2"), (34.005, 47.25, "LATB2"),
@@ -372,7 +370,7 @@ def draw_sr_latch(cell, tracks):
     for device, i in ((pmos[0], 0), (pmos[1], 1), (pmos[2], 0), (pmos[3], 1)):
         device.extend(i, 39.85)
         via(cell, device.strip(i), 40.0, 1, 4)
-    for left, right, x_riser, net in ((pmos[0], pmos[1], 18.0, "lp"), (pmos[2], pmos[3], 21.2, "ln")):
+    for left, right, x_riser, net in ((pmos[0], pmos[1], 18.0, "Q"), (pmos[2], pmos[3], 21.2, "QB")):
         wire(cell, "Metal1", left.strip(1), 41.1, right.strip(0), 41.1, 0.3)
         via(cell, x_riser, 41.1, 1, 3)
         wire(cell, "Metal3", x_riser, 41.1, x_riser, tracks[net], 0.3)
@@ -383,16 +381,16 @@ def draw_sr_latch(cell, tracks):
         wire(cell, "Metal1", left.strip(1), 48.15, right.strip(0), 48.15, 0.3)
     nmos[1].extend(1, 50.3)
     nmos[2].extend(0, 50.3)
-    for x, net in ((nmos[0].strip(0), "lp"), (nmos[3].strip(1), "ln")):
+    for x, net in ((nmos[0].strip(0), "Q"), (nmos[3].strip(1), "QB")):
         via(cell, x, 48.15, 1, 3)
         via(cell, x, tracks[net], 2, 3)
         box(cell, "Metal3", x - 0.15, tracks[net], x + 0.15, HEIGHT)
 
     # Q track to the Q column, QB track to the QB column, SB and RB from the StrongARM outputs
-    wire(cell, "Metal2", nmos[0].strip(0), tracks["lp"], columns[2], tracks["lp"], 0.4)
-    via(cell, columns[2], tracks["lp"], 1, 2)
-    wire(cell, "Metal2", columns[1], tracks["ln"], nmos[3].strip(1), tracks["ln"], 0.4)
-    via(cell, columns[1], tracks["ln"], 1, 2)
+    wire(cell, "Metal2", nmos[0].strip(0), tracks["Q"], columns[2], tracks["Q"], 0.4)
+    via(cell, columns[2], tracks["Q"], 1, 2)
+    wire(cell, "Metal2", columns[1], tracks["QB"], nmos[3].strip(1), tracks["QB"], 0.4)
+    via(cell, columns[1], tracks["QB"], 1, 2)
     wire(cell, "Metal2", columns[0], tracks["SB"], 26.55, tracks["SB"], 0.4)
     via(cell, columns[0], tracks["SB"], 1, 2)
     via(cell, 26.55, tracks["SB"], 2, 3)

@@ -66,6 +66,8 @@ make typ     # the whole converter at tt on a slow ramp: codes to CSV, DNL and I
 make test    # the tests of the measurement scripts
 ```
 
+`make layout` draws the slice and the two-slice cell into `build/layout`, and `make pex` extracts
+their capacitance into `build/extracted`, which `make typ` simulates for the 15 slices.
 `make netlist` writes the leaf netlists into `build/netlist`, `make sim DECK=benches/NAME.sp` runs one
 deck at tt by hand, and `make signoff` runs the whole sign-off. `make typ` converts 133 samples on a ramp
 of 1/8 LSB a conversion, so its transitions are known to 1/16 LSB. Its run at tt, made before the top level's duplicate wire loads were dropped, put every transition
