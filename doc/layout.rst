@@ -181,5 +181,7 @@ draws one. The schematic rewritten finger by finger for the two input pairs gave
 over the same 30 samples.
 
 transfer_dc now instantiates the 15 slices with LATB held high and probes ``xsK.outp`` and
-``xsK.outn``. It takes 146 s of CPU time at tt on the extracted slices, against 45 s on the slice
-schematics and 16 s for the preamplifier and StrongARM alone.
+``xsK.outn``. One ngspice run of it at tt takes 115 s of CPU time on the extracted slices, against
+50 s on the slice schematics and 16 s for the preamplifier and StrongARM alone, so it exceeds the 1 min
+budget of the plan. The slice_cell and slice_pair_cell testbenches take 7.3 s and 10.2 s at tt. Each
+CPU time is the user time of ngspice in the run folder that ``signoff sim`` wrote.
