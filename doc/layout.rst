@@ -175,7 +175,7 @@ was recorded.
 
 The decisions are slower than on the schematic because the extracted wiring of the latch nodes and
 outputs is larger than the estimated loads. The offset sigma is lower, mostly because the extraction
-lists every finger as a device of its own. The PDK draws its width and length mismatch (3 nm each) once
+lists every finger as a device of its own. The PDK draws its width and length mismatch (2 nm to 4 nm) once
 for each device, so the eight fingers of an input device average eight draws where the schematic
 draws one. The schematic rewritten finger by finger for the two input pairs gave 2.94 mV at ss, -40 C
 over the same 30 samples.
