@@ -177,8 +177,8 @@ The decisions are slower than on the schematic because the extracted wiring of t
 outputs is larger than the estimated loads. The offset sigma is lower, mostly because the extraction
 lists every finger as a device of its own. The PDK draws its width and length mismatch (2 nm to 4 nm) once
 for each device, so the eight fingers of an input device average eight draws where the schematic
-draws one. The schematic rewritten finger by finger for the two input pairs gave 2.94 mV at ss, -40 C
-over the same 30 samples.
+draws one. A schematic of the slice with both input pairs written out finger by finger gave 2.94 mV
+in slice_offset over 30 samples at ss, -40 C, run through a configuration that lists it as the slice.
 
 transfer_dc now instantiates the 15 slices with LATB held high and probes ``xsK.outp`` and
 ``xsK.outn``. One ngspice run of it at tt takes 115 s of CPU time on the extracted slices, against
