@@ -16,15 +16,6 @@ build/netlist/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-# drawn cells with the kit's PCells, and their extraction
-layout: build/layout/ladder.gds
-
-build/layout/ladder.gds: layout/draw_ladder.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
-
-pex: netlist layout
-	signoff extract signoff/ladder.toml ladder
-
 # the kit's start-up file, with one thread a run
 build/spiceinit/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 	@mkdir -p build/spiceinit
@@ -36,7 +27,7 @@ sim: netlist
 	cd $(RUN)/$(basename $(notdir $(DECK))) && $(SPICE) $(CURDIR)/$(DECK) | tee run.log
 
 # the whole converter at tt on a slow ramp, in pieces that run in parallel: codes to CSV, then DNL and INL
-typ: netlist python-packages
+typ: pex python-packages
 	@rm -rf $(RUN)/typ
 	PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit $(PYTHON) tools/typ.py $(RUN)/typ --jobs $(JOBS)
 	$(PYTHON) tools/linearity.py $(RUN)/typ/codes.csv
@@ -44,6 +35,15 @@ typ: netlist python-packages
 
 python-packages:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+
+# drawn cells, from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+
+# capacitance of the drawn ladder and slice into build/extracted
+pex: layout netlist
+	signoff extract signoff/ladder.toml ladder
+	signoff extract signoff/slice.toml slice
 
 clean:
 	rm -rf build

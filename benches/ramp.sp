@@ -9,5 +9,9 @@ goda converter, slow ramp across the range at 200 MS/s, 1/8 LSB a conversion
 
 * conversion n of this run sees the level that conversion first + n of one long ramp would see
 vvin vsrc 0 pwl(0 {0.08 + first*step} {stop} {0.08 + (first + stop/period)*step})
+
+* the extracted cells come first, since ngspice keeps the first definition of a subcircuit
+.include ../build/extracted/ladder.spice
+.include ../build/extracted/slice.spice
 .include converter_rig.inc
 .end

@@ -85,3 +85,88 @@ specification was eased by any fix.
      - A transistor-level coder testbench applies all 16 clean codes and every single bubble next
        to the transition, and checks B and that at most one word line is high.
      - Project rows ``coder_codes`` and ``coder_rows`` at every corner.
+
+Review of the remaining plan
+----------------------------
+
+After the first cut converted at tt, ss and ff on the schematic, the unbuilt parts of the plan (drawn
+core, crossings, model, yield, logic and flow, CI time) were read again by one reviewer with no part in
+the plan, who also ran the shortest testbench of every block at five crossings. Finding 9 above came from
+that reading and was fixed in the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Once the ladder is drawn, the ladder fault no longer reaches a simulation. Lengthening R9 in
+       the schematic alone leaves the extraction of the unchanged GDS, so either LVS refuses the
+       copy or dnl stays at zero.
+     - serious
+     - The patch lengthens the segment in the schematic generator and the layout script alike, and
+       its build draws the layout again, so sign-off extracts the patched ladder.
+     - Fault ``ladder_segment`` fails row ``dnl``. Its second entry, on row ``yield``, is planned
+       with the yield testbench.
+   * - 11
+     - Resampling 30 measured offsets bounds every offset difference by their range. At a true sigma
+       of 6.5 mV the yield is 96.9 %, yet resampling passed 61 % of 200 trial seeds, and two samples
+       that both print 100.0 void the run.
+     - serious
+     - 30 slices and 30 ladders are instances of one deck under the sample's seed. Each sample fits
+       the mean and sigma of the offsets and the segment errors, draws 1000 model instances from a
+       generator seeded by SIGNOFF_SEED, and prints the fitted sigmas and the worst abs(DNL) beside
+       the yield.
+     - Row ``yield`` at ss with two samples, planned with the real-number model. It stands on the
+       pending list until then.
+   * - 12
+     - At ff, -40 C, 1.32 V and 3.6 V, EVAL rose 0.277 ns after LATB against the 0.3 ns row, and B
+       moved about 0.11 ns sooner after RCLK than at ff, 105 C, the fast library's temperature.
+     - serious
+     - FIX12
+     - COVER12
+   * - 13
+     - transfer_dc instantiated preamp and strongarm, not slice, so after the slice was drawn the dnl
+       and inl rows would still have been judged on the schematic preamplifiers.
+     - serious
+     - transfer_dc instantiates the 15 slices with LATB held high and probes ``xsK.outp`` and
+       ``xsK.outn`` inside each one. The slice layout labels both nets on metal.
+     - Rows ``dnl`` and ``inl`` at every corner on the extracted ladder and slice. The cells.spice of
+       each transfer_dc run folder holds the extracted netlists.
+   * - 14
+     - track_hold found no operating point at ff, -40 C, 1.32 V and 3.6 V (singular matrix at vb), so
+       the hold rows could not be judged there.
+     - serious
+     - FIX14
+     - COVER14
+   * - 15
+     - The DNL tool refused a missing code instead of reporting DNL -1, so a model instance with a
+       missing code would stop the yield count instead of counting as a failure.
+     - serious
+     - Coinciding transitions are to give DNL -1 at that code, and a transfer that is not monotonic
+       is to be reported as such.
+     - Planned with the yield testbench: the tool's own tests with a missing code and a ramp that is
+       not monotonic. The tool still refuses such a ramp today.
+   * - 16
+     - With extraction about 40 % slower, the CI run comes near its 30 minute aim.
+     - minor
+     - The analog configurations run one short row each, and the yield fault is to aim at one row.
+     - The measured CI time in the CPU time notes.
+   * - 17
+     - The clock_gen testbench loaded LATB and EVAL with estimated capacitors, so its gap rows were
+       measured on a guessed load.
+     - minor
+     - FIX17
+     - COVER17
+   * - 18
+     - A sine near fs/8 reads samples up to 0.27 LSB from a transition on the wrong side at tt (10 of
+       36 such samples), because the held value lags the input by about 0.25 ns in track.
+     - minor
+     - The effective aperture delay and its spread over VIN are to be measured and used by the model
+       and the datasheet.
+     - Planned with the real-number model: stretch row ``sndr`` (model_sine) and the timing table of
+       the datasheet.
