@@ -1,13 +1,68 @@
 Layout
 ======
 
-The drawn cells are placed by one KLayout script, ``layout/draw.py``, from the PDK's PCells (library
-SG13_dev) at explicit coordinates. ``make layout`` writes ``build/layout/slice.gds`` and
-``build/layout/slice_pair.gds``, and ``make pex`` extracts their capacitance with ``signoff extract``
-into ``build/extracted``. Every testbench that includes ``design/slice.spice`` simulates the
-extracted slice for all 15 slices, because ``benches/benches.toml`` lists the slice with its layout
-and ``parasitics = "c"``. The preamplifier, StrongARM and SR latch stay listed as schematic cells for
-their own testbenches, which now carry the estimated wire loads that the leaf schematics held before.
+The core is drawn by one KLayout script, ``layout/draw.py``, from the PDK's PCells (library SG13_dev)
+at explicit coordinates. ``make layout`` writes three cells into ``build/layout``: the ladder, the slice
+and ``slice_pair``, two slices side by side at the slice pitch. ``make pex`` extracts the capacitance of
+the ladder and the slice with ``signoff extract`` into ``build/extracted``. Every testbench that
+includes the ladder or ``design/slice.spice`` simulates the extraction, for all 15 slices, because
+``benches/benches.toml`` lists both cells with their layout and ``parasitics = "c"``. The preamplifier,
+StrongARM and SR latch stay listed as schematic cells for their own testbenches, which now carry the
+estimated wire loads that the leaf schematics held before. ``slice_pair`` is not simulated in the
+converter. It serves DRC, LVS, the rule script and the planted layout fault.
+
+The ladder lies below the row of slices, with one tap under the centre of each slice (x = 20 um in
+the slice), so 15 slices and the ladder span 600 um.
+
+Ladder
+------
+
+The 16 rppd segments (4 um wide, 2.6 um long, b = 0, as in the schematic) and a dummy of the same size
+at each end lie in one row 80 um long at the bottom of the cell. Each segment is turned so that its
+current runs along the row, and neighbours face each other with their contact heads. A Metal1 strap of
+1.64 um by 3.96 um joins each pair of heads and forms a junction: VREFN at the left end, the taps T1 to
+T15, and VREFP at the right end. Each end dummy is shorted to its reference by a Metal1 loop below the
+row. A ring of substrate ties (ptap1, 1 um wide) surrounds the row 2 um to 3 um away and ties the rppd
+body to VSS.
+
+The references leave their end junctions on Metal2 (2 um wide) to the bottom edge. Each tap rises on
+Metal2 (1 um wide) from the centre of its strap to a horizontal track, runs to its slice and rises to
+the top edge. The outer taps take the lower tracks, so that no route crosses another. The MIM of each
+tap (cap_cmim, 10 um by 10 um) is placed beside the tap line just below the top edge, where the slice
+input is. Its top plate reaches the tap through a via stack to TopMetal1, and its bottom plate
+(Metal5) sits on a Metal3 VSS rail that runs under all 15 MIMs and joins the substrate ring at both
+ends of the row. The cell is 579 um wide and 58 um high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um, cell coordinates)
+   * - T1 to T15
+     - Metal2, 1 um wide
+     - top edge (y = 52), x = 20 + 40 (k - 1)
+   * - VREFN
+     - Metal2, 2 um wide
+     - bottom edge (y = -6), x = 264
+   * - VREFP
+     - Metal2, 2 um wide
+     - bottom edge (y = -6), x = 336
+   * - VSS
+     - Metal3 rail, 2 um wide
+     - y = 37 to 39, x = 17 to 596
+
+All 18 segments share one row, one orientation and one pitch (4.5 um), so a gradient along the row
+changes neighbouring segments alike. The dummies give R1 and R16 the same neighbours as the inner
+segments. Every segment is joined to the next by the same strap, and every tap and both references
+leave their strap at its centre through the same via array, so each segment carries the same contact
+and strap resistance in the current path. The row is centred so that the junction of T8 lies under
+tap 8.
+
+The tap routes carry no DC current, so their unequal lengths do not move the tap voltages. They add
+wiring capacitance to the MIM of each tap, and the routes are mirror images about tap 8, so T(k) and
+T(16 - k) see the same load. The extraction gives 7.8 fF to VSS on T8, rising to 27.2 fF on T1 and
+T15, and at most 3.0 fF between neighbouring taps, beside the 150 fF of each MIM.
 
 Slice
 -----
@@ -128,11 +183,13 @@ includes the leaf netlists, so no device of a leaf is written twice.
 Results
 -------
 
-``signoff run signoff/slice.toml`` and ``signoff run signoff/slice_pair.toml`` both end in SIGNOFF
-PASS, with no DRC violation in the kit's KLayout decks and an LVS match from Magic and netgen. The
-drawn areas are 2066 um2 for the slice and 4132 um2 for the two-slice cell. Every simulated figure
-below is from the extracted layout, with the schematic figure of the same testbench beside it where one
-was recorded.
+``signoff run signoff/ladder.toml``, ``signoff run signoff/slice.toml`` and ``signoff run
+signoff/slice_pair.toml`` each end in SIGNOFF PASS, with no DRC violation in the kit's KLayout decks
+and an LVS match from Magic and netgen. The drawn areas are 33582 um2 for the ladder, 2066 um2 for the
+slice and 4132 um2 for the two-slice cell, so the ladder and 15 slices take about 64600 um2 before
+the coder, clock and front end are placed. Every simulated figure below is from the extracted layout,
+with the schematic figure of the same testbench beside it where one was recorded. The bias cell stays
+a schematic in every testbench.
 
 .. list-table::
    :header-rows: 1
@@ -167,11 +224,21 @@ was recorded.
      - 2.50, 2.69 mV
      - 3.89, 3.98 mV
      - ``signoff sim -j 2 signoff/goda.toml slice_offset --corner ss --samples 30``
-   * - dnl and inl, nominal devices
+   * - dnl and inl, nominal devices, extracted ladder and slices
      - tt
-     - below 1e-5 LSB
-     - below 1e-5 LSB
+     - 1.1e-6 and 4.0e-6 LSB
+     - 1.1e-6 and 4.0e-6 LSB
      - ``signoff sim signoff/goda.toml transfer_dc --corner tt``
+   * - ladder resistance (ladder_dc.ladder_kohm)
+     - tt, ss, ff
+     - 2.976, 3.235, 2.724 kOhm
+     -
+     - ``signoff run signoff/ladder.toml`` (drawn at a 50 um pitch, the same row of segments)
+   * - tap recovery 0.3 ns after a kick on T8
+     - tt
+     - 0.0103 LSB
+     - 0.0105 LSB (10 fF estimate per tap)
+     - ``signoff sim signoff/goda.toml ladder --corner tt``
 
 The decisions are slower than on the schematic because the extracted wiring of the latch nodes and
 outputs is larger than the estimated loads. The offset sigma is lower, mostly because the extraction
@@ -185,3 +252,46 @@ transfer_dc now instantiates the 15 slices with LATB held high and probes ``xsK.
 50 s on the slice schematics and 16 s for the preamplifier and StrongARM alone, so it exceeds the 1 min
 budget of the plan. The slice_cell and slice_pair_cell testbenches take 7.3 s and 10.2 s at tt. Each
 CPU time is the user time of ngspice in the run folder that ``signoff sim`` wrote.
+
+Rule script
+-----------
+
+``tools/layout_rules.py`` measures two rules of the kit on the drawn GDS, in addition to the kit's DRC
+deck: LU.b (every part of an N+ area outside an NWell lies within 20 um of a substrate tie) and the
+wide-line spacing rules (0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to Metal5
+wider than 0.39 um over a parallel run above 1 um, 0.6 um where width and run both pass 10 um, and
+5 um on TopMetal2 wider than 5 um over a run above 50 um). It prints the worst tie distance and the
+worst spacing margin with the place of each. Note that the kit's DRC deck checks the wide-line rules
+with shielding, so it reports nothing between two separate lines, and only the rule script measures
+them. The layout_rules testbench runs the script on the ladder and the two-slice cell, and the project
+rows latchup_ties (at most 20 um) and wide_spacing (at least 0 um) judge its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Place
+   * - worst N+ to tie distance (lub_um)
+     - 2.2 um
+     - NMOS row of the latch in slice_pair; the ladder has no N+ area
+   * - worst wide-line margin (spacing_margin_um)
+     - 0.01 um
+     - Mn.e on Metal2 in the latch channel of slice_pair
+
+Both figures are from ``signoff sim signoff/goda.toml layout_rules`` on the GDS that ``make layout``
+wrote.
+
+Planted faults
+--------------
+
+``substrate_ties`` leaves out the ptap strip under the VSS rail of the latch, a slip that keeps the
+Metal1 rail and so still matches in LVS. Both slices of the pair lose the strip, because they are one
+cell, and the nearest remaining ties are the strip under the loads. On the patched GDS the rule script
+gives a worst tie distance of 28.15 um (``python3 tools/layout_rules.py build/layout/ladder.gds
+build/layout/slice_pair.gds`` in a patched copy), so row latchup_ties fails.
+
+``ladder_segment`` lengthens R9, between T8 and T9, to 3.9 um in the schematic generator, in its
+generated schematic and in the layout script alike. Its build remakes the netlists and the GDS, and
+sign-off extracts the patched GDS itself, where LVS still matches. In a patched copy, transfer_dc at tt
+gave a dnl of 0.407 LSB (extracted ladder at a 50 um pitch, schematic slices) against the 0.35 LSB row.
