@@ -1,7 +1,9 @@
 .include ../design/goda.spice
 * rshunt puts 1 Tohm on every node so that the operating point finds the floating hold node and precharged
 * bit lines; without it gmin and source stepping both fail after minutes. It leaks 4 uV from VH over a hold.
-.options method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3 and the KLU solver take 2.4 times less CPU time on the extracted slices than reltol 1e-4,
+* with the same codes; 1e-3 of the held level is below 1 mV, against the 17 mV edge margin.
+.options method=gear reltol=1e-3 rshunt=1e12 klu
 
 * supplies and references
 vvdd vdd 0 {vdd}
