@@ -5,8 +5,14 @@ LEAVES := ladder sample_hold level_shifter clock_gen bias preamp strongarm sr_la
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RUN := build/run
 SPICE := PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b
+JOBS ?= 4
+SEED ?= 7
+CROSSING_BENCHES := converter transfer_dc track_hold clock_gen coder slice_decision strongarm slice_offset preamp level_shifter ladder
+CROSSINGS_RUN := signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings
+CORNERS_RUN := signoff sim signoff/goda.toml converter --corner tt,ss,ff -j 3 --out build/corners/runs
+MC_RUN := signoff sim benches/mc.toml converter --samples 8 --seed $(SEED) -j $(JOBS) --out build/mc/runs
 
-.PHONY: netlist sim typ test signoff clean
+.PHONY: netlist sim typ crossings corners mc test signoff clean
 
 netlist: $(NETLISTS) build/spiceinit/.spiceinit
 
@@ -32,6 +38,34 @@ typ: netlist
 	$(PYTHON) tools/convert.py $(RUN)/typ
 	$(PYTHON) tools/linearity.py $(RUN)/typ/codes.csv
 	@echo "codes in $(RUN)/typ/codes.csv"
+
+# each block's shortest testbench at the crossings, one ngspice thread a run; the figures go to doc/crossings_table.rst
+crossings: netlist
+	@mkdir -p build
+	$(CROSSINGS_RUN) > build/crossings.log 2>&1; status=$$?; \
+	cat build/crossings.log; \
+	echo '$(CROSSINGS_RUN)' > build/crossings/command; \
+	$(PYTHON) tools/crossings.py benches/crossings.toml build/crossings doc/crossings_table.rst || status=1; \
+	exit $$status
+
+# one set of whole-converter runs: codes, wrong codes and CPU time of each run in build/TARGET
+define converter_runs
+rm -rf build/$@ && mkdir -p build/$@
+$(PYTHON) tools/cputime.py build/$@/runs > build/$@/cpu.csv & watcher=$$!; \
+$(1) > build/$@/sim.log 2>&1; status=$$?; \
+kill $$watcher; wait $$watcher; \
+cat build/$@/sim.log; \
+$(PYTHON) tools/runs.py build/$@ --runs $(2) || status=1; \
+exit $$status
+endef
+
+# the whole converter at tt, ss and ff
+corners: netlist
+	$(call converter_runs,$(CORNERS_RUN),3)
+
+# the whole converter at tt with the kit's mismatch models, eight instances drawn from SEED
+mc: netlist
+	$(call converter_runs,$(MC_RUN),8)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-clock generator with the level shifter in its loop and estimated loads
+clock generator with the level shifter in its loop, loaded by 15 latches and the ROM
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -7,6 +7,8 @@ clock generator with the level shifter in its loop and estimated loads
 .include ../build/netlist/clock_gen.spice
 .include ../build/netlist/level_shifter.spice
 .include ../build/netlist/sample_hold.spice
+.include ../build/netlist/strongarm.spice
+.include ../build/netlist/rom.spice
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
 .options method=gear reltol=1e-4
 
@@ -25,17 +27,38 @@ xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
 vin vin 0 0.55
 xhold vin vin trkh trkhb 0 sample_hold
 
-* output register clock pins
-xreg0 q0 qn0 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
-xreg1 q1 qn1 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
-xreg2 q2 qn2 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
-xreg3 q3 qn3 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
+* output register clock pins, with the rom outputs on four of them
+xreg0 q0 qn0 rclk b0 vdd vdd 0 sg13g2_dfrbp_1
+xreg1 q1 qn1 rclk b1 vdd vdd 0 sg13g2_dfrbp_1
+xreg2 q2 qn2 rclk b2 vdd vdd 0 sg13g2_dfrbp_1
+xreg3 q3 qn3 rclk b3 vdd vdd 0 sg13g2_dfrbp_1
 xreg4 q4 qn4 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
 xreg5 q5 qn5 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
 
-* latch clocks of 15 slices, rom precharge and footer, output pin
-xlatb_load latb 0 cparasitic C=150f
-xeval_load eval 0 cparasitic C=40f
+* latches of the 15 slices on latb, inputs held at the preamplifier common mode, a mid code
+vhigh high 0 0.31
+vlow low 0 0.29
+xlatch1 high low latb outp1 outn1 vdd 0 strongarm
+xlatch2 high low latb outp2 outn2 vdd 0 strongarm
+xlatch3 high low latb outp3 outn3 vdd 0 strongarm
+xlatch4 high low latb outp4 outn4 vdd 0 strongarm
+xlatch5 high low latb outp5 outn5 vdd 0 strongarm
+xlatch6 high low latb outp6 outn6 vdd 0 strongarm
+xlatch7 high low latb outp7 outn7 vdd 0 strongarm
+xlatch8 high low latb outp8 outn8 vdd 0 strongarm
+xlatch9 low high latb outp9 outn9 vdd 0 strongarm
+xlatch10 low high latb outp10 outn10 vdd 0 strongarm
+xlatch11 low high latb outp11 outn11 vdd 0 strongarm
+xlatch12 low high latb outp12 outn12 vdd 0 strongarm
+xlatch13 low high latb outp13 outn13 vdd 0 strongarm
+xlatch14 low high latb outp14 outn14 vdd 0 strongarm
+xlatch15 low high latb outp15 outn15 vdd 0 strongarm
+
+* rom precharge and footer on eval, every word line low
+vwl wl 0 0
+xrom wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl eval b0 b1 b2 b3 vdd 0 rom
+
+* output pin, as in the converter benches
 xdclk_load dclk 0 cparasitic C=50f
 
 .save v(clk) v(trkh) v(rclk) v(latb) v(eval) v(dclk)

@@ -9,7 +9,9 @@ track and hold with level shifter and 15 preamplifiers
 .include ../build/netlist/bias.spice
 .include ../build/netlist/ladder.spice
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
-.options method=gear reltol=1e-4
+* rshunt puts 1 Tohm on every node so that the operating point finds the floating hold node; without it
+* the operating point fails at ff, -40 C (singular matrix at vb)
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and references
 vdd vdd 0 {vdd}

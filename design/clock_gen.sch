@@ -9,7 +9,7 @@ T {readback of trkh with hv gates on vdd. the hv pmos sees only vdd of gate driv
 T {low-threshold inverter: holding only has to reach about a third of vdd} 100 180 0 0 0.2 0.2 {}
 T {rclk drives six flip-flop clock pins and wire} 220 200 0 0 0.2 0.2 {}
 T {three stages from rclk to latb so the capture always comes first. the last stage drives 15 latches (150 fF) and 40 fF of wire} 580 -300 0 0 0.2 0.2 {}
-T {0.4u channels set at least 0.3 ns from latb to eval at ff, 105 C} 960 180 0 0 0.2 0.2 {}
+T {0.5u channels keep eval 0.3 ns behind latb at ff, -40 C and 1.32 V, the fastest crossing} 960 180 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -420 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -600 -400 0 0 {name=p2 lab=TRKH}
 C {opin.sym} -560 -420 0 0 {name=p3 lab=TRK}
@@ -141,32 +141,32 @@ C {lab_pin.sym} 820 100 0 0 {name=l90 lab=latb_second}
 C {lab_pin.sym} 860 130 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 860 100 0 0 {name=l92 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -50 0 0 {name=M25 l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -50 0 0 {name=M25 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -80 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 940 -50 0 0 {name=l94 lab=LATB}
 C {lab_pin.sym} 980 -20 0 0 {name=l95 lab=eval_delay1}
 C {lab_pin.sym} 980 -50 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=M24 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=M24 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 70 0 0 {name=l97 lab=eval_delay1}
 C {lab_pin.sym} 940 100 0 0 {name=l98 lab=LATB}
 C {lab_pin.sym} 980 130 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 980 100 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -50 0 0 {name=M27 l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -50 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -80 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 1060 -50 0 0 {name=l102 lab=eval_delay1}
 C {lab_pin.sym} 1100 -20 0 0 {name=l103 lab=eval_delay2}
 C {lab_pin.sym} 1100 -50 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=M26 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=M26 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 70 0 0 {name=l105 lab=eval_delay2}
 C {lab_pin.sym} 1060 100 0 0 {name=l106 lab=eval_delay1}
 C {lab_pin.sym} 1100 130 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1100 100 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -50 0 0 {name=M29 l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -50 0 0 {name=M29 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -80 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 1180 -50 0 0 {name=l110 lab=eval_delay2}
 C {lab_pin.sym} 1220 -20 0 0 {name=l111 lab=eval_delay3}
 C {lab_pin.sym} 1220 -50 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M28 l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M28 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l113 lab=eval_delay3}
 C {lab_pin.sym} 1180 100 0 0 {name=l114 lab=eval_delay2}
 C {lab_pin.sym} 1220 130 0 0 {name=l115 lab=VSS}

@@ -62,8 +62,11 @@ the pending list.
 ## Use
 
 ```
-make typ     # the whole converter at tt on a slow ramp: codes to CSV, DNL and INL
-make test    # the tests of the measurement scripts
+make typ          # the whole converter at tt on a slow ramp: codes to CSV, DNL and INL
+make corners      # the whole converter at tt, ss and ff: codes and wrong codes to CSV
+make mc SEED=7    # the whole converter with mismatch, eight instances drawn from SEED
+make crossings    # each block's shortest testbench at the crossings of the corners
+make test         # the tests of the measurement scripts
 ```
 
 `make netlist` writes the leaf netlists into `build/netlist`, `make sim DECK=benches/NAME.sp` runs one
@@ -79,8 +82,8 @@ pending list.
 | Folder | Contents |
 |---|---|
 | design | xschem leaf cells, and the hand-written SPICE of slice, coder and the top level goda |
-| benches | ngspice testbenches, with the generators of the longer stimuli |
-| tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, wrong codes, power |
+| benches | ngspice testbenches, with the generators of the longer stimuli, and the configurations of the crossings and the mismatch set |
+| tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, wrong codes, power, and the summaries of run sets |
 | tests | pytest tests of the measurements, their input cases, and the planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design notes, failure notes and CPU times |
+| doc | design review, design notes, failure notes, CPU times, and the records of the crossings, corner and mismatch runs |
