@@ -48,7 +48,7 @@ schematic. The budgets are those of the GODA architecture (Corners and benches).
      - 30 s
    * - track_hold
      - tt
-     - 18.3 s
+     - 23.2 s
      - 1 min
    * - coder
      - tt
@@ -56,7 +56,7 @@ schematic. The budgets are those of the GODA architecture (Corners and benches).
      -
    * - clock_gen
      - tt
-     - 15.1 s
+     - 54.0 s
      -
    * - strongarm
      - tt
@@ -84,3 +84,7 @@ The converter times above were measured before the top level's duplicate wire lo
 eleven nets) were dropped. The whole of ``bash .ci/run`` in a fresh clone with an empty HOME, on 8 cores, took 14.4 minutes of wall
 time and 71.4 minutes of CPU after that change, of which ``signoff run signoff/goda.toml`` spent 819 s in
 the spec check and 34 s in the planted faults.
+
+The clock_gen and track_hold times are those of the testbenches that drive the 15 StrongARM latches and the
+ROM from the clock generator and converge the hold node with ``rshunt``. They were sampled from the ngspice
+process by ``tools/cputime.py`` during ``signoff sim signoff/goda.toml clock_gen track_hold --corner tt``.

@@ -49,26 +49,23 @@ def main(argv=None):
 def summarise(sim, folder, seconds):
     """One summary row. A run that left no codes is recorded with its first error, never skipped."""
     row = dict.fromkeys(SUMMARY, "") | {"run": sim.name, "cpu_s": seconds.get(sim.resolve(), "")}
-    if row["cpu_s"] == "":
-        row["status"] = "failed: no CPU time was sampled"
-        return row
     try:
         records = read_records(sim / "codes.csv")
+        waves = adc.read_waves(sim / "waves.txt")
+        hold, setup = adc.b_margins(waves, float(np.mean(adc.column(waves, "v(vdd)"))))
     except adc.MeasurementError as error:
         row["status"] = f"failed: {first_error(sim) or error}"
         return row
     shutil.copyfile(sim / "codes.csv", folder / f"{sim.name}_codes.csv")
     brackets = transition_brackets(records)
     write_brackets(brackets, folder / f"{sim.name}_transitions.csv")
-    waves = adc.read_waves(sim / "waves.txt")
-    hold, setup = adc.b_margins(waves, float(np.mean(adc.column(waves, "v(vdd)"))))
     row |= {"samples": len(records),
             "wrong_codes": adc.wrong_codes(records, convert.SINE_GUARD)[0],
             "wrong_mid_codes": adc.wrong_codes(records, convert.MID_LEVEL)[0],
             "wrong_edge_codes": adc.wrong_codes(records, 0, convert.EDGE_LEVEL)[0],
             "transition_shift_lsb": round(least_shift(brackets), 3),
             "b_hold_margin_ns": round(hold * 1e9, 3), "b_setup_margin_ns": round(setup * 1e9, 3),
-            "status": "done"}
+            "status": "done" if row["cpu_s"] != "" else "failed: no CPU time was sampled"}
     return row
 
 

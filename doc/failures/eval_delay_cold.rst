@@ -54,7 +54,32 @@ Every figure in the table is from the clock_gen testbench, run by ``signoff sim 
 at the corner of its row (``--corner ff --at temp=-40`` for the last), on the schematic. The gap is timed from
 LATB crossing VDD/2 to EVAL crossing VDD/2. The project row ``eval_rise_gap_cold`` keeps the cold crossing.
 
-A later EVAL fall starts the precharge later, which lengthens the hold of B at the register, and a later EVAL
-rise leaves less time from the last move of B to the next RCLK. The converter testbench at ss gives a hold
-margin of 1.46 ns and a setup margin of 0.99 ns (``signoff sim signoff/goda.toml converter --corner ss``),
-against 1.33 ns and 1.10 ns with the 0.4u channels, and every code right.
+A later EVAL rise leaves less time from the last move of B to the next RCLK, and a later EVAL fall starts the
+precharge later. The converter testbench reads every code right at ss and ff, with these margins of B at the
+register (``signoff sim signoff/goda.toml converter --corner ss``, and ``--corner ff``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold of B after RCLK
+     - Setup of B before RCLK
+   * - ss
+     - 1.46 ns
+     - 0.99 ns
+   * - ff
+     - 0.64 ns
+     - 1.59 ns
+
+With the 0.4u channels the sign-off run of the first cut gave 1.33 ns of hold at ss and 0.72 ns at ff. At ss
+the first move of B after RCLK is still the precharge. At ff, EVAL now falls after the new word lines arrive,
+so the bit lines of the new code discharge before the precharge and B moves 0.64 ns after RCLK (0.58 ns at
+ff, -40 C, in the crossings). The register has captured B long before, the b_hold row asks 0.1 ns, and the
+precharge follows 0.87 ns after RCLK. At 250 MS/s the setup of B at ss is 0.49 ns
+(``signoff sim signoff/goda.toml converter_fast --corner ss``), against the 0.61 ns that the design review
+measured with the 0.4u channels.
+
+A chain that slows only the rising edge of EVAL was also tried, with 0.6u channels on the three devices of
+its rising path and 0.4u on the others. It gave 0.377 ns at ff, -40 C, but the longer gates also load the
+falling path, so the EVAL fall at ff still moved from 0.434 ns to 0.494 ns after LATB, close to where the
+new word lines arrive, and it was not kept.
