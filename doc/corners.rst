@@ -69,9 +69,83 @@ A row with ``samples = N`` makes sign-off load the kit's mismatch sections (``mo
 ``hbt_typ_mismatch``) and give sample k of ``--seed S`` the option ``seed`` of 10000 S + k. So
 ``benches/mc.toml`` holds the typical corner and one row on the converter, ``mismatch_function``, with
 ``samples = 8``, and ``make mc SEED=7`` runs ``signoff sim benches/mc.toml converter --samples 8 --seed 7
--j 4 --out build/mc/runs``. A given SEED always draws the same eight instances. The row asks every
-instance for the right code at the 32 mid levels, which lie 0.5 LSB from the nearest transition. The levels
-0.3 LSB from a transition are counted and bracketed but not judged, since the edge_codes row of the
-specification holds the converter without mismatch.
+-j 4 --out build/mc/runs``, at most four runs at a time. A given SEED always draws the same eight
+instances. The row asks every instance for the right code at the 32 mid levels, which lie 0.5 LSB from the
+nearest transition. The levels 0.3 LSB from a transition are counted and bracketed but not judged, since the
+edge_codes row of the specification holds the converter without mismatch.
 
-MISMATCH_RESULTS
+The run recorded here was made with ``make mc SEED=7 JOBS=3``, so with ``-j 3``, and took 50 minutes of
+wall time on a shared machine. Every figure is from the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Wrong mid-level codes
+     - Wrong codes 0.3 LSB from a transition
+     - Transition shift
+     - Hold of B after RCLK
+     - Setup of B before RCLK
+     - CPU time
+   * - 70001
+     - 0 of 32
+     - 0 of 30
+     - 0 LSB
+     - 0.94 ns
+     - 1.39 ns
+     - 986 s
+   * - 70002
+     - 0 of 32
+     - 1 of 30
+     - 0.3 LSB (transition 9)
+     - 1.04 ns
+     - 1.42 ns
+     - 988 s
+   * - 70003
+     - 0 of 32
+     - 0 of 30
+     - 0 LSB
+     - 0.91 ns
+     - 1.41 ns
+     - 1024 s
+   * - 70004
+     - 0 of 32
+     - 0 of 30
+     - 0 LSB
+     - 1.04 ns
+     - 1.42 ns
+     - 938 s
+   * - 70005
+     - 0 of 32
+     - 0 of 30
+     - 0 LSB
+     - 1.04 ns
+     - 1.38 ns
+     - 928 s
+   * - 70006
+     - 0 of 32
+     - 1 of 30
+     - 0.3 LSB (transition 8)
+     - 1.04 ns
+     - 1.41 ns
+     - 945 s
+   * - 70007
+     - 0 of 32
+     - 0 of 30
+     - 0 LSB
+     - 1.04 ns
+     - 1.39 ns
+     - 1077 s
+   * - 70008
+     - 0 of 32
+     - 1 of 30
+     - 0.3 LSB (transition 11)
+     - 0.94 ns
+     - 1.40 ns
+     - 1034 s
+
+Every instance returns the right code at every mid level, so the row ``mismatch_function`` is met. Three of
+the eight instances each read one level 0.3 LSB above a transition as the code below it: transition 9 of
+seed 70002, transition 8 of seed 70006 and transition 11 of seed 70008. The brackets place each of these
+transitions between 0.3 LSB and 0.5 LSB above its ideal level, and every other transition of every instance
+within 0.3 LSB of it. All three shifts are upwards. Each run took 15 to 18 minutes of CPU.
