@@ -6,7 +6,8 @@ The whole converter is run at the three corners by ``make corners`` and with the
 200 MS/s, in which each of the 30 levels 0.3 LSB from a transition follows a sample at least half a scale
 away on the other side, and the far samples cover the mid levels of all 16 codes. Both run it through
 ``signoff sim``, so they simulate whatever cells are drawn, with the extracted netlist of each drawn cell
-and the schematic of the others. Every run goes to one ngspice thread.
+and the schematic of the others. ``make mc`` reads the cells from ``benches/benches.toml``, so a drawn cell's
+keys must stand there for the mismatch set to see its extraction. Every run goes to one ngspice thread.
 
 After each run, ``tools/convert.py`` turns the waveforms into codes (``codes.csv`` in the run folder).
 ``tools/runs.py`` then writes, for each run, its codes (``RUN_codes.csv``) and the bracket of each

@@ -88,3 +88,7 @@ the spec check and 34 s in the planted faults.
 The clock_gen and track_hold times are those of the testbenches that drive the 15 StrongARM latches and the
 ROM from the clock generator and converge the hold node with ``rshunt``. They were sampled from the ngspice
 process by ``tools/cputime.py`` during ``signoff sim signoff/goda.toml clock_gen track_hold --corner tt``.
+
+The converter now takes longer. Sampled the same way, the runs of ``make corners`` took 1023 s at tt,
+1092 s at ss and 994 s at ff, and the eight mismatch runs of ``make mc`` 928 s to 1077 s each at tt, all over
+the 14 minute budget. The figures are in the record of the corner and mismatch runs.
