@@ -34,8 +34,9 @@ reach the ladder, and it sees only the temperature, the passives and the front-e
 netlist that each testbench simulated. Running ``make crossings`` again, for example once the slice and the
 ladder are extracted, renews them. A drawn cell is simulated from its extraction at the crossings only if its
 ``layout`` and ``parasitics`` keys stand in ``benches/benches.toml``, which this configuration shares with
-``signoff/goda.toml``, and the netlist column shows which view each testbench used. The run recorded here (``make crossings JOBS=3``) took 54 minutes of wall time on a
-shared machine, most of it in the seven converter runs.
+``signoff/goda.toml``, and the netlist column shows which view each testbench used. The run recorded here
+(``make crossings JOBS=3``) took 54 minutes of wall time on a shared machine, most of it in the seven
+converter runs.
 
 Results on the schematic
 ------------------------
