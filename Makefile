@@ -3,6 +3,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := ladder sample_hold level_shifter clock_gen bias preamp strongarm sr_latch boundary_gate rom
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+LAYOUTS := $(addprefix build/layout/,ladder.gds slice.gds slice_pair.gds)
 RUN := build/run
 JOBS ?= $(shell nproc)
 SPICE := PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b
@@ -42,7 +43,9 @@ python-packages:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 # drawn cells, from the kit's PCells
-layout:
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/draw.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
 
 # capacitance of the drawn ladder and slice into build/extracted
