@@ -127,8 +127,12 @@ that reading and was fixed in the first cut.
      - At ff, -40 C, 1.32 V and 3.6 V, EVAL rose 0.277 ns after LATB against the 0.3 ns row, and B
        moved about 0.11 ns sooner after RCLK than at ff, 105 C, the fast library's temperature.
      - serious
-     - FIX12
-     - COVER12
+     - The three EVAL delay inverters in clock_gen have 0.5u channels in place of 0.4u, which give
+       0.347 ns at that crossing (schematic). The flow is to take the minimum input delay of B from a
+       converter run at ff, -40 C and the maximum from converter_fast at ss.
+     - Project row ``eval_rise_gap_cold`` (clock_gen at ff, -40 C) and the converter at ff_cold in the
+       crossings record. Rows ``setup_slack`` and ``hold_slack`` are planned with the output logic's
+       flow.
    * - 13
      - transfer_dc instantiated preamp and strongarm, not slice, so after the slice was drawn the dnl
        and inl rows would still have been judged on the schematic preamplifiers.
@@ -141,8 +145,10 @@ that reading and was fixed in the first cut.
      - track_hold found no operating point at ff, -40 C, 1.32 V and 3.6 V (singular matrix at vb), so
        the hold rows could not be judged there.
      - serious
-     - FIX14
-     - COVER14
+     - track_hold sets ``rshunt=1e12``, as the converter testbenches do, so that the operating point
+       finds the floating hold node.
+     - Project row ``hold_settling_fast_cold`` (track_hold at ff, -40 C) and track_hold at every
+       crossing in the crossings record.
    * - 15
      - The DNL tool refused a missing code instead of reporting DNL -1, so a model instance with a
        missing code would stop the yield count instead of counting as a failure.
@@ -160,8 +166,10 @@ that reading and was fixed in the first cut.
      - The clock_gen testbench loaded LATB and EVAL with estimated capacitors, so its gap rows were
        measured on a guessed load.
      - minor
-     - FIX17
-     - COVER17
+     - The clock_gen testbench drives 15 StrongARM latches from LATB and the ROM from EVAL. Only the
+       wire estimates of the clock_gen and rom schematics remain as capacitors.
+     - Rows ``rclk_delay``, ``latb_after_rclk``, ``eval_rise_gap``, ``eval_fall_gap`` and
+       ``eval_rise_gap_cold`` at their corners, and clock_gen at every crossing.
    * - 18
      - A sine near fs/8 reads samples up to 0.27 LSB from a transition on the wrong side at tt (10 of
        36 such samples), because the held value lags the input by about 0.25 ns in track.
