@@ -35,26 +35,26 @@ netlist that each testbench simulated. Running ``make crossings`` again, for exa
 ladder are extracted, renews them. A drawn cell is simulated from its extraction at the crossings only if its
 ``layout`` and ``parasitics`` keys stand in ``benches/benches.toml``, which this configuration shares with
 ``signoff/goda.toml``, and the netlist column shows which view each testbench used. The run recorded here
-(``make crossings JOBS=3``) took 54 minutes of wall time on a shared machine, most of it in the seven
-converter runs.
+(``make crossings JOBS=5``) took about 45 minutes of wall time on a shared machine, most of it in the
+seven converter rResults
+-------
 
-Results on the schematic
-------------------------
+The tables below are from ``make crossings JOBS=5`` on the drawn core: the ladder and the slices are
+simulated from their extraction wherever a testbench holds them (slice_offset, slice_decision, ladder,
+transfer_dc and the converter), and every other block from its schematic, as the netlist column says.
+Every testbench found its operating point and ran at every crossing. The converter read every code right
+at all seven, with at least 0.72 ns of hold and 0.65 ns of setup for B at the register (ss_hot).
 
-Every figure below is from the schematic, since no block is drawn yet. Every testbench found its operating
-point and ran at every crossing, and the converter read every code right at all seven, with at least 0.58 ns
-of hold and 0.75 ns of setup for B at the register.
-
-Two cases failed on the first cut and are mended:
+Two cases failed on the first cut, in an earlier run of the same target on the schematic, and are mended:
 
 - At ff_cold the clock generator raised EVAL only 0.277 ns after LATB against the 0.3 ns row. The delay
   inverters in clock_gen now have 0.5u channels, which give 0.347 ns there. The clock_gen testbench now also
   loads LATB and EVAL with the 15 StrongARM latches and the ROM in place of estimated capacitors. The project
   row ``eval_rise_gap_cold`` keeps the case (see the note on EVAL at ff, -40 C).
 - At ff_cold the track_hold testbench found no operating point. It now sets ``rshunt=1e12`` as the converter
-  testbenches do, and settles to 0.58 mV there. The project row ``hold_settling_fast_cold`` keeps the case.
+  testbenches do, and settles to 0.61 mV there. The project row ``hold_settling_fast_cold`` keeps the case.
 
-The block budgets that the first cut misses at the locked corners are missed at the crossings too, and stay
+The block budgets that the design misses at the locked corners are missed at the crossings too, and stay
 listed in ``signoff/pending``:
 
 - The preamplifier gain lies between 2.65 (ff_hot_low) and 3.65 (ss_cold_high), below the 4 that the slow
@@ -64,7 +64,10 @@ listed in ``signoff/pending``:
 - The level shifter delay is 0.552 ns at ss_hot and 0.557 ns at ss_hot_high, against 0.5 ns.
 
 Every other figure meets the rows and budgets that bind it. The RCLK delay, whose 0.2 ns to 0.3 ns window is
-set at ss, lies between 0.268 ns and 0.279 ns at the four slow crossings. The slice offset of the
-slice_offset testbench is the systematic offset alone, since the crossings run without mismatch.
+set at ss, lies between 0.268 ns and 0.279 ns at the four slow crossings. The slice decision at 2 mV takes
+at most 1.23 ns (ss_cold_high), against the 2.5 ns row. The slice offset of the slice_offset testbench is
+the systematic offset alone (at most 0.32 mV), since the crossings run without mismatch.
+
+tch.
 
 .. include:: crossings_table.rst

@@ -28,14 +28,15 @@ def project(tmp_path, figures, views=None):
     out = tmp_path / "out"
     (out / "netlists").mkdir(parents=True)
     (out / "command").write_text("signoff sim benches/crossings.toml --out build/crossings\n")
+    cells = "* The cells of bench\n"
     for cell, view in (views or {"preamp": "schematic", "bias": "schematic"}).items():
-        (out / "netlists" / f"{cell}.{view}.spice").write_text(f".subckt {cell}\n.ends\n")
+        cells += f"* {cell}{', extracted by Magic' if view == 'extracted' else ''}\n.subckt {cell}\n.ends\n"
     for bench, logs in figures.items():
         for corner, text in logs.items():
             run = out / "spec" / bench / corner
             run.mkdir(parents=True)
             (run / "run.log").write_text(text)
-            (run / "cells.spice").write_text("* The cells of bench\n* bias\n.subckt bias\n.ends\n* preamp\n.subckt preamp\n.ends\n")
+            (run / "cells.spice").write_text(cells)
     return tmp_path / "crossings.toml", out
 
 
@@ -75,9 +76,9 @@ def test_schematic_and_extracted_views_are_named(tmp_path):
     config, out = project(tmp_path, every_bench(1, 2))
     assert crossings.main([str(config), str(out), str(tmp_path / "table.rst")]) == 0
     assert "extracted" not in (tmp_path / "table.rst").read_text()
-    config, out = project(tmp_path / "drawn", every_bench(1, 2), {"preamp": "c", "bias": "schematic"})
+    config, out = project(tmp_path / "drawn", every_bench(1, 2), {"preamp": "extracted", "bias": "schematic"})
     assert crossings.main([str(config), str(out), str(tmp_path / "table.rst")]) == 0
-    assert "extracted preamp (c), schematic otherwise" in (tmp_path / "table.rst").read_text()
+    assert "extracted preamp, schematic otherwise" in (tmp_path / "table.rst").read_text()
 
 
 def test_failed_run_is_written_and_fails(tmp_path, capsys):

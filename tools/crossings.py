@@ -83,22 +83,21 @@ def first_error(folder):
     return "no figure printed"
 
 
-def views(folder, run):
-    """Netlist view of each cell that a run used, from the cells it lists and the netlists that sign-off wrote."""
-    cells = [line[2:].strip() for line in (run / "cells.spice").read_text().splitlines()
-             if re.fullmatch(r"\* \w+", line.strip())]
+def views(run):
+    """View of each cell that a run simulated, from the line that sign-off writes above each cell in cells.spice."""
     found = {}
-    for cell in cells:
-        netlists = sorted((folder / "netlists").glob(f"{cell}.*.spice"))
-        found[cell] = netlists[0].name.split(".")[1] if netlists else "unknown"
+    for line in (run / "cells.spice").read_text().splitlines():
+        match = re.fullmatch(r"\* (\w+)(, extracted by \w+)?", line.strip())
+        if match:
+            found[match.group(1)] = "extracted" if match.group(2) else "schematic"
     return found
 
 
 def view_text(found):
-    drawn = sorted(cell for cell, view in found.items() if view != "schematic")
+    drawn = sorted(cell for cell, view in found.items() if view == "extracted")
     if not drawn:
         return "schematic"
-    return "extracted " + ", ".join(f"{cell} ({found[cell]})" for cell in drawn) + ", schematic otherwise"
+    return "extracted " + ", ".join(drawn) + ", schematic otherwise"
 
 
 def number(value):
@@ -136,7 +135,7 @@ def table(crossings, folder):
         runs = {corner: spec / bench / corner for corner in columns}
         values = {corner: printed(run) if run.is_dir() else {} for corner, run in runs.items()}
         done = [run for run in runs.values() if (run / "cells.spice").is_file()]
-        netlist = "; ".join(sorted({view_text(views(folder, run)) for run in done})) or "no run"
+        netlist = "; ".join(sorted({view_text(views(run)) for run in done})) or "no run"
         for corner, run in runs.items():
             if any(name not in values[corner] for name in names):
                 failures.append(f"{bench} at {corner}: {first_error(run) if run.is_dir() else 'not run'}")
