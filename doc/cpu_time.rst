@@ -1,7 +1,37 @@
 CPU time of the testbenches
 ===========================
 
-Each figure is the user CPU time of one ngspice run on one thread, from ``/usr/bin/time`` around
+Drawn core
+----------
+
+With the ladder and the slices extracted, one converter run holds 63 devices and 131 capacitors in each
+slice, against 26 devices on the schematic, because the extraction lists every finger and dummy as a
+device of its own. At reltol 1e-4 a converter run at ss then did not finish within sign-off's 30 minute
+limit on a loaded machine. The converter testbenches now run with reltol 1e-3 and the KLU solver. On the
+first 12 conversions of the converter at tt, run by hand from the sign-off run folder on the same machine
+at the same time, the CPU time fell from 377 s (reltol 1e-4) to 306 s with KLU, 200 s with reltol 1e-3
+and 160 s with both, with the same codes in every case.
+
+The whole of ``bash .ci/run`` in a fresh clone with an empty HOME, on 8 cores, took 17.0 minutes of wall
+time and 85.4 minutes of CPU. ``signoff run signoff/goda.toml`` spent 764 s in the spec check and 201 s in
+the four planted faults, and the three configurations of the drawn cells took about 20 s each. In that run
+the three converter runs started together and ended after 11.6 min (ss), 12.0 min (tt) and 12.7 min (ff)
+of wall time, with every core busy. Run alone beside four other ngspice processes, ``signoff sim
+signoff/goda.toml converter --corner ss`` took 652 s of wall time. transfer_dc takes 115 s of ngspice CPU
+at tt on the extracted slices (``signoff sim signoff/goda.toml transfer_dc --corner tt``), against the
+1 min budget, because the 15 SR latches and their extracted wiring are now in the sweep.
+
+``make typ`` splits its ramp of 136 conversions into eight pieces of 17, each run with two conversions
+ahead of its own after reset and one after, and runs the pieces in parallel. On the extracted ladder and
+slices it took 4.7 minutes of wall time and 33.5 minutes of CPU on 8 cores (``make typ``, tt, on a quiet
+machine). The single run that it replaces took 22.3 minutes of CPU and about as much wall time on the
+schematic of the first cut. The CPU time of the eight pieces includes 24 more conversions and the eight
+operating points, and eight runs on eight cores slow each other.
+
+First cut
+---------
+
+The table below is from the schematic of the first cut. Each figure is the user CPU time of one ngspice run on one thread, from ``/usr/bin/time`` around
 ``ngspice -b run.sp`` in the run folder that ``signoff sim signoff/goda.toml BENCH --corner CORNER``
 wrote, so the deck is the one that sign-off runs, with the kit's models of that corner. The converter at
 tt is the wall time of the ``signoff sim`` command, which ran alone on one core. All runs are of the
@@ -89,6 +119,8 @@ The clock_gen and track_hold times are those of the testbenches that drive the 1
 ROM from the clock generator and converge the hold node with ``rshunt``. They were sampled from the ngspice
 process by ``tools/cputime.py`` during ``signoff sim signoff/goda.toml clock_gen track_hold --corner tt``.
 
-The converter now takes longer. Sampled the same way, the runs of ``make corners`` took 1023 s at tt,
-1092 s at ss and 994 s at ff, and the eight mismatch runs of ``make mc`` 928 s to 1077 s each at tt, all over
-the 14 minute budget. The figures are in the record of the corner and mismatch runs.
+On the schematic with reltol 1e-4, sampled the same way, the runs of ``make corners`` took 1023 s at tt,
+1092 s at ss and 994 s at ff, and the eight mismatch runs of ``make mc`` 928 s to 1077 s each at tt, all
+over the 14 minute budget. On the drawn core with reltol 1e-3 and KLU they took 828 s to 884 s, and the
+mismatch runs 689 s to 863 s, with eleven runs sharing the eight cores (the record of the corner and
+mismatch runs).

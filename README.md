@@ -19,42 +19,52 @@ VIN -50R-> sample_hold --VH--+--> slice 1 ... slice 15 --C,CB--> coder --B[3:0]-
 
 ## Results
 
-Every figure below is from the schematic (xschem leaves netlisted with the kit's junction areas and
-estimated wire loads), from the run of `signoff run signoff/goda.toml` inside `bash .ci/run` in a fresh
-clone, which leaves them in `build/signoff/goda/spec/values.csv`. The Run column names the testbench and
-the column the corner. No block is
-drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet.
-The corners are tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives) and ff (1.32 V, 3.6 V,
-105 C, bcs passives).
+The ladder and the slices are drawn (`make layout`) and extracted with their wiring capacitance. Every
+testbench that holds them simulates the extraction for the ladder and all 15 slices, and every other block
+from its schematic (xschem leaves netlisted with the kit's junction areas and estimated wire loads). The
+Source column says which. Every figure below is from the run of `signoff run signoff/goda.toml` inside
+`bash .ci/run` in a fresh clone, which leaves them in `build/signoff/goda/spec/values.csv`. The Run column
+names the testbench and the columns the corner. The real-number model is not built yet. The corners are
+tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives) and ff (1.32 V, 3.6 V, 105 C, bcs
+passives).
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| function: wrong mid-level codes, 200 MS/s | 0 | 0 | 0 | 0 | converter |
-| edge_codes: wrong codes 0.3 LSB from a transition | 0 | 0 | 0 | 0 | converter |
-| function_typ: wrong codes of a 64-sample sine | 0 | 0 | | | converter_sine |
-| power at 200 MS/s, VDD, VDDH, VREFP and VREFN | at most 10 mW | 4.81 mW | | | converter_sine |
-| dnl and inl, no mismatch | at most 0.35 LSB | 0.00 | 0.00 | 0.00 | transfer_dc |
-| offset: slice sigma over 30 seeds | at most 5 mV | | 3.89 mV at -40 C, 3.98 mV at 105 C | | slice_offset |
-| decision_time at 2 mV overdrive | at most 2.5 ns | 0.56 ns | 1.07 ns | 0.39 ns | slice_decision |
-| decision_errors | 0 | 0 | 0 | 0 | slice_decision |
-| hold_settling after a full-scale step | at most 10 mV | | 1.03 mV | | track_hold |
-| hold_pedestal | at most 10 mV | | 1.33 mV | | track_hold |
-| speed_250 (stretch): wrong codes at 250 MS/s | 0 | 0 | 0 | 0 | converter_fast |
-| hold margin of B at the register (project row) | at least 0.1 ns | 0.92 ns | 1.33 ns | 0.72 ns | converter |
+| Row | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| function: wrong mid-level codes, 200 MS/s | 0 | 0 | 0 | 0 | extracted ladder and slices | converter |
+| edge_codes: wrong codes 0.3 LSB from a transition | 0 | 0 | 0 | 0 | extracted ladder and slices | converter |
+| function_typ: wrong codes of a 64-sample sine | 0 | 0 | | | extracted ladder and slices | converter_sine |
+| power at 200 MS/s, VDD, VDDH, VREFP and VREFN | at most 10 mW | 4.91 mW | | | extracted ladder and slices | converter_sine |
+| dnl and inl, no mismatch | at most 0.35 LSB | 0.00 | 0.00 | 0.00 | extracted ladder and slices | transfer_dc |
+| offset: slice sigma over 30 seeds | at most 5 mV | | 2.50 mV at -40 C, 2.69 mV at 105 C | | extracted slice | slice_offset |
+| decision_time at 2 mV overdrive | at most 2.5 ns | 0.66 ns | 1.23 ns | 0.46 ns | extracted slice | slice_decision |
+| decision_errors | 0 | 0 | 0 | 0 | extracted slice | slice_decision |
+| hold_settling after a full-scale step | at most 10 mV | | 1.03 mV | | schematic | track_hold |
+| hold_pedestal | at most 10 mV | | 1.33 mV | | schematic | track_hold |
+| speed_250 (stretch): wrong codes at 250 MS/s | 0 | 0 | 0 | 0 | extracted ladder and slices | converter_fast |
+| hold margin of B at the register (project row) | at least 0.1 ns | 1.11 ns | 1.55 ns | 0.72 ns | extracted ladder and slices | converter |
+| LU.b, worst N+ to tie distance (project row) | at most 20 um | 2.2 um | | | drawn GDS | layout_rules |
+| wide-line spacing, worst margin (project row) | at least 0 um | 0.01 um | | | drawn GDS | layout_rules |
 
-The power splits into 4.03 mW from VDDH, 0.51 mW from VDD, 0.30 mW from VREFP and -0.03 mW from VREFN,
+The power splits into 4.04 mW from VDDH, 0.60 mW from VDD, 0.30 mW from VREFP and -0.03 mW from VREFN,
 which absorbs the ladder current. The dnl and inl rows are run on nominal devices, so they show only the
-ladder's systematic error. The yield and model rows, which take mismatch, wait for the model.
+ladder's systematic error. The yield and model rows, which take mismatch, wait for the model. The
+extracted slice has a lower offset sigma than its schematic (3.89 mV and 3.98 mV), because the kit draws
+its mismatch once for each device and the extraction lists every finger as a device (see
+`doc/layout.rst`). The ladder, the slice and the two-slice cell each pass DRC and LVS in their own
+configurations (`signoff/ladder.toml`, `signoff/slice.toml`, `signoff/slice_pair.toml`).
+
+`make corners` and `make mc SEED=7` on the drawn core read every code right at the three corners and in
+all eight mismatch instances (`doc/corners.rst`), and each block's shortest testbench runs at seven
+crossings of the corners (`make crossings`, `doc/crossings.rst`).
 
 The rows that are not met, and the parts that are not built yet, are listed in `signoff/pending`, which
-CI prints. Three block budgets of the plan are missed: the preamplifier gain at every corner (3.7 at ss,
--40 C, against 4 to 8), the level shifter delay at ss, 105 C (0.55 ns against 0.5 ns), and the slice
-sigma (3.98 mV against 3.5 mV, which still meets the 5 mV row).
+CI prints. Two block budgets of the plan are missed: the preamplifier gain at every corner (3.69 at ss,
+-40 C, against 4 to 8) and the level shifter delay at ss, 105 C (0.55 ns against 0.5 ns).
 
 ## Tools
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI,
-xschem, GNU make, Python 3 with NumPy and pytest, and `signoff`, the tested sign-off command of this
+xschem, KLayout with its Python module, GNU make, Python 3 with NumPy and pytest, and `signoff`, the tested sign-off command of this
 machine. `signoff run signoff/goda.toml` judges the design against the rows of the specification. Its last
 line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list.
@@ -69,13 +79,14 @@ make crossings    # each block's shortest testbench at the crossings of the corn
 make test         # the tests of the measurement scripts
 ```
 
-`make layout` draws the slice and the two-slice cell into `build/layout`, and `make pex` extracts
-their capacitance into `build/extracted`, which `make typ` simulates for the 15 slices.
-`make netlist` writes the leaf netlists into `build/netlist`, `make sim DECK=benches/NAME.sp` runs one
-deck at tt by hand, and `make signoff` runs the whole sign-off. `make typ` converts 133 samples on a ramp
-of 1/8 LSB a conversion, so its transitions are known to 1/16 LSB. Its run at tt, made before the top level's duplicate wire loads were dropped, put every transition
-4 mV above the ideal one, within that grid, with |DNL| and |INL| below the grid's resolution, and read
-no wrong code more than 0.3 LSB from a transition. `.ci/run` installs what it uses, builds
+`make layout` draws the ladder, the slice and the two-slice cell into `build/layout`, and `make pex`
+extracts the capacitance of the ladder and the slice into `build/extracted`. `make netlist` writes the leaf
+netlists into `build/netlist`, `make sim DECK=benches/NAME.sp` runs one deck at tt by hand, and
+`make signoff` runs the whole sign-off. `make typ` and `make test` install NumPy and pytest when they are
+missing. `make typ` simulates the extracted ladder and slices and converts 136 samples on a ramp of 1/8 LSB
+a conversion, in eight pieces that run in parallel, so its transitions are known to 1/16 LSB. Its run at tt
+put every transition within 1/8 LSB of the ideal one, with |DNL| and |INL| at most one step of that grid,
+and took 4.7 minutes of wall time on 8 cores (`doc/cpu_time.rst`). `.ci/run` installs what it uses, builds
 from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the
 pending list.
 
@@ -84,8 +95,9 @@ pending list.
 | Folder | Contents |
 |---|---|
 | design | xschem leaf cells, and the hand-written SPICE of slice, coder and the top level goda |
+| layout | the KLayout script that draws the ladder, the slice and the two-slice cell |
 | benches | ngspice testbenches, with the generators of the longer stimuli, and the configurations of the crossings and the mismatch set |
 | tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, wrong codes, power, and the summaries of run sets |
 | tests | pytest tests of the measurements, their input cases, and the planted faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design notes, failure notes, CPU times, and the records of the crossings, corner and mismatch runs |
+| signoff | the sign-off configurations of the converter and of the drawn cells, the locked limits and the pending list |
+| doc | design review, layout notes, failure notes, CPU times, and the records of the crossings, corner and mismatch runs |
