@@ -35,7 +35,7 @@ netlist that each testbench simulated. Running ``make crossings`` again, for exa
 ladder are extracted, renews them. A drawn cell is simulated from its extraction at the crossings only if its
 ``layout`` and ``parasitics`` keys stand in ``benches/benches.toml``, which this configuration shares with
 ``signoff/goda.toml``, and the netlist column shows which view each testbench used. The run recorded here
-(``make crossings JOBS=5``) took about 45 minutes of wall time on a shared machine, most of it in the
+(``make crossings JOBS=5``) took 24 minutes of wall time on a shared machine, most of it in the
 seven converter rResults
 -------
 
