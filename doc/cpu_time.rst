@@ -14,7 +14,9 @@ and 160 s with both, with the same codes in every case.
 
 The whole of ``bash .ci/run`` in a fresh clone with an empty HOME, on 8 cores, took 17.0 minutes of wall
 time and 85.4 minutes of CPU. ``signoff run signoff/goda.toml`` spent 764 s in the spec check and 201 s in
-the four planted faults, and the three configurations of the drawn cells took about 20 s each. In that run
+the four planted faults, and the three configurations of the drawn cells took about 20 s each. A second
+run of the same kind, after only tests and notes had changed, took 15.8 minutes of wall time (720 s in the
+spec check, 178 s in the faults). In the first run
 the three converter runs started together and ended after 11.6 min (ss), 12.0 min (tt) and 12.7 min (ff)
 of wall time, with every core busy. Run alone beside four other ngspice processes, ``signoff sim
 signoff/goda.toml converter --corner ss`` took 652 s of wall time. transfer_dc takes 115 s of ngspice CPU
