@@ -2,7 +2,13 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := ladder sample_hold level_shifter clock_gen bias preamp strongarm sr_latch boundary_gate rom
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/goda_logic.spice
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SYNTH := read_liberty -lib $(LIBERTY); read_slang rtl/goda_logic.sv; synth -top goda_logic -flatten;
+SYNTH += dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY);
+SYNTH += hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; check -assert;
+SYNTH += write_verilog -noattr build/netlist/goda_logic.v; write_json build/netlist/goda_logic.json
 LAYOUTS := $(addprefix build/layout/,ladder.gds slice.gds slice_pair.gds)
 RUN := build/run
 JOBS ?= $(shell nproc)
@@ -21,6 +27,12 @@ build/netlist/%.spice: design/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# output logic, synthesised onto the kit's cells; the SPICE keeps each cell's port order of the kit
+build/netlist/goda_logic.spice: rtl/goda_logic.sv rtl/gen_spice.py
+	@mkdir -p build/netlist
+	yosys -q -l build/netlist/goda_logic.yosys.log -p '$(SYNTH)'
+	$(PYTHON) rtl/gen_spice.py build/netlist/goda_logic.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ --ports RCLK RST_N B D VALID
 
 # the kit's start-up file, with one thread a run
 build/spiceinit/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit

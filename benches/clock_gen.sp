@@ -9,6 +9,7 @@ clock generator with the level shifter in its loop, loaded by 15 latches and the
 .include ../build/netlist/sample_hold.spice
 .include ../build/netlist/strongarm.spice
 .include ../build/netlist/rom.spice
+.include ../build/netlist/goda_logic.spice
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
 .options method=gear reltol=1e-4
 
@@ -27,13 +28,8 @@ xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
 vin vin 0 0.55
 xhold vin vin trkh trkhb 0 sample_hold
 
-* output register clock pins, with the rom outputs on four of them
-xreg0 q0 qn0 rclk b0 vdd vdd 0 sg13g2_dfrbp_1
-xreg1 q1 qn1 rclk b1 vdd vdd 0 sg13g2_dfrbp_1
-xreg2 q2 qn2 rclk b2 vdd vdd 0 sg13g2_dfrbp_1
-xreg3 q3 qn3 rclk b3 vdd vdd 0 sg13g2_dfrbp_1
-xreg4 q4 qn4 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
-xreg5 q5 qn5 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
+* output logic on rclk, with the rom outputs on its b inputs
+xlogic rclk vdd b0 b1 b2 b3 q0 q1 q2 q3 valid vdd 0 goda_logic
 
 * latches of the 15 slices on latb, inputs held at the preamplifier common mode, a mid code
 vhigh high 0 0.31

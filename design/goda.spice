@@ -4,6 +4,7 @@
 .include ../build/netlist/level_shifter.spice
 .include ../build/netlist/clock_gen.spice
 .include ../build/netlist/bias.spice
+.include ../build/netlist/goda_logic.spice
 .include slice.spice
 .include coder.spice
 .include sg13g2_stdcell.spice
@@ -38,12 +39,7 @@ xcoder c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 + cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 cb15
 + eval b0 b1 b2 b3 VDD VSS coder
 
-* output register, kit flip-flops until the output logic is synthesised
-xd0 D0 dn0 rclk b0 RST_N VDD VSS sg13g2_dfrbp_1
-xd1 D1 dn1 rclk b1 RST_N VDD VSS sg13g2_dfrbp_1
-xd2 D2 dn2 rclk b2 RST_N VDD VSS sg13g2_dfrbp_1
-xd3 D3 dn3 rclk b3 RST_N VDD VSS sg13g2_dfrbp_1
-xfirst first firstn rclk VDD RST_N VDD VSS sg13g2_dfrbp_1
-xvalid VALID validn rclk first RST_N VDD VSS sg13g2_dfrbp_1
+* output logic, synthesised onto kit cells
+xlogic rclk RST_N b0 b1 b2 b3 D0 D1 D2 D3 VALID VDD VSS goda_logic
 
 .ends goda

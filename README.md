@@ -8,11 +8,12 @@ An hv NMOS switch with half-size dummies samples VIN on a MIM hold capacitor. Fi
 held voltage with the taps of a 16-segment rppd ladder. Each slice is an hv PMOS preamplifier with rppd
 loads, an lv StrongARM latch and a NAND SR latch. The thermometer code goes to 15 three-input boundary
 gates, each of which drives one row of a precharged 15-by-4 NOR ROM only when C(k-1) and C(k) are high and
-C(k+1) is low, so a single bubble next to the transition still selects one row. Kit flip-flops register
-the code on RCLK.
+C(k+1) is low, so a single bubble next to the transition still selects one row. The output logic
+goda_logic, synthesised onto the PDK's standard cells, registers the code on RCLK and raises VALID at the
+second capture after reset.
 
 ```
-VIN -50R-> sample_hold --VH--+--> slice 1 ... slice 15 --C,CB--> coder --B[3:0]--> register --> D[3:0] VALID
+VIN -50R-> sample_hold --VH--+--> slice 1 ... slice 15 --C,CB--> coder --B[3:0]--> goda_logic --> D[3:0] VALID
              ^ TRKH/TRKHB    |       ^ tap k (ladder)    ^ LATB       ^ EVAL           ^ RCLK
      level_shifter <-TRK- clock_gen <- CLK               bias <- IBIAS   (VB to 15 tails)
 ```
@@ -53,6 +54,10 @@ its mismatch once for each device and the extraction lists every finger as a dev
 `doc/layout.rst`). The ladder, the slice and the two-slice cell each pass DRC and LVS in their own
 configurations (`signoff/ladder.toml`, `signoff/slice.toml`, `signoff/slice_pair.toml`).
 
+The output logic, its reset test and testbench in Icarus, and its run through the stock OpenROAD flow are
+described in `doc/logic.rst` with the figures of each run. Every transistor run of the converter
+simulates its synthesised netlist of kit cells.
+
 `make corners` and `make mc SEED=7` on the drawn core read every code right at the three corners and in
 all eight mismatch instances (`doc/corners.rst`), and each block's shortest testbench runs at seven
 crossings of the corners (`make crossings`, `doc/crossings.rst`).
@@ -64,7 +69,8 @@ CI prints. Two block budgets of the plan are missed: the preamplifier gain at ev
 ## Tools
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI,
-xschem, KLayout with its Python module, GNU make, Python 3 with NumPy and pytest, and `signoff`, the tested sign-off command of this
+xschem, KLayout with its Python module, Yosys with read_slang, Icarus Verilog, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, GNU make, Python 3 with NumPy and pytest, and `signoff`, the tested sign-off command of this
 machine. `signoff run signoff/goda.toml` judges the design against the rows of the specification. Its last
 line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list.
@@ -96,7 +102,9 @@ pending list.
 |---|---|
 | design | xschem leaf cells, and the hand-written SPICE of slice, coder and the top level goda |
 | layout | the KLayout script that draws the ladder, the slice and the two-slice cell |
-| benches | ngspice testbenches, with the generators of the longer stimuli, and the configurations of the crossings and the mismatch set |
+| benches | ngspice testbenches, the Icarus testbenches of the output logic, with the generators of the longer stimuli, and the configurations of the crossings and the mismatch set |
+| rtl | the output logic in SystemVerilog, and the script that writes its synthesised netlist as SPICE |
+| flow | the configuration, constraints and run script of the stock OpenROAD flow for the output logic |
 | tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, wrong codes, power, and the summaries of run sets |
 | tests | pytest tests of the measurements, their input cases, and the planted faults |
 | signoff | the sign-off configurations of the converter and of the drawn cells, the locked limits and the pending list |
