@@ -88,9 +88,9 @@ the latest move before RCLK gives the setup margin (rows ``b_setup`` at 200 MS/s
      - 0 of 17
    * - ``signoff sim benches/crossings.toml converter --corner ff_cold``
      - ff, -40 C, 1.32 V, 3.6 V
-     - FF_COLD_HOLD
-     - FF_COLD_SETUP
-     - FF_COLD_WRONG
+     - 0.740 ns
+     - 1.737 ns
+     - 0 of 62
 
 Every figure in this table is from the extracted ladder and slices with the other blocks as schematics,
 and goda_logic as its synthesised kit cells.

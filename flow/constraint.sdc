@@ -6,12 +6,15 @@ create_clock -name rclk -period $period [get_ports RCLK]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# B moves at the earliest B_MIN after RCLK rises (converter at ff, -40 C, 1.32 V, 3.6 V) and settles at the
-# latest B_MAX after it (converter_fast at ss, the period less its setup margin)
-set_input_delay -clock rclk -min 0.74 [get_ports {B[*]}]
+# B moves 0.740 ns after RCLK at the earliest, the hold margin of
+#   signoff sim benches/crossings.toml converter --corner ff_cold   (ff, -40 C, 1.32 V, 3.6 V)
+# and settles 0.396 ns before the next RCLK at the latest, the setup margin of
+#   signoff sim signoff/goda.toml converter_fast --corner ss        (250 MS/s)
+set_input_delay -clock rclk -min 0.740 [get_ports {B[*]}]
 set_input_delay -clock rclk -max [expr {$period - 0.396}] [get_ports {B[*]}]
 
-# RST_N is released with no relation to RCLK; a release next to an edge can only delay VALID by one capture
+# RST_N is released with no relation to RCLK. A release next to an edge can only delay VALID by one
+# capture, because D is not yet marked valid then.
 set_false_path -from [get_ports RST_N]
 
 # the receiver takes D and VALID on the next DCLK rise
