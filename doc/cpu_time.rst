@@ -30,6 +30,16 @@ machine). The single run that it replaces took 22.3 minutes of CPU and about as 
 schematic of the first cut. The CPU time of the eight pieces includes 24 more conversions and the eight
 operating points, and eight runs on eight cores slow each other.
 
+Output logic
+------------
+
+With goda_logic synthesised into the converter, ``signoff sim signoff/goda.toml converter --corner tt``
+took 570 s of CPU (9.5 minutes of wall time, beside one other ngspice process), ``signoff sim
+signoff/goda.toml converter_fast --corner ss`` 152 s, and ``signoff sim benches/crossings.toml converter
+--corner ff_cold`` 619 s, each on the extracted ladder and slices. The ``logic`` testbench runs its three
+Icarus simulations in under a second. ``signoff sim signoff/goda.toml flow`` took 73 s of wall time and
+64 s of CPU for the whole stock flow on one core, against the 3 minute budget of the logic and flow.
+
 First cut
 ---------
 
