@@ -31,7 +31,7 @@ specification was eased by any fix.
      - RCLK leads LATB by at least three gate delays, and EVAL falls at least 0.3 ns after LATB,
        so B holds past RCLK. The flow takes the measured launch of B as its minimum input delay.
      - The converter testbench prints ``b_hold_margin_ns`` at every corner (project row
-       ``b_hold``). The flow's ``hold_slack`` row waits for the output logic.
+       ``b_hold``). The flow's ``hold_slack`` row times B from its launch at ff, -40 C.
    * - 3
      - A slice that resolves late moves a word line just as evaluation starts, so two rows
        discharge and B reads 15.
@@ -128,11 +128,12 @@ that reading and was fixed in the first cut.
        moved about 0.11 ns sooner after RCLK than at ff, 105 C, the fast library's temperature.
      - serious
      - The three EVAL delay inverters in clock_gen have 0.5u channels in place of 0.4u, which give
-       0.347 ns at that crossing (schematic). The flow is to take the minimum input delay of B from a
-       converter run at ff, -40 C and the maximum from converter_fast at ss.
-     - Project row ``eval_rise_gap_cold`` (clock_gen at ff, -40 C) and the converter at ff_cold in the
-       crossings record. Rows ``setup_slack`` and ``hold_slack`` are planned with the output logic's
-       flow.
+       0.347 ns at that crossing (schematic). The flow takes the minimum input delay of B from a
+       converter run at ff, -40 C (0.740 ns) and the maximum from converter_fast at ss (4 ns less
+       0.396 ns).
+     - Project rows ``eval_rise_gap_cold`` (clock_gen at ff, -40 C) and ``b_setup_fast``
+       (converter_fast, every corner), the converter at ff_cold in the crossings record, and rows
+       ``setup_slack`` and ``hold_slack`` of the flow.
    * - 13
      - transfer_dc instantiated preamp and strongarm, not slice, so after the slice was drawn the dnl
        and inl rows would still have been judged on the schematic preamplifiers.
