@@ -87,7 +87,8 @@ make test         # the tests of the measurement scripts
 
 `make layout` draws the ladder, the slice and the two-slice cell into `build/layout`, and `make pex`
 extracts the capacitance of the ladder and the slice into `build/extracted`. `make netlist` writes the leaf
-netlists into `build/netlist`, `make sim DECK=benches/NAME.sp` runs one deck at tt by hand, and
+netlists and the synthesised output logic into `build/netlist`, `bash flow/run.sh` takes the output logic
+through the stock OpenROAD flow in `build/flow`, `make sim DECK=benches/NAME.sp` runs one deck at tt by hand, and
 `make signoff` runs the whole sign-off. `make typ` and `make test` install NumPy and pytest when they are
 missing. `make typ` simulates the extracted ladder and slices and converts 136 samples on a ramp of 1/8 LSB
 a conversion, in eight pieces that run in parallel, so its transitions are known to 1/16 LSB. Its run at tt
