@@ -1,0 +1,104 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import adc
+
+spec = importlib.util.spec_from_file_location("yield_bench", Path(__file__).parent.parent / "benches" / "yield.py")
+yield_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(yield_bench)
+
+LSB = adc.lsb()
+IDEAL = adc.VREFN + LSB * np.arange(1, adc.CODES)
+
+
+def log_of(offsets, taps):
+    lines = [f"offset {k} {volts:.6g}" for k, volts in enumerate(offsets, 1)]
+    lines += [f"tap {ladder} {j} {volts:.6g}" for ladder, row in enumerate(taps, 1) for j, volts in enumerate(row, 1)]
+    return "ngspice noise\n" + "\n".join(lines) + "\n"
+
+
+def test_deck_holds_every_slice_and_ladder():
+    text = yield_bench.deck("/h.spice", "/n.spice", slices=4, ladders=3, steps=2)
+    assert text.splitlines()[0].startswith("yield")
+    assert text.count(" slice\n") == 4
+    assert text.count(" ladder\n") == 3
+    assert "xs4 vh4 tap4 vb1 latb c4 cb4 vddh vdd 0 slice" in text
+    assert "while step < 2" in text
+
+
+def test_parse_reads_offsets_and_taps():
+    offsets = np.array([1e-3, -2e-3, 0.5e-3])
+    taps = np.vstack([IDEAL, IDEAL + 1e-4])
+    found_offsets, found_taps = yield_bench.parse(log_of(offsets, taps), slices=3, ladders=2)
+    assert np.allclose(found_offsets, offsets)
+    assert np.allclose(found_taps, taps)
+
+
+def test_parse_fails_on_missing_line():
+    log = log_of([1e-3, 2e-3], [IDEAL]).replace("offset 2 0.002\n", "")
+    with pytest.raises(adc.MeasurementError, match="1 of 2 offsets"):
+        yield_bench.parse(log, slices=2, ladders=1)
+
+
+def test_parse_fails_on_garbled_value():
+    log = log_of([1e-3], [IDEAL]).replace("offset 1 0.001", "offset 1 nan(x)")
+    with pytest.raises(adc.MeasurementError):
+        yield_bench.parse(log, slices=1, ladders=1)
+
+
+def test_parse_fails_on_offset_at_window_edge():
+    with pytest.raises(adc.MeasurementError, match="edge"):
+        yield_bench.parse(log_of([yield_bench.WINDOW], [IDEAL]), slices=1, ladders=1)
+
+
+def test_segment_errors_of_one_long_segment():
+    long = np.concatenate([np.ones(8), [1.5], np.ones(7)])
+    edges = adc.VREFN + (adc.VREFP - adc.VREFN) * np.cumsum(long)[:-1] / long.sum()
+    errors = yield_bench.segment_errors(np.vstack([IDEAL, edges]), adc.VREFN, adc.VREFP)
+    assert np.allclose(errors[0], 0, atol=1e-12)
+    assert errors[1, 8] == pytest.approx(1.5 / (16.5 / 16) - 1)
+    assert errors[1, 0] == pytest.approx(1 / (16.5 / 16) - 1)
+
+
+def test_segment_errors_fail_on_swapped_references():
+    with pytest.raises(adc.MeasurementError):
+        yield_bench.segment_errors(np.vstack([IDEAL]), adc.VREFP, adc.VREFN)
+
+
+def test_fit_known_spread():
+    offsets = np.array([-3e-3, -1e-3, 1e-3, 3e-3]) + 2e-3
+    errors = np.zeros((3, 16))
+    errors[:, 4] = [0.01, 0.02, 0.03]
+    errors[:, 5] = -errors[:, 4]
+    fitted = yield_bench.fit(offsets, errors)
+    assert fitted["offset_mean"] == pytest.approx(2e-3)
+    assert fitted["offset_sigma"] == pytest.approx(np.std([-3, -1, 1, 3], ddof=1) * 1e-3)
+    assert fitted["segment_mean"][4] == pytest.approx(0.02)
+    assert fitted["segment_mean"][5] == pytest.approx(-0.02)
+    assert fitted["segment_sigma"] == pytest.approx(np.sqrt(4 * 0.01 ** 2 / (2 * 15)))
+
+
+def test_draw_is_seeded_and_recovers_the_fit():
+    fitted = {"offset_mean": 1e-3, "offset_sigma": 4e-3, "segment_mean": np.zeros(16), "segment_sigma": 0.0}
+    taps, offsets = yield_bench.draw(fitted, seed=11, instances=2000)
+    again, _ = yield_bench.draw(fitted, seed=11, instances=2000)
+    assert np.array_equal(taps, again)
+    assert np.allclose(taps, IDEAL)
+    assert np.mean(offsets) == pytest.approx(1e-3, abs=2e-4)
+    assert np.std(offsets) == pytest.approx(4e-3, rel=0.05)
+    other, _ = yield_bench.draw(dict(fitted, segment_sigma=0.01), seed=12, instances=2)
+    assert not np.allclose(other, IDEAL)
+
+
+def test_yield_counts_wide_codes_in_both_orders():
+    wide = IDEAL.copy()
+    wide[8:] += 0.6 * LSB
+    share, worst = yield_bench.yield_figures([IDEAL, wide])
+    assert share == pytest.approx(50.0)
+    assert worst > 0.5
+    share_swapped, worst_swapped = yield_bench.yield_figures([wide, IDEAL])
+    assert (share_swapped, worst_swapped) == (share, worst)
+    assert yield_bench.yield_figures([IDEAL, IDEAL]) == (100.0, pytest.approx(0, abs=1e-9))
