@@ -12,8 +12,10 @@ CROSSING_BENCHES := converter transfer_dc track_hold clock_gen coder slice_decis
 CROSSINGS_RUN := signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings
 CORNERS_RUN := signoff sim signoff/goda.toml converter --corner tt,ss,ff -j 3 --out build/corners/runs
 MC_RUN := signoff sim benches/mc.toml converter --samples 8 --seed $(SEED) -j $(JOBS) --out build/mc/runs
+CORNER ?= tt
+MODEL_RUN := signoff sim signoff/goda.toml model_sine --corner $(CORNER) --out build/model/runs
 
-.PHONY: netlist layout pex sim typ crossings corners mc test signoff clean python-packages
+.PHONY: netlist layout pex sim typ crossings corners mc model test signoff clean python-packages
 
 netlist: $(NETLISTS) build/spiceinit/.spiceinit
 
@@ -80,6 +82,13 @@ corners: netlist layout
 # the whole converter at tt with the kit's mismatch models, eight instances drawn from SEED
 mc: netlist layout
 	$(call converter_runs,$(MC_RUN),8)
+
+# the model's parameters from the block runs of one corner, its static transitions and its sine codes
+model: netlist layout
+	@rm -rf build/model && mkdir -p build/model
+	$(MODEL_RUN)
+	cd build/model/runs/spec/model_sine/$(CORNER) && cp params.txt model_transitions.csv decision.csv sine_codes.csv $(CURDIR)/build/model/
+	@echo "parameters and transitions of $(CORNER) in build/model"
 
 clean:
 	rm -rf build

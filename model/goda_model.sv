@@ -27,7 +27,7 @@ module goda_model (
     real rclk_rise, latb_fall, eval_fall, dclk_rise;
     real rclk_fall, latb_rise, eval_rise, dclk_fall;
 
-    // ideal converter and nominal timing
+    // ideal converter, with the delays of the block runs at tt
     task automatic ideal();
         vrefn = 0.1;
         vrefp = 1.0;
@@ -38,20 +38,20 @@ module goda_model (
         pedestal_points = 0;
         aperture = 0.0;
         decision_points = 2;
-        decision_overdrive[0] = 1e-3;
-        decision_delay[0] = 0.7e-9;
+        decision_overdrive[0] = 2e-3;
+        decision_delay[0] = 0.57e-9;
         decision_overdrive[1] = 0.1;
-        decision_delay[1] = 0.3e-9;
-        hold_delay = 0.6e-9;
-        track_delay = 0.6e-9;
-        rclk_rise = 0.2e-9;
-        latb_fall = 0.35e-9;
-        eval_fall = 0.9e-9;
-        dclk_rise = 0.25e-9;
-        rclk_fall = 0.2e-9;
-        latb_rise = 0.35e-9;
-        eval_rise = 0.8e-9;
-        dclk_fall = 0.25e-9;
+        decision_delay[1] = 0.41e-9;
+        hold_delay = 0.39e-9;
+        track_delay = 0.44e-9;
+        rclk_rise = 0.17e-9;
+        latb_fall = 0.38e-9;
+        eval_fall = 1.0e-9;
+        dclk_rise = 0.26e-9;
+        rclk_fall = 0.21e-9;
+        latb_rise = 0.41e-9;
+        eval_rise = 0.92e-9;
+        dclk_fall = 0.30e-9;
     endtask
 
     // one parameter set: ideal values, then the lines of fd up to "end" or the end of the file

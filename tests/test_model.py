@@ -1,0 +1,267 @@
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+import adc
+import model_bench
+import model_params
+
+LSB = 0.05625
+IDEAL = 0.1 + LSB * np.arange(1, 16)
+CASES = Path(__file__).parent / "cases"
+
+
+def corner(**extra):
+    return SimpleNamespace(vrefn=0.1, vrefp=1.0, vdd=1.2, lsb=lambda: LSB, **extra)
+
+
+def step(time, moment, high, edge=20e-12):
+    return high * np.clip((time - moment) / edge + 0.5, 0, 1)
+
+
+# front-end run
+
+HOLD_DELAY = 0.6e-9
+TRACK_DELAY = 0.5e-9
+APERTURE = 250e-12
+PHASES = {"rclk_rise": 0.25e-9, "latb_fall": 0.4e-9, "eval_fall": 0.7e-9, "dclk_rise": 0.3e-9,
+          "rclk_fall": 0.2e-9, "latb_rise": 0.35e-9, "eval_rise": 0.65e-9, "dclk_fall": 0.25e-9}
+
+
+def pedestal(volts):
+    return 1e-3 + 2e-3 * (volts - 0.1) / 0.9
+
+
+def front_end_waves(periods):
+    """A front-end run with known delays, a pedestal that grows with VIN and a known aperture delay."""
+    start, period = model_params.START, model_params.PERIOD
+    time = np.arange(0, start + len(periods) * period, 2e-12)
+    waves = {"time": time}
+    falls = [start + n * period + period / 2 for n in range(len(periods))]
+    rises = [start + n * period for n in range(len(periods) + 1)]
+    holds = [fall + HOLD_DELAY for fall in falls]
+    tracks = [rise + TRACK_DELAY for rise in rises]
+    waves["v(clock)"] = sum(step(time, rises[n], 1.2) - step(time, falls[n], 1.2) for n in range(len(periods)))
+    waves["v(trkh)"] = sum(step(time, tracks[n], 3.3) - step(time, holds[n], 3.3) for n in range(len(periods)))
+    for name, sign in (("rclk", 1), ("latb", -1), ("eval", -1), ("dclk", 1)):
+        edge = "rise" if sign > 0 else "fall"
+        other = "fall" if sign > 0 else "rise"
+        pulses = sum(step(time, holds[n] + PHASES[f"{name}_{edge}"], 1.2) - step(time, tracks[n + 1] + PHASES[f"{name}_{other}"], 1.2)
+                     for n in range(len(periods)))
+        waves[f"v({name})"] = pulses if sign > 0 else 1.2 - pulses
+    source = np.zeros_like(time)
+    vh = np.zeros_like(time)
+    for n, (level, slope) in enumerate(periods):
+        inside = (time >= rises[n]) & (time < rises[n + 1])
+        source[inside] = level + slope * (time[inside] - holds[n])
+        held = level - slope * APERTURE + pedestal(level)
+        vh[(time >= holds[n]) & (time < tracks[n + 1])] = held
+    waves["v(vsrc)"] = source
+    waves["v(vh)"] = vh
+    return waves
+
+
+@pytest.fixture
+def periods():
+    return model_params.hold_levels(corner())
+
+
+def test_hold_figures_give_known_delays_pedestal_and_aperture(periods):
+    timing, found, apertures = model_params.hold_figures(front_end_waves(periods), periods, 1.2)
+    assert timing["hold_delay"] == pytest.approx(HOLD_DELAY, abs=2e-12)
+    assert timing["track_delay"] == pytest.approx(TRACK_DELAY, abs=2e-12)
+    for name, delay in PHASES.items():
+        assert timing[name] == pytest.approx(delay, abs=2e-12), name
+    assert [volts for volts, _ in found] == pytest.approx(model_params.PEDESTAL_LEVELS, abs=1e-9)
+    assert [step for _, step in found] == pytest.approx([pedestal(v) for v in model_params.PEDESTAL_LEVELS], abs=1e-6)
+    assert len(apertures) == 2 * len(model_params.APERTURE_LEVELS)
+    assert apertures == pytest.approx([APERTURE] * len(apertures), abs=1e-12)
+    assert timing["aperture"] == pytest.approx(APERTURE, abs=1e-12)
+
+
+def test_hold_figures_refuse_a_missing_trace_or_hold(periods):
+    waves = front_end_waves(periods)
+    del waves["v(eval)"]
+    with pytest.raises(adc.MeasurementError, match="v\\(eval\\)"):
+        model_params.hold_figures(waves, periods, 1.2)
+    with pytest.raises(adc.MeasurementError, match="hold instants"):
+        model_params.hold_figures(front_end_waves(periods), periods + [(0.5, 0.0)], 1.2)
+
+
+def test_hold_deck_ramps_pass_their_level_at_the_nominal_hold(periods):
+    deck = model_params.hold_deck(corner(includes=lambda stdcells=False: ""), model_params.NOMINAL_HOLD)
+    words = deck.split("vvin vsrc 0 pwl(")[1].split(")")[0].split()
+    times, volts = np.array(words[0::2], float), np.array(words[1::2], float)
+    assert np.all(np.diff(times) > 0)
+    for n, (level, slope) in enumerate(periods):
+        hold = model_params.START + (n + 0.5) * model_params.PERIOD + model_params.NOMINAL_HOLD
+        assert np.interp(hold, times, volts) == pytest.approx(level, abs=1e-6)
+        assert np.interp(hold + 0.1e-9, times, volts) - level == pytest.approx(slope * 0.1e-9, abs=1e-6)
+
+
+# whole-converter bisection
+
+def fake_converter(transitions, calls):
+    def convert(name, levels):
+        calls.append(list(levels))
+        return [int(np.sum(level >= np.asarray(transitions))) for level in levels]
+    return convert
+
+
+def test_bisection_finds_each_transition_within_a_32nd_of_the_bracket():
+    truth = IDEAL + LSB * np.array([0.25, -0.25, 0.1, -0.1, 0.05, 0.0, 0.2, -0.2, 0.24, -0.24, 0.01, 0.15, -0.15, 0.07, -0.07])
+    calls = []
+    found = model_bench.transistor_transitions(corner(), fake_converter(truth, calls))
+    assert len(calls) == model_bench.BISECTION_STEPS
+    assert all(len(levels) == 16 for levels in calls)
+    assert np.all(np.abs(found - truth) <= 2 * model_bench.BRACKET_LSB * LSB / 32 + 1e-12)
+    assert np.max(np.abs(found - truth)) > 1e-4
+
+
+def test_bisection_refuses_a_transition_outside_its_bracket():
+    truth = IDEAL.copy()
+    truth[4] += 0.4 * LSB
+    with pytest.raises(adc.MeasurementError, match="transition 5 "):
+        model_bench.transistor_transitions(corner(), fake_converter(truth, []))
+
+
+def converter_waves(codes):
+    start, period = model_params.START, model_params.PERIOD
+    time = np.arange(0, start + (len(codes) + 1) * period, 5e-12)
+    holds = [start + n * period + period / 2 + HOLD_DELAY for n in range(len(codes))]
+    waves = {"time": time, "v(xgoda.trkh)": 3.3 - sum(step(time, hold, 3.3) - step(time, hold + 2.4e-9, 3.3) for hold in holds)}
+    for bit in range(4):
+        # B of sample n is valid from 3.2 ns after its hold instant to 0.9 ns after the next
+        waves[f"v(xgoda.b{bit})"] = sum(step(time, hold + 3.2e-9, 1.2) - step(time, hold + period + 0.9e-9, 1.2)
+                                        for hold, code in zip(holds, codes) if code >> bit & 1)
+    return waves
+
+
+def test_codes_are_read_from_b_before_the_next_hold():
+    codes = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 9, 6]
+    assert model_bench.codes_from_waves(converter_waves(codes), len(codes), 1.2) == codes
+
+
+def test_codes_refuse_a_run_with_other_hold_count():
+    with pytest.raises(adc.MeasurementError, match="hold instants"):
+        model_bench.codes_from_waves(converter_waves([3, 4, 5]), 4, 1.2)
+
+
+def test_converter_deck_takes_the_signoff_cells_and_not_the_schematic_includes(tmp_path):
+    stdcells = tmp_path / model_params.STDCELLS
+    stdcells.parent.mkdir(parents=True)
+    for path in (tmp_path / "header.spice", tmp_path / "cells.spice", stdcells):
+        path.write_text("*\n")
+    environ = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_VREFN": "0.1",
+               "SIGNOFF_VREFP": "1.0", "PDK_ROOT": str(tmp_path)}
+    deck = model_bench.converter_deck(model_params.Corner(environ), list(IDEAL))
+    assert f".include {tmp_path / 'cells.spice'}" in deck
+    assert "build/netlist" not in deck and "slice.spice" not in deck
+    assert ".subckt goda " in deck and ".subckt coder " in deck and "xgoda vin" in deck
+
+
+# the model in Icarus
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+def parameters(offsets=None, pedestal_points=((0.1, 0.002), (1.0, 0.002))):
+    return {"vrefn": 0.1, "vrefp": 1.0, "taps": IDEAL.copy(), "offsets": np.zeros(15) if offsets is None else offsets,
+            "pedestal": list(pedestal_points), "decisions": {2e-3: 0.7e-9, 0.1: 0.3e-9},
+            "timing": {"hold_delay": 0.6e-9, "aperture": 0.25e-9}}
+
+
+def test_icarus_is_present():
+    assert shutil.which("iverilog") and shutil.which("vvp"), "the model testbenches need Icarus Verilog"
+
+
+@needs_icarus
+def test_model_transitions_follow_taps_offsets_and_pedestal(tmp_path):
+    offsets = np.zeros(15)
+    offsets[2] = 5e-3
+    offsets[9] = -3e-3
+    model_params.write_params(parameters(offsets), tmp_path / "params.txt")
+    found = model_bench.model_transitions(tmp_path, tmp_path / "params.txt")
+    assert found == pytest.approx(IDEAL + offsets - 2e-3, abs=2e-6)
+
+
+@needs_icarus
+def test_model_without_parameters_is_ideal(tmp_path):
+    (tmp_path / "params.txt").write_text("# nothing but ideal\nvrefn 0.1\n")
+    assert model_bench.model_transitions(tmp_path, tmp_path / "params.txt") == pytest.approx(IDEAL, abs=2e-6)
+
+
+@needs_icarus
+def test_model_drops_a_code_at_a_bubble_next_to_the_transition(tmp_path):
+    offsets = np.zeros(15)
+    offsets[7] = 1.2 * LSB
+    model_params.write_params(parameters(offsets, ((0.5, 0.0),)), tmp_path / "params.txt")
+    found = model_bench.model_transitions(tmp_path, tmp_path / "params.txt")
+
+    # slice 8 turns above slice 9: C8 low with C9 high selects row 7 alone, so code 8 is missing
+    assert found[7] == pytest.approx(IDEAL[7] + 1.2 * LSB, abs=2e-6)
+    assert found[8] == pytest.approx(IDEAL[7] + 1.2 * LSB, abs=2e-6)
+    assert found[6] == pytest.approx(IDEAL[6], abs=2e-6)
+
+
+@needs_icarus
+def test_model_merges_two_rows_of_a_far_bubble(tmp_path):
+    offsets = np.zeros(15)
+    offsets[4] = 3.5 * LSB
+    model_params.write_params(parameters(offsets, ((0.5, 0.0),)), tmp_path / "params.txt")
+    found = model_bench.model_transitions(tmp_path, tmp_path / "params.txt")
+
+    # with C5 low, rows 4 and 7 give code 7 from tap 7 and rows 4 and 8 give code 12 from tap 8
+    assert found[4:7] == pytest.approx([IDEAL[6]] * 3, abs=2e-6)
+    assert found[7:12] == pytest.approx([IDEAL[7]] * 5, abs=2e-6)
+    assert found[12:] == pytest.approx(IDEAL[12:], abs=2e-6)
+
+
+@needs_icarus
+@pytest.mark.parametrize("text", ["tap 3\n", "offset 16 0.001\n", "gain 4\n", "pedestal 0.5 0.001\npedestal 0.2 0.001\n",
+                                  "vrefn 1.0\nvrefp 0.1\n"])
+def test_model_refuses_a_garbled_parameter_file(tmp_path, text):
+    (tmp_path / "params.txt").write_text(text)
+    with pytest.raises(adc.MeasurementError):
+        model_bench.model_transitions(tmp_path, tmp_path / "params.txt")
+
+
+@needs_icarus
+def test_model_refuses_a_missing_parameter_file(tmp_path):
+    with pytest.raises(adc.MeasurementError, match="can't open"):
+        model_bench.model_transitions(tmp_path, tmp_path / "absent.txt")
+
+
+def test_transitions_file_must_hold_fifteen_numbers(tmp_path):
+    path = tmp_path / "transitions.csv"
+    path.write_text("instance," + ",".join(f"t{k}" for k in range(1, 16)) + "\n1," + ",".join(["0.5"] * 14) + "\n")
+    with pytest.raises(adc.MeasurementError, match="garbled"):
+        model_bench.read_transitions(path)
+    path.write_text("instance,t1\n")
+    with pytest.raises(adc.MeasurementError, match="no instance"):
+        model_bench.read_transitions(path)
+
+
+# figures and files
+
+def test_figures_keep_the_sign_of_the_worst_in_either_order():
+    for offsets in ([1e-3, -3e-3] + [0.0] * 13, [-3e-3, 1e-3] + [0.0] * 13):
+        found = model_params.figures(parameters(np.array(offsets), ((0.1, 1e-3), (1.0, -2e-3))) | {"apertures": [0.2e-9, 0.3e-9]})
+        assert found["offset_mv"] == pytest.approx(-3.0)
+        assert found["pedestal_mv"] == pytest.approx(-2.0)
+        assert found["aperture_spread_ps"] == pytest.approx(100.0)
+        assert found["decision_ns"] == pytest.approx(0.7)
+
+
+def test_decision_file_lists_overdrive_in_mv_and_time_in_ns(tmp_path):
+    model_params.write_decisions({5e-3: 0.5e-9, 2e-3: 0.66e-9}, tmp_path / "decision.csv")
+    assert (tmp_path / "decision.csv").read_text().splitlines() == ["overdrive_mv,decision_ns", "2,0.6600", "5,0.5000"]
+
+
+def test_corner_needs_the_signoff_environment():
+    with pytest.raises(adc.MeasurementError, match="SIGNOFF_HEADER"):
+        model_params.Corner({"SIGNOFF_DIR": "/tmp"})
