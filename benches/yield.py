@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import adc  # noqa: E402
+import model_bench  # noqa: E402
 
 SLICES = 30
 LADDERS = 30
@@ -174,7 +175,7 @@ def main(argv=None):
         offsets, taps = parse(log)
         fitted = fit(offsets, segment_errors(taps, vrefn, vrefp))
         tap_volts, instance_offsets = draw(fitted, args.seed, vrefn=vrefn, vrefp=vrefp)
-        transitions = model_transitions(tap_volts, instance_offsets, args.folder)
+        transitions = model_transitions(tap_volts, instance_offsets, args.folder, vrefn, vrefp)
         share, worst = yield_figures(transitions, vrefn, vrefp)
     except adc.MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -208,8 +209,28 @@ def simulate(folder):
     return log
 
 
-def model_transitions(taps, offsets, folder):
-    raise adc.MeasurementError("the model's batch transitions are not wired in yet")
+def instance_sets(taps, offsets, vrefn, vrefp):
+    """The parameter sets of goda_model for the instances; what is left out keeps the model's ideal value."""
+    lines = []
+    for number, (instance_taps, instance_offsets) in enumerate(zip(taps, offsets), 1):
+        lines += [f"# instance {number}", f"vrefn {vrefn:.6f}", f"vrefp {vrefp:.6f}"]
+        lines += [f"tap {k} {volts:.7f}" for k, volts in enumerate(instance_taps, 1)]
+        lines += [f"offset {k} {volts:.7f}" for k, volts in enumerate(instance_offsets, 1)]
+        lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+def model_transitions(taps, offsets, folder, vrefn=adc.VREFN, vrefp=adc.VREFP):
+    """The 15 static transitions of each model instance, from the model's own batch testbench."""
+    sets = folder / "instances.txt"
+    sets.write_text(instance_sets(taps, offsets, vrefn, vrefp))
+    output = folder / "instance_transitions.csv"
+    model_bench.icarus(folder, "goda_transitions", [ROOT / "model" / "goda_transitions.sv", *model_bench.MODEL],
+                       [f"+sets={sets}", f"+out={output}"], "instances")
+    found = model_bench.read_transitions(output)
+    if len(found) != len(taps):
+        raise adc.MeasurementError(f"the model gave transitions of {len(found)} instances, not {len(taps)}")
+    return found
 
 
 if __name__ == "__main__":

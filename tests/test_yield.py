@@ -102,3 +102,21 @@ def test_yield_counts_wide_codes_in_both_orders():
     share_swapped, worst_swapped = yield_bench.yield_figures([wide, IDEAL])
     assert (share_swapped, worst_swapped) == (share, worst)
     assert yield_bench.yield_figures([IDEAL, IDEAL]) == (100.0, pytest.approx(0, abs=1e-9))
+
+
+def test_model_instances_turn_at_tap_plus_offset(tmp_path):
+    taps = np.vstack([IDEAL, IDEAL + 1e-3])
+    offsets = np.zeros((2, 15))
+    offsets[1, 7] = 0.02
+    found = yield_bench.model_transitions(taps, offsets, tmp_path)
+    assert np.allclose(found[0], IDEAL, atol=2e-6)
+    expected = IDEAL + 1e-3
+    expected[7] += 0.02
+    assert np.allclose(found[1], expected, atol=2e-6)
+
+
+def test_model_instance_with_a_missing_code(tmp_path):
+    offsets = np.zeros((1, 15))
+    offsets[0, 4] = LSB
+    found = yield_bench.model_transitions(IDEAL[np.newaxis], offsets, tmp_path)
+    assert found[0, 4] == pytest.approx(found[0, 5], abs=2e-6)
