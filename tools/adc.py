@@ -200,6 +200,91 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+# sine records
+
+def read_sample_codes(path):
+    """(sample, code) arrays of a CSV with columns sample and code, in sample order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such codes file")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or not {"sample", "code"} <= set(rows[0]):
+        raise MeasurementError(f"{path}: needs a header with sample and code, and at least one row")
+    try:
+        pairs = sorted((int(row["sample"]), int(row["code"])) for row in rows)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{path}: a row is garbled ({error})") from None
+    samples = np.array([pair[0] for pair in pairs])
+    codes = np.array([pair[1] for pair in pairs])
+    if np.any(np.diff(samples) == 0):
+        raise MeasurementError(f"{path}: sample {samples[np.flatnonzero(np.diff(samples) == 0)[0]]} appears twice")
+    if np.any((codes < 0) | (codes >= CODES)):
+        raise MeasurementError(f"{path}: a code lies outside 0 to {CODES - 1}")
+    return samples, codes
+
+
+def code_volts(codes, vrefn=VREFN, vrefp=VREFP):
+    """Each code as the voltage at the middle of its step."""
+    return vrefn + (np.asarray(codes, dtype=float) + 0.5) * lsb(vrefn, vrefp)
+
+
+def sine_fit(samples, values, fs, fin, iterations=50):
+    """Four-parameter fit of values[i] = amplitude cos(2 pi f samples[i] / fs + phase) + offset.
+
+    A three-parameter fit at fin starts the search for the frequency. The fit fails when fin explains less
+    than half of the record, or when the frequency moves by more than one bin of the record.
+    """
+    samples = np.asarray(samples, dtype=float)
+    values = np.asarray(values, dtype=float)
+    count = len(values)
+    if count < 16 or len(samples) != count:
+        raise MeasurementError(f"a sine fit needs at least 16 samples, got {count}")
+    if not 0 < fin < fs / 2:
+        raise MeasurementError(f"the input frequency {fin:g} Hz must lie between 0 and fs/2 ({fs / 2:g} Hz)")
+    span = samples[-1] - samples[0] + 1
+    if fin * span / fs < 1:
+        raise MeasurementError(f"the record of {span:g} samples holds less than one period of {fin:g} Hz")
+    variance = float(np.var(values))
+    if variance == 0:
+        raise MeasurementError("the record holds one code only, so no sine can be fitted")
+
+    omega = 2 * np.pi * fin / fs
+    basis = np.column_stack([np.cos(omega * samples), np.sin(omega * samples), np.ones(count)])
+    (a, b, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    if 0.5 * (a * a + b * b) < 0.5 * variance:
+        raise MeasurementError(f"the record holds no sine at {fin:g} Hz with fs {fs:g} Hz; check the frequencies")
+
+    for _ in range(iterations):
+        phase = omega * samples
+        basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(count),
+                                 samples * (b * np.cos(phase) - a * np.sin(phase))])
+        (a, b, offset, change), *_ = np.linalg.lstsq(basis, values, rcond=None)
+        omega += change
+        if abs(change) < 1e-12:
+            break
+    else:
+        raise MeasurementError(f"the sine fit did not converge in {iterations} iterations")
+
+    frequency = omega * fs / (2 * np.pi)
+    if abs(frequency - fin) > fs / span:
+        raise MeasurementError(f"the record's sine lies at {frequency:g} Hz, not at the given {fin:g} Hz; check the frequencies")
+    phase = omega * samples
+    fitted = a * np.cos(phase) + b * np.sin(phase) + offset
+    return {"amplitude": float(np.hypot(a, b)), "phase": float(np.arctan2(-b, a)), "offset": float(offset),
+            "frequency": float(frequency), "residual": values - fitted}
+
+
+def sndr(samples, codes, fs, fin, vrefn=VREFN, vrefp=VREFP):
+    """(SNDR in dB, ENOB, fit) of a codes record, against a four-parameter sine fit of the mid-code voltages."""
+    fit = sine_fit(samples, code_volts(codes, vrefn, vrefp), fs, fin)
+    error = float(np.sqrt(np.mean(fit["residual"] ** 2)))
+    if error == 0:
+        raise MeasurementError("the codes fit the sine exactly, which no quantised record does")
+    ratio = 20 * math.log10(fit["amplitude"] / math.sqrt(2) / error)
+    return ratio, (ratio - 1.76) / 6.02, fit
+
+
 # power
 
 def power(waves, sources, start, stop):
