@@ -65,10 +65,61 @@ def test_falling_transitions_fail():
         adc.linearity(ideal_transitions()[::-1])
 
 
-def test_missing_code_fails():
+def test_missing_code_gives_dnl_minus_one():
     records = [dict(r, code=8 if r["code"] == 7 else r["code"]) for r in ramp(ideal_transitions())]
-    with pytest.raises(adc.MeasurementError, match="code is missing"):
-        adc.linearity(adc.transitions_from_codes(records))
+    found = adc.transitions_from_codes(records)
+    dnl, inl = adc.linearity(found)
+    assert dnl[6] == pytest.approx(-1, abs=1e-9)
+    assert dnl[7] == pytest.approx(1, abs=0.02)
+    assert adc.missing_codes(found) == [7]
+    assert adc.reversed_transitions(found) == []
+
+
+def test_later_transition_below_an_earlier_one():
+    found = ideal_transitions()
+    found[8] = found[7] - 0.2 * LSB
+    dnl, _ = adc.linearity(found)
+    assert dnl[7] == pytest.approx(-1.2, abs=1e-6)
+    assert dnl[8] == pytest.approx(1.2, abs=1e-6)
+    assert adc.reversed_transitions(found) == [(8, 9)]
+    assert adc.missing_codes(found) == []
+    assert adc.transfer_notes(found) == ["the transfer is not monotonic: transition 9 lies below transition 8"]
+
+
+def test_code_that_falls_on_a_rising_ramp_is_reported():
+    records = ramp(ideal_transitions())
+    level = 0.1 + 9.5 * LSB
+    records = [dict(r, code=8) if abs(r["vin_v"] - level) < 0.0003 else r for r in records]
+    notes = adc.transfer_notes(adc.transitions_from_codes(records), records)
+    assert len(notes) == 1 and "the code falls from 9 to 8" in notes[0]
+
+
+def test_ramp_case_with_missing_code(capsys):
+    assert linearity.main([str(CASES / "ramp_missing_code.csv")]) == 0
+    captured = capsys.readouterr()
+    assert "| 7 | 0.5500 | +1.000 | -1.000 |" in captured.out
+    assert "dnl_lsb = 1\n" in captured.out
+    assert "code 7 is missing: transitions 7 and 8 coincide" in captured.err
+
+
+def test_ramp_case_with_widened_code(capsys):
+    assert linearity.main([str(CASES / "ramp_widened_code.csv")]) == 0
+    captured = capsys.readouterr()
+    assert "| 4 | 0.3250 | -0.000 | +0.500 |" in captured.out
+    assert "| 5 | 0.4094 | +0.500 | -0.500 |" in captured.out
+    assert "dnl_lsb = 0.5\n" in captured.out and "inl_lsb = 0.5\n" in captured.out
+    assert captured.err == ""
+
+
+def test_many_instances_with_missing_codes_are_counted():
+    rng = np.random.default_rng(5)
+    failures = 0
+    for _ in range(200):
+        found = np.sort(ideal_transitions() + rng.normal(0, 0.3 * LSB, 15))
+        found[3] = found[4] if rng.random() < 0.5 else found[3]
+        dnl, _ = adc.linearity(found)
+        failures += np.max(np.abs(dnl)) > 0.5
+    assert 100 <= failures <= 200
 
 
 def test_ramp_that_stops_short_fails():

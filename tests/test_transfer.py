@@ -63,3 +63,13 @@ def test_wrong_scale_fails(tmp_path):
     write(waves, tmp_path)
     with pytest.raises(adc.MeasurementError, match="vin first"):
         adc.read_waves(tmp_path / "transfer.txt", scale="vin")
+
+
+def test_crossed_preamplifiers_are_reported_with_their_figures(tmp_path, capsys):
+    write(sweep({8: 0.6 * LSB, 9: -0.6 * LSB}), tmp_path)
+    assert transfer.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "note: the transfer is not monotonic: transition 9 lies below transition 8" in out
+    found = printed(out)
+    assert found["dnl_signed_lsb"] == pytest.approx(-1.2, abs=0.005)
+    assert found["inl_lsb"] == pytest.approx(0.6, abs=0.005)

@@ -179,19 +179,52 @@ def transitions_from_codes(records):
 
 
 def linearity(transitions, vrefn=VREFN, vrefp=VREFP):
-    """(DNL, INL) in LSB from the 15 transitions, against the endpoint line through the first and last."""
+    """(DNL, INL) in LSB from the 15 transitions, against the endpoint line through the first and last.
+
+    A missing code (two coinciding transitions) has DNL -1, and a later transition below an earlier one gives
+    DNL below -1, so both count as failures without stopping a yield count.
+    """
     transitions = np.asarray(transitions, dtype=float)
     if transitions.shape != (CODES - 1,):
         raise MeasurementError(f"needs {CODES - 1} transitions, got {transitions.size}")
+    if not np.all(np.isfinite(transitions)):
+        raise MeasurementError("a transition is not a finite number")
     step = lsb(vrefn, vrefp)
-    if np.any(np.diff(transitions) <= 0):
-        raise MeasurementError("the transitions do not rise with the code: a code is missing, or the input or references are swapped")
+    if transitions[-1] <= transitions[0]:
+        raise MeasurementError("the transitions do not rise from the first to the last: the input or the references are swapped")
     if transitions[0] < vrefn - step or transitions[-1] > vrefp + step:
         raise MeasurementError(f"the transitions run from {transitions[0]:.4g} V to {transitions[-1]:.4g} V, outside the references")
     endpoint = (transitions[-1] - transitions[0]) / (CODES - 2)
     dnl = np.diff(transitions) / endpoint - 1
     inl = (transitions - transitions[0]) / endpoint - np.arange(CODES - 1)
     return dnl, inl
+
+
+def missing_codes(transitions):
+    """Codes 1 .. 14 whose two transitions coincide."""
+    return [int(k) + 1 for k in np.flatnonzero(np.diff(np.asarray(transitions, dtype=float)) == 0)]
+
+
+def reversed_transitions(transitions):
+    """Transitions k + 1 that lie below transition k, as (k, k + 1) pairs."""
+    return [(int(k) + 1, int(k) + 2) for k in np.flatnonzero(np.diff(np.asarray(transitions, dtype=float)) < 0)]
+
+
+def falling_codes(records):
+    """Steps of a rising ramp at which the code falls, as (level in V, code before, code after)."""
+    ordered = sorted(records, key=lambda record: record["vin_v"])
+    return [(after["vin_v"], before["code"], after["code"])
+            for before, after in zip(ordered, ordered[1:]) if after["code"] < before["code"]]
+
+
+def transfer_notes(transitions, records=()):
+    """Plain sentences on the missing codes and the monotonicity of a transfer, none when it is clean."""
+    notes = [f"code {code} is missing: transitions {code} and {code + 1} coincide" for code in missing_codes(transitions)]
+    notes += [f"the transfer is not monotonic: transition {upper} lies below transition {lower}"
+              for lower, upper in reversed_transitions(transitions)]
+    notes += [f"the transfer is not monotonic: the code falls from {before} to {after} at {level:.4g} V"
+              for level, before, after in falling_codes(records)]
+    return notes
 
 
 def worst(values):

@@ -1,6 +1,7 @@
 """DNL and endpoint INL of a slow ramp, from its codes CSV.
 
-Prints the transition voltages, the DNL of codes 1 .. 14 and the INL at transitions 1 .. 15.
+Prints the transition voltages, the DNL of codes 1 .. 14 and the INL at transitions 1 .. 15, and says
+which codes are missing and where the transfer is not monotonic.
 """
 
 import argparse
@@ -18,11 +19,14 @@ def main(argv=None):
     parser.add_argument("--vrefp", type=float, default=adc.VREFP)
     args = parser.parse_args(argv)
     try:
-        found = adc.transitions_from_codes(adc.read_codes(args.codes))
+        records = adc.read_codes(args.codes)
+        found = adc.transitions_from_codes(records)
         dnl, inl = adc.linearity(found, args.vrefn, args.vrefp)
     except adc.MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for note in adc.transfer_notes(found, records):
+        print(f"note: {note}", file=sys.stderr)
     print("| k | transition (V) | INL (LSB) | DNL of code k (LSB) |")
     print("|---|---|---|---|")
     for k in range(1, adc.CODES):

@@ -37,6 +37,8 @@ def main(argv=None):
     except adc.MeasurementError as error:
         print(f"error: {error}")
         return 1
+    for note in adc.transfer_notes(found):
+        print(f"note: {note}")
     step = adc.lsb(args.vrefn, args.vrefp)
     with open(args.folder / "transitions.csv", "w") as stream:
         stream.write("k,transition_v,error_lsb\n")
