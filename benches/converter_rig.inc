@@ -28,7 +28,7 @@ cd3 d3 0 20f
 cvalid valid 0 20f
 cdclk dclk 0 50f
 
-.save v(vsrc) v(xgoda.trkh) v(xgoda.rclk) v(valid) v(d0) v(d1) v(d2) v(d3)
+.save v(vsrc) v(xgoda.trkh) v(xgoda.rclk) v(dclk) v(valid) v(d0) v(d1) v(d2) v(d3)
 + v(xgoda.b0) v(xgoda.b1) v(xgoda.b2) v(xgoda.b3) v(vdd) v(vddh) v(vrefp) v(vrefn)
 + i(vvdd) i(vvddh) i(vvrefp) i(vvrefn)
 .tran 50p {stop}
@@ -38,6 +38,7 @@ run
 let vsrc = v(vsrc)
 let trkh = v(xgoda.trkh)
 let rclk = v(xgoda.rclk)
+let dclk = v(dclk)
 let valid = v(valid)
 let d0 = v(d0)
 let d1 = v(d1)
@@ -49,5 +50,5 @@ let b2 = v(xgoda.b2)
 let b3 = v(xgoda.b3)
 set wr_vecnames
 set wr_singlescale
-wrdata waves.txt vsrc trkh rclk valid d0 d1 d2 d3 b0 b1 b2 b3 v(vdd) i(vvdd) v(vddh) i(vvddh) v(vrefp) i(vvrefp) v(vrefn) i(vvrefn)
+wrdata waves.txt vsrc trkh rclk dclk valid d0 d1 d2 d3 b0 b1 b2 b3 v(vdd) i(vvdd) v(vddh) i(vvddh) v(vrefp) i(vvrefp) v(vrefn) i(vvrefn)
 .endc

@@ -18,7 +18,8 @@ def pulse(time, rise, fall, high, edge=50e-12):
     return high * (up - down)
 
 
-def converter_waves(levels, codes=None, hold_margins=None, source_step=1.75e-9):
+def converter_waves(levels, codes=None, hold_margins=None, source_step=1.75e-9, dclk_lag=50e-12, bit_delays=(0.1e-9,) * 4,
+                    valid_delay=0.1e-9):
     """A converter run as the deck writes it: the source level changes in mid-track, so only the hold instant
     (TRKH falling, 3.0 ns into each period) sees the new one; the code of hold j is on D after RCLK rise j + 1."""
     count = len(levels) + 2
@@ -29,11 +30,13 @@ def converter_waves(levels, codes=None, hold_margins=None, source_step=1.75e-9):
     waves["trkh"] = sum(pulse(time, n * PERIOD + 0.5e-9, n * PERIOD + 3.0e-9, 3.3) for n in range(len(levels)))
     clocks = [n * PERIOD + 3.25e-9 for n in range(count)]
     waves["rclk"] = sum(pulse(time, clock, clock + 2.5e-9, 1.2) for clock in clocks)
-    waves["valid"] = pulse(time, clocks[1] + 0.1e-9, time[-1] + 1e-9, 1.2)
+    waves["dclk"] = sum(pulse(time, clock + dclk_lag, clock + dclk_lag + 2.5e-9, 1.2) for clock in clocks)
+    waves["valid"] = pulse(time, clocks[1] + valid_delay, time[-1] + 1e-9, 1.2)
     for n, level in enumerate(levels):
         waves["vsrc"] += level * ((time >= n * PERIOD + source_step) & (time < (n + 1) * PERIOD + source_step))
     for bit in range(4):
-        waves[f"d{bit}"] = sum(pulse(time, clocks[n + 1] + 0.1e-9, clocks[n + 2] + 0.1e-9 if n + 2 < count else time[-1] + 1e-9, 1.2)
+        delay = bit_delays[bit]
+        waves[f"d{bit}"] = sum(pulse(time, clocks[n + 1] + delay, clocks[n + 2] + delay if n + 2 < count else time[-1] + 1e-9, 1.2)
                                for n, code in enumerate(codes) if code >> bit & 1)
         waves[f"b{bit}"] = sum(pulse(time, clocks[n] - 2.0e-9, clocks[n] + hold_margins[n], 1.2) for n in range(count))
     for name, volts, amperes in (("vdd", 1.2, -1e-3), ("vddh", 3.3, -0.5e-3), ("vrefp", 1.0, -0.3e-3), ("vrefn", 0.1, 0.3e-3)):
@@ -161,3 +164,37 @@ def test_run_that_never_converts_fails(tmp_path, levels):
     waves["trkh"] = np.full_like(waves["time"], 3.3)
     with pytest.raises(adc.MeasurementError, match="TRKH never fell"):
         adc.sample_codes(waves, 1.2)
+
+
+def test_pin_timing_after_dclk(tmp_path, capsys, levels):
+    write(converter_waves(levels, valid_delay=0.2e-9), tmp_path)
+    assert run(tmp_path) == 0
+    found = printed(capsys.readouterr().out)
+    assert found["d_after_dclk_ns"] == pytest.approx(0.05, abs=0.005)
+    assert found["d_after_dclk_min_ns"] == pytest.approx(0.05, abs=0.005)
+    assert found["valid_after_dclk_ns"] == pytest.approx(0.15, abs=0.005)
+
+
+def test_slowest_and_fastest_bit_in_both_orders(levels):
+    for delays in ((0.1e-9, 0.3e-9, 0.1e-9, 0.2e-9), (0.3e-9, 0.1e-9, 0.2e-9, 0.1e-9)):
+        latest, earliest, _ = adc.pin_timing(converter_waves(levels, bit_delays=delays), 1.2)
+        assert latest == pytest.approx(0.25e-9, abs=5e-12)
+        assert earliest == pytest.approx(0.05e-9, abs=5e-12)
+
+
+def test_d_before_dclk_is_negative(levels):
+    latest, earliest, valid = adc.pin_timing(converter_waves(levels, dclk_lag=0.3e-9), 1.2)
+    assert latest == pytest.approx(-0.2e-9, abs=5e-12)
+    assert valid == pytest.approx(-0.2e-9, abs=5e-12)
+
+
+def test_missing_or_dead_dclk_fails(tmp_path, capsys, levels):
+    waves = converter_waves(levels)
+    del waves["dclk"]
+    write(waves, tmp_path)
+    assert run(tmp_path) == 1
+    assert "no column dclk" in capsys.readouterr().out
+    waves = converter_waves(levels)
+    waves["dclk"] = np.zeros_like(waves["time"])
+    with pytest.raises(adc.MeasurementError, match="dclk rose fewer than twice"):
+        adc.pin_timing(waves, 1.2)

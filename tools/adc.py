@@ -161,6 +161,27 @@ def b_margins(waves, vdd):
     return min(hold), min(setup)
 
 
+def output_delays(waves, vdd, clock, output):
+    """Delays in s from each rise of clock to the moves of output that follow it, each move taken against the
+    nearest clock rise, so an output that moves just before its clock gives a negative delay."""
+    time = column(waves, "time")
+    clocks = crossings(time, column(waves, clock), vdd / 2, "rise")
+    moves = np.sort(np.concatenate([crossings(time, column(waves, output), vdd / 2, edge) for edge in ("rise", "fall")]))
+    if len(clocks) < 2:
+        raise MeasurementError(f"{clock} rose fewer than twice")
+    if not len(moves):
+        raise MeasurementError(f"{output} never moved")
+    nearest = clocks[np.argmin(np.abs(moves[:, None] - clocks[None, :]), axis=1)]
+    return moves - nearest
+
+
+def pin_timing(waves, vdd):
+    """(latest, earliest) move of D0 .. D3 after DCLK rises, and the rise of VALID after it, in s."""
+    delays = np.concatenate([output_delays(waves, vdd, "dclk", f"d{bit}") for bit in range(BITS)])
+    valid = output_delays(waves, vdd, "dclk", "valid")
+    return float(np.max(delays)), float(np.min(delays)), float(np.max(valid))
+
+
 # linearity
 
 def transitions_from_codes(records):
