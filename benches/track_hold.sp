@@ -87,7 +87,7 @@ xwire_outn14 outn14 0 cparasitic C=4f
 xwire_outp15 outp15 0 cparasitic C=4f
 xwire_outn15 outn15 0 cparasitic C=4f
 
-.save v(vh)
+.save v(vh) v(vin) v(trkh)
 .tran 5p 61n
 
 .control
@@ -126,5 +126,13 @@ end
 
 echo "settling_mv = $&settling_mv"
 echo "pedestal_mv = $&pedestal_mv"
+
+* held node, input and switch gate for the datasheet plot
+let vh = v(vh)
+let vin = v(vin)
+let trkh = v(trkh)
+set wr_vecnames
+set wr_singlescale
+wrdata hold.txt vh vin trkh
 .endc
 .end
