@@ -19,21 +19,21 @@ def pulse(time, rise, fall, high, edge=50e-12):
 
 
 def converter_waves(levels, codes=None, hold_margins=None, source_step=1.75e-9, dclk_lag=50e-12, bit_delays=(0.1e-9,) * 4,
-                    valid_delay=0.1e-9):
+                    valid_delay=0.1e-9, period=PERIOD):
     """A converter run as the deck writes it: the source level changes in mid-track, so only the hold instant
     (TRKH falling, 3.0 ns into each period) sees the new one; the code of hold j is on D after RCLK rise j + 1."""
     count = len(levels) + 2
-    time = np.arange(0, count * PERIOD, 2e-12)
+    time = np.arange(0, count * period, 2e-12)
     codes = [adc.ideal_code(level) for level in levels] if codes is None else codes
     hold_margins = hold_margins or [0.4e-9] * count
     waves = {"time": time, "v(vdd)": np.full_like(time, 1.2), "vsrc": np.zeros_like(time)}
-    waves["trkh"] = sum(pulse(time, n * PERIOD + 0.5e-9, n * PERIOD + 3.0e-9, 3.3) for n in range(len(levels)))
-    clocks = [n * PERIOD + 3.25e-9 for n in range(count)]
+    waves["trkh"] = sum(pulse(time, n * period + 0.5e-9, n * period + 3.0e-9, 3.3) for n in range(len(levels)))
+    clocks = [n * period + 3.25e-9 for n in range(count)]
     waves["rclk"] = sum(pulse(time, clock, clock + 2.5e-9, 1.2) for clock in clocks)
     waves["dclk"] = sum(pulse(time, clock + dclk_lag, clock + dclk_lag + 2.5e-9, 1.2) for clock in clocks)
     waves["valid"] = pulse(time, clocks[1] + valid_delay, time[-1] + 1e-9, 1.2)
     for n, level in enumerate(levels):
-        waves["vsrc"] += level * ((time >= n * PERIOD + source_step) & (time < (n + 1) * PERIOD + source_step))
+        waves["vsrc"] += level * ((time >= n * period + source_step) & (time < (n + 1) * period + source_step))
     for bit in range(4):
         delay = bit_delays[bit]
         waves[f"d{bit}"] = sum(pulse(time, clocks[n + 1] + delay, clocks[n + 2] + delay if n + 2 < count else time[-1] + 1e-9, 1.2)
@@ -173,6 +173,13 @@ def test_pin_timing_after_dclk(tmp_path, capsys, levels):
     assert found["d_after_dclk_ns"] == pytest.approx(0.05, abs=0.005)
     assert found["d_after_dclk_min_ns"] == pytest.approx(0.05, abs=0.005)
     assert found["valid_after_dclk_ns"] == pytest.approx(0.15, abs=0.005)
+    assert found["latency_ns"] == pytest.approx(5.25 + 0.05 + 0.05, abs=0.005)
+
+
+def test_latency_follows_the_period(tmp_path, capsys, levels):
+    write(converter_waves(levels, dclk_lag=0.1e-9, period=4e-9), tmp_path)
+    assert run(tmp_path) == 0
+    assert printed(capsys.readouterr().out)["latency_ns"] == pytest.approx(4.25 + 0.1 + 0.0, abs=0.005)
 
 
 def test_slowest_and_fastest_bit_in_both_orders(levels):

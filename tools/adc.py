@@ -182,6 +182,21 @@ def pin_timing(waves, vdd):
     return float(np.max(delays)), float(np.min(delays)), float(np.max(valid))
 
 
+def code_latency(waves, vdd, records, latency=1):
+    """Longest time in s from a hold instant to the DCLK rise after which its code stands on D."""
+    time = column(waves, "time")
+    clocks = crossings(time, column(waves, "rclk"), vdd / 2, "rise")
+    data_clocks = crossings(time, column(waves, "dclk"), vdd / 2, "rise")
+    if not len(records) or not len(data_clocks):
+        raise MeasurementError("no conversion reached D, or DCLK never rose")
+    delays = []
+    for record in records:
+        hold = record["hold_ns"] * 1e-9
+        register = clocks[clocks > hold][latency]
+        delays.append(data_clocks[np.argmin(np.abs(data_clocks - register))] - hold)
+    return float(np.max(delays))
+
+
 # linearity
 
 def transitions_from_codes(records):

@@ -57,7 +57,8 @@ def figures(args):
              "mid_samples": mid, "wrong_edge_codes": wrong_edge, "edge_samples": edge,
              "b_hold_margin_ns": hold * 1e9, "b_setup_margin_ns": setup * 1e9,
              "mean_abs_error_lsb": float(np.mean([abs(r["code"] - r["expected"]) for r in records])),
-             "d_after_dclk_ns": latest * 1e9, "d_after_dclk_min_ns": earliest * 1e9, "valid_after_dclk_ns": valid * 1e9}
+             "d_after_dclk_ns": latest * 1e9, "d_after_dclk_min_ns": earliest * 1e9, "valid_after_dclk_ns": valid * 1e9,
+             "latency_ns": (adc.code_latency(waves, vdd, records) + latest) * 1e9}
 
     if args.power:
         time = adc.column(waves, "time")
