@@ -12,8 +12,10 @@ CROSSING_BENCHES := converter transfer_dc track_hold clock_gen coder slice_decis
 CROSSINGS_RUN := signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings
 CORNERS_RUN := signoff sim signoff/goda.toml converter --corner tt,ss,ff -j 3 --out build/corners/runs
 MC_RUN := signoff sim benches/mc.toml converter --samples 8 --seed $(SEED) -j $(JOBS) --out build/mc/runs
+SIGNOFF_DIR ?= build/signoff/goda
+CELLS_DIR ?= build/signoff
 
-.PHONY: netlist layout pex sim typ crossings corners mc test signoff clean python-packages
+.PHONY: netlist layout pex sim typ crossings corners mc test signoff datasheet clean python-packages
 
 netlist: $(NETLISTS) build/spiceinit/.spiceinit
 
@@ -40,7 +42,7 @@ typ: pex python-packages
 	@echo "codes in $(RUN)/typ/codes.csv"
 
 python-packages:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 # drawn cells, from the kit's PCells
 layout: $(LAYOUTS)
@@ -86,6 +88,12 @@ clean:
 
 test: python-packages
 	$(PYTHON) -m pytest -q tests
+
+# the datasheet and its plots from the last sign-off run; both steps run, so every gap is listed
+datasheet: python-packages layout
+	$(PYTHON) tools/plots.py $(SIGNOFF_DIR) --layout build/layout --out doc/plots; status=$$?; \
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_DIR) --cells $(CELLS_DIR) --plots doc/plots --out doc/datasheet.rst || status=1; \
+	exit $$status
 
 signoff: netlist
 	signoff run signoff/goda.toml -j $$(nproc)
