@@ -45,6 +45,10 @@ vtrkhb trkhb 0 0
 vvin vin_source 0 dc {(vrefp + vrefn) / 2} ac 1
 rvin vin_source vin 50
 xhold vin hvh trkh trkhb 0 sample_hold
+* rleak holds the DC level of the hold node while the switch is open for the capacitance run; in track the
+* switch shunts it, so its noise stays below 0.1 uV
+rleak hvh vin_source 1g
+iprobe 0 hvh dc 0 ac 0
 xbias_hold ibias_hold vb_hold vddh 0 bias
 ibias_hold ibias_hold 0 10u
 xladder_hold vrefp vrefn u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 0 ladder
@@ -76,15 +80,26 @@ setplot noise2
 let slice_noise_uv = 1e6 * onoise_total / noise1.slice_gain
 echo "slice_noise_uv = $&slice_noise_uv"
 
-* track-mode noise of the hold node, which the switch freezes at the hold instant; its capacitance is read at 27 C
+* noise of the hold node in track, which the switch freezes at the hold instant
 noise v(hvh) vvin dec 20 1k 100g
 setplot noise4
-let hold_ktc_uv = 1e6 * onoise_total
-let hold_cap_pf = 1e12 * 1.380649e-23 * 300.15 / onoise_total^2
-echo "hold_ktc_uv = $&hold_ktc_uv"
-echo "hold_cap_pf = $&hold_cap_pf"
+let hold_noise_uv = 1e6 * onoise_total
+echo "hold_noise_uv = $&hold_noise_uv"
 
-let input_noise_uv = sqrt(noise2.slice_noise_uv^2 + hold_ktc_uv^2)
+* capacitance of the hold node with the switch open, and its kT/C at 27 C
+op
+let high = v(vddh)
+alter vtrkh dc = 0
+alter vtrkhb dc = $&high
+alter vvin ac = 0
+alter iprobe ac = 1
+ac lin 1 20meg 20meg
+let hold_cap_pf = 1e12 / (2 * pi * real(frequency) * abs(v(hvh)))
+let hold_ktc_uv = 1e6 * sqrt(1.380649e-23 * 300.15 / (hold_cap_pf * 1e-12))
+echo "hold_cap_pf = $&hold_cap_pf"
+echo "hold_ktc_uv = $&hold_ktc_uv"
+
+let input_noise_uv = sqrt(noise2.slice_noise_uv^2 + noise4.hold_noise_uv^2)
 echo "input_noise_uv = $&input_noise_uv"
 .endc
 .end

@@ -45,8 +45,8 @@ PRINTED = {
                                        "valid_after_dclk_ns": 0.099}},
     ("converter_sine", "post.log"): {"tt": {"power_vdd_mw": 0.595211, "power_vddh_mw": 4.04032, "power_vrefp_mw": 0.302423,
                                             "power_vrefn_mw": -0.030243, "power_mw": 4.90771}},
-    ("noise", "run.log"): {"tt": {"slice_gain": 3.1485, "slice_noise_uv": 342.29, "hold_ktc_uv": 91.932,
-                                  "hold_cap_pf": 0.49033, "input_noise_uv": 354.42}},
+    ("noise", "run.log"): {"tt": {"slice_gain": 3.1485, "slice_noise_uv": 342.29, "hold_noise_uv": 91.932,
+                                  "hold_cap_pf": 0.75461, "hold_ktc_uv": 74.105, "input_noise_uv": 354.42}},
     ("model", "command.log"): {"tt": {"transition_error_lsb": 0.081, "aperture_ps": 252.0}},
     ("yield", "command.log"): {"ss_sample_1": {"yield_pct": 99.7, "offset_sigma_mv": 2.61, "worst_dnl_lsb": 0.62},
                                "ss_sample_2": {"yield_pct": 99.9, "offset_sigma_mv": 2.55, "worst_dnl_lsb": 0.58}},
@@ -137,7 +137,8 @@ def test_timing_power_noise_and_area(tmp_path, capsys):
     assert entries(text, "VREFN, ladder bottom") == ["-0.030"]
     assert entries(text, "All four sources") == ["4.91"]
     assert entries(text, "Total, input-referred") == ["354", "uV"]
-    assert entries(text, "Hold node, sampled in track (kT/C)") == ["91.9", "uV"]
+    assert entries(text, "Hold node in track, frozen at the hold instant") == ["91.9", "uV"]
+    assert entries(text, "Hold node capacitance, switch open") == ["0.755", "pF"]
     assert entries(text, "``offset_sigma_mv``") == ["2.61", "2.55"]
     assert entries(text, "``worst_dnl_lsb``") == ["0.620", "0.580"]
     assert entries(text, "ladder and 15 slices") == ["64572"]

@@ -48,10 +48,11 @@ LOGIC = [
 POWER = [("power_vddh_mw", "VDDH, front end"), ("power_vdd_mw", "VDD, core"), ("power_vrefp_mw", "VREFP, ladder top"),
          ("power_vrefn_mw", "VREFN, ladder bottom"), ("power_mw", "All four sources")]
 NOISE = [("slice_noise_uv", "Slice at the mid tap (preamplifier, loads, ladder tap)", "uV"),
-         ("hold_ktc_uv", "Hold node, sampled in track (kT/C)", "uV"),
+         ("hold_noise_uv", "Hold node in track, frozen at the hold instant", "uV"),
          ("input_noise_uv", "Total, input-referred", "uV"),
-         ("slice_gain", "Preamplifier gain used to refer the slice noise", ""),
-         ("hold_cap_pf", "Hold capacitance that gives the same kT/C", "pF")]
+         ("slice_gain", "Preamplifier gain that refers the slice noise to the input", ""),
+         ("hold_cap_pf", "Hold node capacitance, switch open", "pF"),
+         ("hold_ktc_uv", "kT/C of that capacitance", "uV")]
 TIMING = [("latency_ns", "Hold instant to the last move of its code on D"),
           ("d_after_dclk_ns", "D after DCLK rises, latest"),
           ("d_after_dclk_min_ns", "D after DCLK rises, earliest"),
@@ -350,9 +351,11 @@ def write(run, plots):
     add(para("ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise below is "
         "an estimate from .noise at tt (``noise``, " + run.source("noise", "tt") + "). The slice noise is the output "
         "noise of the preamplifier at tap 8, integrated from 1 kHz to 100 GHz and so limited by its own output "
-        "pole, divided by its low-frequency gain. The StrongARM latch is clocked and is left out. The hold figure is "
-        "the noise of the hold node in track, with the switch on, a 50 ohm source and 15 slices as load, which the "
-        "switch freezes at the hold instant."))
+        "pole, divided by its low-frequency gain. The StrongARM latch is clocked and is left out. The hold node "
+        "noise is taken in track, with the switch on, a 50 ohm source and 15 slices as load, and the switch "
+        "freezes it at the hold instant. It lies above the kT/C of the node, because the preamplifiers' own noise "
+        "reaches the node through their input capacitance. The total adds the slice and the hold node as if they "
+        "were independent."))
     add(table(["Figure", "Value", "Unit"], [[label, "" if value is None else number(value), unit]
                                             for value, label, unit in ((run.figure("noise", name, "tt"), label, unit)
                                                                        for name, label, unit in NOISE)], [50, 10, 6]))
