@@ -44,6 +44,12 @@ passives).
 | hold margin of B at the register (project row) | at least 0.1 ns | 1.11 ns | 1.55 ns | 0.72 ns | extracted ladder and slices | converter |
 | LU.b, worst N+ to tie distance (project row) | at most 20 um | 2.2 um | | | drawn GDS | layout_rules |
 | wide-line spacing, worst margin (project row) | at least 0 um | 0.01 um | | | drawn GDS | layout_rules |
+| input_noise, input-referred rms, .noise estimate (project row) | at most 5.6 mV | 0.354 mV | | | extracted ladder and slice, schematic sample_hold | noise (signoff sim) |
+| model_agreement: model against transistor transitions | at most 0.15 LSB | | | | model and extracted ladder and slices | model |
+| yield: model instances with abs(DNL) at most 0.5 LSB | at least 99 % | | | | model, mismatch of the extracted slice and ladder | yield |
+| sndr (stretch): model, sine near fs/8 | at least 25 dB | | | | model | model_sine |
+| logic_bench and logic_reset: failures, unknown outputs | 0 | | | | RTL in Icarus | logic |
+| flow: routed violations, setup and hold slack | 0, at least 0 ns | | | | gate netlist, stock OpenROAD flow | flow |
 
 The power splits into 4.04 mW from VDDH, 0.60 mW from VDD, 0.30 mW from VREFP and -0.03 mW from VREFN,
 which absorbs the ladder current. The dnl and inl rows are run on nominal devices, so they show only the
@@ -57,6 +63,15 @@ configurations (`signoff/ladder.toml`, `signoff/slice.toml`, `signoff/slice_pair
 all eight mismatch instances (`doc/corners.rst`), and each block's shortest testbench runs at seven
 crossings of the corners (`make crossings`, `doc/crossings.rst`).
 
+The noise row is an estimate from .noise at tt, because ngspice has no periodic noise analysis. Its figure
+is from `signoff sim signoff/goda.toml noise --corner tt`: 342 uV from the slice at the mid tap (preamplifier,
+loads and ladder tap, referred to the input by its gain of 3.15) and 92 uV from the hold node in track, whose
+0.75 pF alone would give a kT/C of 74 uV. The model, yield, logic and flow rows are empty because their
+testbenches were not in the sign-off run above. At 250 MS/s and tt, D moves 0.11 ns to 0.14 ns after DCLK
+rises and VALID 0.14 ns after it (`signoff sim signoff/goda.toml converter_fast --corner tt`, extracted ladder
+and slices). `make datasheet` writes `doc/datasheet.rst` and its plots from the last sign-off run, with the
+timing at every corner, the power by rail, the noise, the yield and the areas of the drawn cells.
+
 The rows that are not met, and the parts that are not built yet, are listed in `signoff/pending`, which
 CI prints. Two block budgets of the plan are missed: the preamplifier gain at every corner (3.69 at ss,
 -40 C, against 4 to 8) and the level shifter delay at ss, 105 C (0.55 ns against 0.5 ns).
@@ -64,8 +79,15 @@ CI prints. Two block budgets of the plan are missed: the preamplifier gain at ev
 ## Tools
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI,
-xschem, KLayout with its Python module, GNU make, Python 3 with NumPy and pytest, and `signoff`, the tested sign-off command of this
-machine. `signoff run signoff/goda.toml` judges the design against the rows of the specification. Its last
+xschem, KLayout with its Python module, GNU make, Python 3.11 with NumPy, pytest and Matplotlib, and `signoff`,
+the tested sign-off command of this machine. The Python packages are installed, and the tests run, by
+
+```
+python3 -m pip install numpy pytest klayout matplotlib
+make test
+```
+
+`signoff run signoff/goda.toml` judges the design against the rows of the specification. Its last
 line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list.
 
@@ -77,6 +99,7 @@ make corners      # the whole converter at tt, ss and ff: codes and wrong codes 
 make mc SEED=7    # the whole converter with mismatch, eight instances drawn from SEED
 make crossings    # each block's shortest testbench at the crossings of the corners
 make test         # the tests of the measurement scripts
+make datasheet    # doc/datasheet.rst and doc/plots from the last sign-off run in build/signoff/goda
 ```
 
 `make layout` draws the ladder, the slice and the two-slice cell into `build/layout`, and `make pex`
@@ -97,7 +120,7 @@ pending list.
 | design | xschem leaf cells, and the hand-written SPICE of slice, coder and the top level goda |
 | layout | the KLayout script that draws the ladder, the slice and the two-slice cell |
 | benches | ngspice testbenches, with the generators of the longer stimuli, and the configurations of the crossings and the mismatch set |
-| tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, wrong codes, power, and the summaries of run sets |
+| tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, SNDR from a sine fit, wrong codes, pin timing, power, the summaries of run sets, the datasheet and its plots |
 | tests | pytest tests of the measurements, their input cases, and the planted faults |
 | signoff | the sign-off configurations of the converter and of the drawn cells, the locked limits and the pending list |
-| doc | design review, layout notes, failure notes, CPU times, and the records of the crossings, corner and mismatch runs |
+| doc | design review, layout notes, failure notes, CPU times, the records of the crossings, corner and mismatch runs, and the plots of the datasheet |
