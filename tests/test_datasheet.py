@@ -47,7 +47,8 @@ PRINTED = {
                                             "power_vrefn_mw": -0.030243, "power_mw": 4.90771}},
     ("noise", "run.log"): {"tt": {"slice_gain": 3.1485, "slice_noise_uv": 342.29, "hold_noise_uv": 91.932,
                                   "hold_cap_pf": 0.75461, "hold_ktc_uv": 74.105, "input_noise_uv": 354.42}},
-    ("model", "command.log"): {"tt": {"transition_error_lsb": 0.081, "aperture_ps": 252.0}},
+    ("model", "command.log"): {"tt": {"transition_error_lsb": 0.081, "worst_transition": 9, "aperture_ps": 252.0,
+                                      "aperture_spread_ps": 31.0, "pedestal_mv": -1.2, "cpu_s": 610.0}},
     ("yield", "command.log"): {"ss_sample_1": {"yield_pct": 99.7, "offset_sigma_mv": 2.61, "worst_dnl_lsb": 0.62},
                                "ss_sample_2": {"yield_pct": 99.9, "offset_sigma_mv": 2.55, "worst_dnl_lsb": 0.58}},
 }
@@ -108,7 +109,7 @@ def entries(text, label):
 def test_complete_run_gives_every_section(tmp_path, capsys):
     status, text, error = generate(tmp_path, build(tmp_path), capsys)
     assert status == 0, error
-    for heading in ("Pins", "Characteristics", "Timing", "Power", "Noise", "Yield and mismatch", "Output logic",
+    for heading in ("Pins", "Characteristics", "Timing", "Model", "Power", "Noise", "Yield and mismatch", "Output logic",
                     "Layout", "Stability and start-up", "Plots"):
         assert f"\n{heading}\n{'-' * len(heading)}\n" in text
     words = " ".join(text.split())
@@ -132,7 +133,10 @@ def test_timing_power_noise_and_area(tmp_path, capsys):
     _, text, _ = generate(tmp_path, build(tmp_path), capsys)
     assert entries(text, "D after DCLK rises, latest") == ["0.143", "0.231", "0.101", "ns"]
     assert entries(text, "Hold instant to the last move of its code on D") == ["5.43", "5.61", "5.31", "ns"]
-    assert "aperture delay of 252 ps at tt" in " ".join(text.split())
+    assert "aperture delay of 252 ps at tt, which moves by 31 ps" in " ".join(text.split())
+    assert entries(text, "``worst_transition``") == ["9"]
+    assert entries(text, "``pedestal_mv``") == ["-1.20"]
+    assert "``cpu_s``" not in text
     assert entries(text, "VDDH, front end") == ["4.04"]
     assert entries(text, "VREFN, ladder bottom") == ["-0.030"]
     assert entries(text, "All four sources") == ["4.91"]
@@ -158,7 +162,7 @@ def test_missed_limit_is_not_met_in_either_order(tmp_path, capsys):
 
 def test_missing_figures_are_named(tmp_path, capsys):
     printed = dict(PRINTED)
-    printed[("model", "command.log")] = {"tt": {"transition_error_lsb": 0.081}}
+    printed[("model", "command.log")] = {"tt": {"transition_error_lsb": 0.081, "aperture_spread_ps": 31.0}}
     rows = {name: value for name, value in ROWS.items() if name != "sndr"}
     run = build(tmp_path, rows, printed)
     status, text, error = generate(tmp_path, run, capsys)

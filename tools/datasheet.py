@@ -173,6 +173,15 @@ class Run:
             self.lack(f"{bench}.{name} at {corner}: not printed in {folder.relative_to(self.folder)}")
         return value
 
+    def names(self, folder, first=(), skip=("cpu_s",)):
+        """The names printed as name = number in a run folder, first ones leading."""
+        found = list(first)
+        for log in ("run.log", "post.log", "command.log"):
+            if (folder / log).is_file():
+                found += [match.group(1) for match in map(FIGURE_LINE.match, (folder / log).read_text(errors="replace").splitlines())
+                          if match and match.group(1) not in found and match.group(1) not in skip]
+        return found
+
     def source(self, bench, corner):
         """What the bench simulated at the corner: extracted cells, schematic, or the model."""
         if bench in MODEL_BENCHES:
@@ -334,10 +343,24 @@ def write(run, plots):
         "output and 50 fF on DCLK. A delay is taken from the DCLK rise nearest to each move."))
     add(corner_table(run, "converter", TIMING, "ns"))
     aperture = run.figure("model", "aperture_ps", "tt")
-    if aperture is not None:
+    spread = run.figure("model", "aperture_spread_ps", "tt")
+    if aperture is not None and spread is not None:
         add(para(f"The held value follows the input with an effective aperture delay of {number(aperture)} ps at tt, "
-            "measured by the parameter run of the model bench (``model``, schematic track and hold with 15 "
-            "preamplifiers and a 50 ohm source). The model delays its input by the same amount."))
+                 f"which moves by {number(spread)} ps over the input range. Both are measured by the parameter run of "
+                 "the model bench (``model``, schematic track and hold with 15 preamplifiers and a 50 ohm source), and "
+                 "the model delays its input by the same amount."))
+
+    add("Model\n-----\n")
+    add(para("The real-number model in SystemVerilog takes its parameters from block runs at the same corner: the "
+             "tap voltages of the extracted ladder, the offset and decision delay of the extracted slice, and the hold "
+             "pedestal and aperture delay of the schematic track and hold. The model bench compares its 15 transitions "
+             "with those of the whole converter on transistors (``model`` at tt), and prints the parameters below "
+             "beside the comparison."))
+    folders = run.run_folders("model", "tt")
+    if folders:
+        names = run.names(folders[0], ["transition_error_lsb"])
+        add(table(["Figure", "tt"], [[f"``{name}``", "" if value is None else number(value)] for name, value in
+                                     ((name, run.printed(folders[0], "model", name, "tt")) for name in names)], [30, 10]))
 
     add("Power\n-----\n")
     add(para("Each source counts as its voltage times its current, with its sign, averaged over whole periods while "
@@ -369,10 +392,7 @@ def write(run, plots):
         run.lack("yield: no run folder spec/yield/ss*")
     names = list(YIELD)
     for folder in samples:
-        for log in ("command.log", "run.log", "post.log"):
-            if (folder / log).is_file():
-                names += [match.group(1) for match in map(FIGURE_LINE.match, (folder / log).read_text(errors="replace").splitlines())
-                          if match and match.group(1) not in names]
+        names = run.names(folder, names)
     add(table(["Figure", *[folder.name.replace("_", " ") for folder in samples]],
               [[f"``{name}``", *["" if value is None else number(value) for value in
                                  (run.printed(folder, "yield", name, folder.name) for folder in samples)]] for name in names]))
