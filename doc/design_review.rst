@@ -153,10 +153,11 @@ that reading and was fixed in the first cut.
      - The DNL tool refused a missing code instead of reporting DNL -1, so a model instance with a
        missing code would stop the yield count instead of counting as a failure.
      - serious
-     - Coinciding transitions are to give DNL -1 at that code, and a transfer that is not monotonic
-       is to be reported as such.
-     - Planned with the yield testbench: the tool's own tests with a missing code and a ramp that is
-       not monotonic. The tool still refuses such a ramp today.
+     - Coinciding transitions give DNL -1 at that code, a later transition below an earlier one
+       gives DNL below -1, and the tools say which code is missing or where the transfer is not
+       monotonic while still printing the figures. Swapped references still fail.
+     - The tests of ``tools/adc.py``, ``tools/linearity.py`` and ``tools/transfer.py``, with the
+       ramps ``tests/cases/ramp_missing_code.csv`` and ``tests/cases/ramp_widened_code.csv``.
    * - 16
      - With extraction about 40 % slower, the CI run comes near its 30 minute aim.
      - minor
