@@ -22,7 +22,7 @@ of wall time, with every core busy. Run alone beside four other ngspice processe
 signoff/goda.toml converter --corner ss`` took 652 s of wall time. transfer_dc takes 115 s of ngspice CPU
 at tt on the extracted slices (``signoff sim signoff/goda.toml transfer_dc --corner tt``), against the
 1 min budget, because the 15 SR latches and their extracted wiring are now in the sweep. The noise
-testbench takes 30 s of ngspice CPU at tt (``/usr/bin/time`` around ``ngspice -b run.sp`` in the run folder of
+testbench takes 51 s of ngspice CPU at tt (``/usr/bin/time`` around ``ngspice -b run.sp`` in the run folder of
 ``signoff sim signoff/goda.toml noise --corner tt``).
 
 ``make typ`` splits its ramp of 136 conversions into eight pieces of 17, each run with two conversions
