@@ -8,7 +8,9 @@ goda input-referred noise, a slice at the mid tap and the track switch on the ho
 .include ../build/netlist/sample_hold.spice
 .include ../design/slice.spice
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
-* the sparse solver stays: KLU gives wrong .noise results
+* ngspice has no periodic noise analysis, so these figures are an estimate from .noise with the latches in
+* reset. KLU breaks .noise, so the sparse solver stays. The kit's rppd makes its thermal noise here: 32 squares
+* gave 11.7 nV/rtHz at 27 C, as a plain 8.3 kohm resistor does.
 .options method=gear reltol=1e-4
 
 * supplies and references
