@@ -407,9 +407,10 @@ def write(run, plots):
     areas = {cell: run.area(cell) for cell in DRAWN}
     core = None if areas["ladder"] is None or areas["slice"] is None else areas["ladder"] + 15 * areas["slice"]
     add(para("The ladder and the slice are drawn with the kit's PCells and extracted with their wiring capacitance. "
-        "The two-slice cell, at the slice pitch, serves DRC, LVS and the latch-up rule. The areas are those of "
-        "the drawn cells' own sign-off configurations (``signoff/ladder.toml``, ``signoff/slice.toml``, "
-        "``signoff/slice_pair.toml``). The other blocks are not drawn yet."))
+        "The two-slice cell, at the slice pitch, serves DRC, LVS and the latch-up rule. The areas come from the "
+        "runs of ``signoff run`` on the drawn cells' own configurations (``signoff/ladder.toml``, "
+        "``signoff/slice.toml``, ``signoff/slice_pair.toml``), whose reports lie in " + str(run.cells) + ". "
+        "The other blocks are not drawn yet."))
     add(table(["Cell", "Area (um2)"], [[cell, "" if area is None else number(area)] for cell, area in areas.items()]
               + [["ladder and 15 slices", "" if core is None else number(core)]], [30, 12]))
 
