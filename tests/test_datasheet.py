@@ -216,3 +216,4 @@ def test_numbers_keep_three_figures():
     assert datasheet.number(25.34) == "25.3"
     assert datasheet.number(354.42) == "354"
     assert datasheet.number(-0.030243) == "-0.030"
+    assert datasheet.number(float("inf")) == "inf"

@@ -74,8 +74,8 @@ class Missing(Exception):
 
 def number(value):
     value = float(value)
-    if value != value:
-        return "nan"
+    if value != value or abs(value) == float("inf"):
+        return str(value)
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
     size = abs(value)
