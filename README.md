@@ -67,9 +67,10 @@ The noise row is an estimate from .noise at tt, because ngspice has no periodic 
 is from `signoff sim signoff/goda.toml noise --corner tt`: 342 uV from the slice at the mid tap (preamplifier,
 loads and ladder tap, referred to the input by its gain of 3.15) and 92 uV from the hold node in track, whose
 0.75 pF alone would give a kT/C of 74 uV. The model, yield, logic and flow rows are empty because their
-testbenches were not in the sign-off run above. At 250 MS/s and tt, D moves 0.11 ns to 0.14 ns after DCLK
-rises and VALID 0.14 ns after it (`signoff sim signoff/goda.toml converter_fast --corner tt`, extracted ladder
-and slices). `make datasheet` writes `doc/datasheet.rst` and its plots from the last sign-off run, with the
+testbenches were not in the sign-off run above. At 200 MS/s and tt, D moves 0.11 ns to 0.14 ns after DCLK
+rises and VALID 0.14 ns after it, and the code of a sample is complete on D 5.45 ns after its hold instant
+(`signoff sim signoff/goda.toml converter --corner tt`, extracted ladder and slices). At 250 MS/s the pin
+delays are the same within 1 ps (`converter_fast`, tt). `make datasheet` writes `doc/datasheet.rst` and its plots from the last sign-off run, with the
 timing at every corner, the power by rail, the noise, the yield and the areas of the drawn cells.
 
 The rows that are not met, and the parts that are not built yet, are listed in `signoff/pending`, which
