@@ -20,8 +20,10 @@ CORNERS_RUN := signoff sim signoff/goda.toml converter --corner tt,ss,ff -j 3 --
 MC_RUN := signoff sim benches/mc.toml converter --samples 8 --seed $(SEED) -j $(JOBS) --out build/mc/runs
 CORNER ?= tt
 MODEL_RUN := signoff sim signoff/goda.toml model_sine --corner $(CORNER) --out build/model/runs
+SIGNOFF_DIR ?= build/signoff/goda
+CELLS_DIR ?= build/signoff
 
-.PHONY: netlist layout pex sim typ crossings corners mc model test signoff clean python-packages
+.PHONY: netlist layout pex sim typ crossings corners mc model test signoff datasheet clean python-packages
 
 netlist: $(NETLISTS) build/spiceinit/.spiceinit
 
@@ -54,7 +56,7 @@ typ: pex python-packages
 	@echo "codes in $(RUN)/typ/codes.csv"
 
 python-packages:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 # drawn cells, from the kit's PCells
 layout: $(LAYOUTS)
@@ -107,6 +109,12 @@ clean:
 
 test: python-packages
 	$(PYTHON) -m pytest -q tests
+
+# the datasheet and its plots from the last sign-off run; both steps run, so every gap is listed
+datasheet: python-packages layout
+	$(PYTHON) tools/plots.py $(SIGNOFF_DIR) --layout build/layout --out doc/plots; status=$$?; \
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_DIR) --cells $(CELLS_DIR) --plots doc/plots --out doc/datasheet.rst || status=1; \
+	exit $$status
 
 signoff: netlist
 	signoff run signoff/goda.toml -j $$(nproc)

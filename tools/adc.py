@@ -161,6 +161,42 @@ def b_margins(waves, vdd):
     return min(hold), min(setup)
 
 
+def output_delays(waves, vdd, clock, output):
+    """Delays in s from each rise of clock to the moves of output that follow it, each move taken against the
+    nearest clock rise, so an output that moves just before its clock gives a negative delay."""
+    time = column(waves, "time")
+    clocks = crossings(time, column(waves, clock), vdd / 2, "rise")
+    moves = np.sort(np.concatenate([crossings(time, column(waves, output), vdd / 2, edge) for edge in ("rise", "fall")]))
+    if len(clocks) < 2:
+        raise MeasurementError(f"{clock} rose fewer than twice")
+    if not len(moves):
+        raise MeasurementError(f"{output} never moved")
+    nearest = clocks[np.argmin(np.abs(moves[:, None] - clocks[None, :]), axis=1)]
+    return moves - nearest
+
+
+def pin_timing(waves, vdd):
+    """(latest, earliest) move of D0 .. D3 after DCLK rises, and the rise of VALID after it, in s."""
+    delays = np.concatenate([output_delays(waves, vdd, "dclk", f"d{bit}") for bit in range(BITS)])
+    valid = output_delays(waves, vdd, "dclk", "valid")
+    return float(np.max(delays)), float(np.min(delays)), float(np.max(valid))
+
+
+def code_latency(waves, vdd, records, latency=1):
+    """Longest time in s from a hold instant to the DCLK rise after which its code stands on D."""
+    time = column(waves, "time")
+    clocks = crossings(time, column(waves, "rclk"), vdd / 2, "rise")
+    data_clocks = crossings(time, column(waves, "dclk"), vdd / 2, "rise")
+    if not len(records) or not len(data_clocks):
+        raise MeasurementError("no conversion reached D, or DCLK never rose")
+    delays = []
+    for record in records:
+        hold = record["hold_ns"] * 1e-9
+        register = clocks[clocks > hold][latency]
+        delays.append(data_clocks[np.argmin(np.abs(data_clocks - register))] - hold)
+    return float(np.max(delays))
+
+
 # linearity
 
 def transitions_from_codes(records):
@@ -179,13 +215,19 @@ def transitions_from_codes(records):
 
 
 def linearity(transitions, vrefn=VREFN, vrefp=VREFP):
-    """(DNL, INL) in LSB from the 15 transitions, against the endpoint line through the first and last."""
+    """(DNL, INL) in LSB from the 15 transitions, against the endpoint line through the first and last.
+
+    A missing code (two coinciding transitions) has DNL -1, and a later transition below an earlier one gives
+    DNL below -1, so both count as failures without stopping a yield count.
+    """
     transitions = np.asarray(transitions, dtype=float)
     if transitions.shape != (CODES - 1,):
         raise MeasurementError(f"needs {CODES - 1} transitions, got {transitions.size}")
+    if not np.all(np.isfinite(transitions)):
+        raise MeasurementError("a transition is not a finite number")
     step = lsb(vrefn, vrefp)
-    if np.any(np.diff(transitions) <= 0):
-        raise MeasurementError("the transitions do not rise with the code: a code is missing, or the input or references are swapped")
+    if transitions[-1] <= transitions[0]:
+        raise MeasurementError("the transitions do not rise from the first to the last: the input or the references are swapped")
     if transitions[0] < vrefn - step or transitions[-1] > vrefp + step:
         raise MeasurementError(f"the transitions run from {transitions[0]:.4g} V to {transitions[-1]:.4g} V, outside the references")
     endpoint = (transitions[-1] - transitions[0]) / (CODES - 2)
@@ -194,10 +236,122 @@ def linearity(transitions, vrefn=VREFN, vrefp=VREFP):
     return dnl, inl
 
 
+def missing_codes(transitions):
+    """Codes 1 .. 14 whose two transitions coincide."""
+    return [int(k) + 1 for k in np.flatnonzero(np.diff(np.asarray(transitions, dtype=float)) == 0)]
+
+
+def reversed_transitions(transitions):
+    """Transitions k + 1 that lie below transition k, as (k, k + 1) pairs."""
+    return [(int(k) + 1, int(k) + 2) for k in np.flatnonzero(np.diff(np.asarray(transitions, dtype=float)) < 0)]
+
+
+def falling_codes(records):
+    """Steps of a rising ramp at which the code falls, as (level in V, code before, code after)."""
+    ordered = sorted(records, key=lambda record: record["vin_v"])
+    return [(after["vin_v"], before["code"], after["code"])
+            for before, after in zip(ordered, ordered[1:]) if after["code"] < before["code"]]
+
+
+def transfer_notes(transitions, records=()):
+    """Plain sentences on the missing codes and the monotonicity of a transfer, none when it is clean."""
+    notes = [f"code {code} is missing: transitions {code} and {code + 1} coincide" for code in missing_codes(transitions)]
+    notes += [f"the transfer is not monotonic: transition {upper} lies below transition {lower}"
+              for lower, upper in reversed_transitions(transitions)]
+    notes += [f"the transfer is not monotonic: the code falls from {before} to {after} at {level:.4g} V"
+              for level, before, after in falling_codes(records)]
+    return notes
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = np.asarray(values, dtype=float)
     return float(values[np.argmax(np.abs(values))])
+
+
+# sine records
+
+def read_sample_codes(path):
+    """(sample, code) arrays of a CSV with columns sample and code, in sample order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such codes file")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or not {"sample", "code"} <= set(rows[0]):
+        raise MeasurementError(f"{path}: needs a header with sample and code, and at least one row")
+    try:
+        pairs = sorted((int(row["sample"]), int(row["code"])) for row in rows)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{path}: a row is garbled ({error})") from None
+    samples = np.array([pair[0] for pair in pairs])
+    codes = np.array([pair[1] for pair in pairs])
+    if np.any(np.diff(samples) == 0):
+        raise MeasurementError(f"{path}: sample {samples[np.flatnonzero(np.diff(samples) == 0)[0]]} appears twice")
+    if np.any((codes < 0) | (codes >= CODES)):
+        raise MeasurementError(f"{path}: a code lies outside 0 to {CODES - 1}")
+    return samples, codes
+
+
+def code_volts(codes, vrefn=VREFN, vrefp=VREFP):
+    """Each code as the voltage at the middle of its step."""
+    return vrefn + (np.asarray(codes, dtype=float) + 0.5) * lsb(vrefn, vrefp)
+
+
+def sine_fit(samples, values, fs, fin, iterations=50):
+    """Four-parameter fit of values[i] = amplitude cos(2 pi f samples[i] / fs + phase) + offset.
+
+    A three-parameter fit at fin starts the search for the frequency. The fit fails when fin explains less
+    than half of the record, or when the frequency moves by more than one bin of the record.
+    """
+    samples = np.asarray(samples, dtype=float)
+    values = np.asarray(values, dtype=float)
+    count = len(values)
+    if count < 16 or len(samples) != count:
+        raise MeasurementError(f"a sine fit needs at least 16 samples, got {count}")
+    if not 0 < fin < fs / 2:
+        raise MeasurementError(f"the input frequency {fin:g} Hz must lie between 0 and fs/2 ({fs / 2:g} Hz)")
+    span = samples[-1] - samples[0] + 1
+    if fin * span / fs < 1:
+        raise MeasurementError(f"the record of {span:g} samples holds less than one period of {fin:g} Hz")
+    variance = float(np.var(values))
+    if variance == 0:
+        raise MeasurementError("the record holds one code only, so no sine can be fitted")
+
+    omega = 2 * np.pi * fin / fs
+    basis = np.column_stack([np.cos(omega * samples), np.sin(omega * samples), np.ones(count)])
+    (a, b, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    if 0.5 * (a * a + b * b) < 0.5 * variance:
+        raise MeasurementError(f"the record holds no sine at {fin:g} Hz with fs {fs:g} Hz; check the frequencies")
+
+    for _ in range(iterations):
+        phase = omega * samples
+        basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(count),
+                                 samples * (b * np.cos(phase) - a * np.sin(phase))])
+        (a, b, offset, change), *_ = np.linalg.lstsq(basis, values, rcond=None)
+        omega += change
+        if abs(change) < 1e-12:
+            break
+    else:
+        raise MeasurementError(f"the sine fit did not converge in {iterations} iterations")
+
+    frequency = omega * fs / (2 * np.pi)
+    if abs(frequency - fin) > fs / span:
+        raise MeasurementError(f"the record's sine lies at {frequency:g} Hz, not at the given {fin:g} Hz; check the frequencies")
+    phase = omega * samples
+    fitted = a * np.cos(phase) + b * np.sin(phase) + offset
+    return {"amplitude": float(np.hypot(a, b)), "phase": float(np.arctan2(-b, a)), "offset": float(offset),
+            "frequency": float(frequency), "residual": values - fitted}
+
+
+def sndr(samples, codes, fs, fin, vrefn=VREFN, vrefp=VREFP):
+    """(SNDR in dB, ENOB, fit) of a codes record, against a four-parameter sine fit of the mid-code voltages."""
+    fit = sine_fit(samples, code_volts(codes, vrefn, vrefp), fs, fin)
+    error = float(np.sqrt(np.mean(fit["residual"] ** 2)))
+    if error == 0:
+        raise MeasurementError("the codes fit the sine exactly, which no quantised record does")
+    ratio = 20 * math.log10(fit["amplitude"] / math.sqrt(2) / error)
+    return ratio, (ratio - 1.76) / 6.02, fit
 
 
 # power
