@@ -49,8 +49,8 @@ PRINTED = {
                                   "hold_cap_pf": 0.75461, "hold_ktc_uv": 74.105, "input_noise_uv": 354.42}},
     ("model", "command.log"): {"tt": {"transition_error_lsb": 0.081, "worst_transition": 9, "aperture_ps": 252.0,
                                       "aperture_spread_ps": 31.0, "pedestal_mv": -1.2, "cpu_s": 610.0}},
-    ("yield", "command.log"): {"ss_sample_1": {"yield_pct": 99.7, "offset_sigma_mv": 2.61, "worst_dnl_lsb": 0.62},
-                               "ss_sample_2": {"yield_pct": 99.9, "offset_sigma_mv": 2.55, "worst_dnl_lsb": 0.58}},
+    ("yield", "command.log"): {"ss_sample_1": {"yield_pct": 99.7, "offset_sigma_mv": 2.61, "segment_sigma_pct": 0.48, "worst_dnl_lsb": 0.62},
+                               "ss_sample_2": {"yield_pct": 99.9, "offset_sigma_mv": 2.55, "segment_sigma_pct": 0.49, "worst_dnl_lsb": 0.58}},
 }
 AREAS = {"ladder": 33582.0, "slice": 2066.0, "slice_pair": 4132.0}
 
