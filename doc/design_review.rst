@@ -110,8 +110,9 @@ that reading and was fixed in the first cut.
      - serious
      - The patch lengthens the segment in the schematic generator and the layout script alike, and
        its build draws the layout again, so sign-off extracts the patched ladder.
-     - Fault ``ladder_segment`` fails row ``dnl``. Its second entry, on row ``yield``, is planned
-       with the yield testbench.
+     - Fault ``ladder_segment`` fails row ``dnl``, and its second entry ``ladder_segment_yield``
+       fails row ``yield`` (92.2 % and 93.9 % in a patched copy, ``signoff sim signoff/goda.toml
+       yield --corner ss --samples 2``, extracted ladder and slices).
    * - 11
      - Resampling 30 measured offsets bounds every offset difference by their range. At a true sigma
        of 6.5 mV the yield is 96.9 %, yet resampling passed 61 % of 200 trial seeds, and two samples
@@ -121,8 +122,8 @@ that reading and was fixed in the first cut.
        the mean and sigma of the offsets and the segment errors, draws 1000 model instances from a
        generator seeded by SIGNOFF_SEED, and prints the fitted sigmas and the worst abs(DNL) beside
        the yield.
-     - Row ``yield`` at ss with two samples, planned with the real-number model. It stands on the
-       pending list until then.
+     - Row ``yield`` at ss with two samples (``benches/yield.py``). The samples print offset sigmas
+       of 2.39 mV and 2.77 mV and worst abs(DNL) of 0.24 and 0.31 LSB beside a yield of 100 %.
    * - 12
      - At ff, -40 C, 1.32 V and 3.6 V, EVAL rose 0.277 ns after LATB against the 0.3 ns row, and B
        moved about 0.11 ns sooner after RCLK than at ff, 105 C, the fast library's temperature.
