@@ -130,9 +130,10 @@ def test_bisection_refuses_a_transition_outside_its_bracket():
 
 def converter_waves(codes):
     start, period = model_params.START, model_params.PERIOD
-    time = np.arange(0, start + (len(codes) + 1) * period, 5e-12)
-    holds = [start + n * period + period / 2 + HOLD_DELAY for n in range(len(codes))]
+    time = np.arange(0, start + (len(codes) + 0.7) * period, 5e-12)
+    holds = [start + n * period + period / 2 + HOLD_DELAY for n in range(len(codes) + 1)]
     waves = {"time": time, "v(xgoda.trkh)": 3.3 - sum(step(time, hold, 3.3) - step(time, hold + 2.4e-9, 3.3) for hold in holds)}
+    holds = holds[:-1]
     for bit in range(4):
         # B of sample n is valid from 3.2 ns after its hold instant to 0.9 ns after the next
         waves[f"v(xgoda.b{bit})"] = sum(step(time, hold + 3.2e-9, 1.2) - step(time, hold + period + 0.9e-9, 1.2)

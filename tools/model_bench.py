@@ -89,7 +89,7 @@ def converter_deck(corner, levels):
         begin = model_params.START + n * model_params.PERIOD
         points += [f"{begin:.5e} {before:.7f}", f"{begin + 50e-12:.5e} {level:.7f}"]
         before = level
-    stop = model_params.START + len(levels) * model_params.PERIOD + 1e-9
+    stop = model_params.START + (len(levels) + 0.7) * model_params.PERIOD
     bits = " ".join(f"v(xgoda.b{bit})" for bit in range(4))
     return f"""model agreement: whole converter, one bisection step
 {corner.includes(stdcells=True)}
@@ -113,12 +113,16 @@ wrdata converter.txt v(vsrc) v(xgoda.trkh) {bits}
 
 
 def codes_from_waves(waves, count, vdd):
-    """The code of each of count levels, read from B 0.2 ns before the next hold instant, while EVAL is high."""
+    """The code of each of count levels, read from B 0.2 ns before the next hold instant, while EVAL is high.
+
+    The run holds once more after the last level, so that its code is read from a settled ROM.
+    """
     time = adc.column(waves, "time")
     trkh = adc.column(waves, "v(xgoda.trkh)")
     holds = adc.crossings(time, trkh, adc.midpoint(trkh), "fall")
-    if len(holds) != count:
-        raise adc.MeasurementError(f"{len(holds)} hold instants for {count} levels")
+    if len(holds) != count + 1:
+        raise adc.MeasurementError(f"{len(holds)} hold instants for {count} levels and the one after")
+    holds = holds[:count]
     read = holds + model_params.PERIOD - 0.2e-9
     if read[-1] > time[-1]:
         raise adc.MeasurementError("the run ends before the last code")

@@ -1,0 +1,169 @@
+Real-number model
+=================
+
+``model/goda_model.sv`` is an event-driven model of the whole converter in SystemVerilog with real
+numbers. It runs in Icarus Verilog (``iverilog -g2012``) and takes the output logic ``rtl/goda_logic.sv``
+as it is. Its parameters are measured by block runs at one corner, so the model stands for the
+transistors of that corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - VIN
+     - input real
+     - the source voltage behind the 50 ohm input resistance, in V
+   * - CLK
+     - input logic
+     - conversion clock, high tracks
+   * - RST_N
+     - input logic
+     - resets the output logic, active low
+   * - D[3:0]
+     - output logic
+     - code, from goda_logic
+   * - VALID
+     - output logic
+     - from goda_logic
+   * - DCLK
+     - output logic
+     - data clock
+
+Equations
+---------
+
+The hold instant is the fall of TRKH, a delay :math:`t_h` after CLK falls. The held value is the input
+an aperture delay :math:`t_a` before that instant, plus a pedestal that depends on the input:
+
+.. math::
+
+   V_H = V_{IN}(t) + p(V_{IN}(t)), \qquad t = t_{CLK\downarrow} + t_h - t_a
+
+The pedestal :math:`p` is interpolated linearly between measured points and held flat beyond them.
+Slice :math:`k` turns at :math:`T_k + O_k`, its tap voltage plus its input-referred offset. When LATB
+falls, each slice takes the overdrive :math:`v = V_H - T_k - O_k` and decides after
+
+.. math::
+
+   \tau(v) = \tau_i + \frac{\tau_{i+1} - \tau_i}{\ln v_{i+1} - \ln v_i} (\ln |v| - \ln v_i)
+
+between the measured points :math:`(v_i, \tau_i)` around :math:`|v|`, extended along the lowest pair
+below the smallest overdrive and held flat above the largest. This is the logarithmic law of a
+regenerative latch, so the delay grows without bound as the overdrive vanishes. C(k) takes the decision
+only if LATB is still low when it lands. Otherwise the SR latch keeps its previous output.
+
+Word line :math:`k` is C(k-1) C(k) CB(k+1), with C(0) high and C(16) low, as in the boundary gates. While
+EVAL is high every selected row discharges its bit lines, so B is the bitwise OR of the selected row
+numbers, and a discharged bit line stays low until EVAL falls and precharges it (B returns to 0). A
+bubble next to the transition therefore selects one row, and a bubble farther away merges two rows as
+the transistors do.
+
+RCLK, LATB, EVAL and DCLK follow TRKH as in clock_gen. Each edge is a measured delay after the TRKH edge
+that starts it: the hold edge for the rise of RCLK and DCLK and the fall of LATB and EVAL, the track edge
+for the others. goda_logic registers B on RCLK.
+
+Parameter file
+--------------
+
+The model reads its parameters at time 0 from the plain text file named by ``+params=FILE``. Without the
+plusarg it is ideal: the taps lie at VREFN + k LSB with VREFN 0.1 V and VREFP 1.0 V, the offsets,
+pedestal and aperture delay are zero, and the delays are those of the block runs at tt. The file holds
+one entry a line, a name and its values in V and s. A line that starts with ``#`` is a comment, and
+``end`` closes a parameter set. Entries left out keep their ideal value. An unknown name, a missing
+value, an index out of range, unsorted table points or VREFP below VREFN stop the simulation with
+``$fatal``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Values
+     - Block run
+   * - ``vrefn``, ``vrefp``
+     - reference voltages
+     - the corner
+   * - ``tap K V``
+     - tap K (1 to 15) at DC
+     - extracted ladder, operating point
+   * - ``offset K V``
+     - threshold of slice K less its tap
+     - 15 extracted slices on the extracted ladder, bisection of each hold node
+   * - ``decision V S``
+     - decision time S at overdrive V, rising overdrives, one line each
+     - the same slices, LATB fall to C at VDD/2, worst of both signs
+   * - ``pedestal V P``
+     - pedestal P at input V, rising inputs, one line each
+     - front end, held input still
+   * - ``aperture S``
+     - aperture delay
+     - front end, held input on a ramp
+   * - ``hold_delay``, ``track_delay``
+     - CLK fall to TRKH fall, CLK rise to TRKH rise
+     - front end
+   * - ``rclk_rise``, ``latb_fall``, ``eval_fall``, ``dclk_rise``
+     - delay after TRKH falls
+     - front end
+   * - ``rclk_fall``, ``latb_rise``, ``eval_rise``, ``dclk_fall``
+     - delay after TRKH rises
+     - front end
+
+Block runs
+----------
+
+``tools/model_params.py`` writes and runs the decks in the sign-off run folder, with the header and the
+netlist of the corner, so the ladder and the slices are extracted and the front end is schematic.
+
+The slices run all 15 on the taps of the ladder, each with a hold node of its own. The switch is open
+while a latch decides, so each node floats on its share of the hold capacitance (18 fF, the 0.27 pF of
+the hold node outside the preamplifier inputs over 15) and is set through 1 Mohm. The kickback of LATB
+then moves the node as it moves the shared hold node in the converter, and the tap sees its own ladder
+impedance. Eight bisection steps in a 40 mV window around each tap give the thresholds to 0.16 mV. The
+decision run gives each slice one overdrive (2 mV to 100 mV, each of both signs, the two signs on slices
+at opposite ends of the ladder) after about a full-scale sample of the opposite sign, which is stepped
+onto the node through its share capacitance.
+
+The front end is clock_gen, level_shifter, sample_hold, bias, the ladder and 15 preamplifiers, with CLK
+and VIN each through 50 ohm. Six register clock pins load RCLK, and 150 fF and 15 fF stand for the latch
+and ROM clock gates on LATB and EVAL. Ten inputs from 0.1 V to 1.0 V held still give the pedestal, and
+three levels passed at 70 mV/ns both ways (the steepest slope of a full-scale sine at fs/8) give the
+aperture delay:
+
+.. math::
+
+   t_a = \frac{V_{IN}(t_{TRKH\downarrow}) + p - V_H}{dV_{IN}/dt}
+
+The parameter file takes the mean of the six, and the model bench prints their spread.
+
+Static transitions
+------------------
+
+``model/goda_transitions.sv`` runs the model on a file of parameter sets (``+sets=FILE``, sets closed by
+``end``) and writes the 15 transitions of each set to a CSV file (``+out=FILE``, columns instance and t1
+to t15, in V). The static code can only change where the held value crosses a threshold, so the model's
+own conversion is read just above each of those 15 inputs, and transition k is the lowest input from
+which the code reaches k. A missing code gives two equal transitions. 1000 sets take about 6 s.
+
+Testbenches
+-----------
+
+``model`` (tt) runs the block runs, the model's static transitions and the whole converter on
+transistors, and prints ``transition_error_lsb``, the largest difference between the two, with the
+figures of the datasheet (``aperture_ps``, ``aperture_spread_ps``, ``pedestal_mv``, ``offset_mv``,
+``decision_ns`` at 2 mV, ``hold_delay_ns``, ``tap_error_mv``) and ``cpu_s``. The converter finds all 15
+transitions at once by bisection. Each step is one transient of a warm-up conversion at mid code 0 and
+one conversion in each bracket, rising from transition 1 to 15, and the code is read from B before the
+next hold instant. The converter returns the right code 0.3 LSB either side of every transition at every
+corner (row edge_codes), so each bracket starts 0.3 LSB either side of the ideal transition, and four
+steps leave it 0.0375 LSB wide. A transition whose steps all fall on one side fails the testbench. It
+writes ``params.txt``, ``decision.csv`` (overdrive_mv, decision_ns) and ``transitions.csv`` (k, model_v,
+transistor_v) in its run folder.
+
+``model_sine`` (every corner) runs the block runs, then the model converts a full-scale sine of 511
+cycles in 4096 samples at 200 MS/s (24.95 MHz), writes ``sine_codes.csv`` (sample, code) and prints
+``sndr_db`` from ``tools/sndr.py``. ``make model CORNER=ss`` runs it at one corner and copies the
+parameters, the model's transitions, the decision table and the codes into ``build/model``.

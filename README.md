@@ -24,9 +24,9 @@ testbench that holds them simulates the extraction for the ladder and all 15 sli
 from its schematic (xschem leaves netlisted with the kit's junction areas and estimated wire loads). The
 Source column says which. Every figure below is from the run of `signoff run signoff/goda.toml` inside
 `bash .ci/run` in a fresh clone, which leaves them in `build/signoff/goda/spec/values.csv`. The Run column
-names the testbench and the columns the corner. The real-number model is not built yet. The corners are
-tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives) and ff (1.32 V, 3.6 V, 105 C, bcs
-passives).
+names the testbench and the columns the corner. The real-number model and its runs are described in
+`doc/model.rst`. The corners are tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives) and
+ff (1.32 V, 3.6 V, 105 C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
@@ -76,6 +76,7 @@ make typ          # the whole converter at tt on a slow ramp: codes to CSV, DNL 
 make corners      # the whole converter at tt, ss and ff: codes and wrong codes to CSV
 make mc SEED=7    # the whole converter with mismatch, eight instances drawn from SEED
 make crossings    # each block's shortest testbench at the crossings of the corners
+make model        # the model's parameters from the block runs of CORNER (default tt), its transitions and a sine
 make test         # the tests of the measurement scripts
 ```
 
@@ -96,6 +97,7 @@ pending list.
 |---|---|
 | design | xschem leaf cells, and the hand-written SPICE of slice, coder and the top level goda |
 | layout | the KLayout script that draws the ladder, the slice and the two-slice cell |
+| model | the real-number SystemVerilog model of the converter and its Icarus testbenches |
 | benches | ngspice testbenches, with the generators of the longer stimuli, and the configurations of the crossings and the mismatch set |
 | tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, wrong codes, power, and the summaries of run sets |
 | tests | pytest tests of the measurements, their input cases, and the planted faults |
