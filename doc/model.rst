@@ -119,13 +119,14 @@ Block runs
 netlist of the corner, so the ladder and the slices are extracted and the front end is schematic.
 
 The slices run all 15 on the taps of the ladder, each with a hold node of its own. The switch is open
-while a latch decides, so each node floats on its share of the hold capacitance (18 fF, the 0.27 pF of
-the hold node outside the preamplifier inputs over 15) and is set through 1 Mohm. The kickback of LATB
-then moves the node as it moves the shared hold node in the converter, and the tap sees its own ladder
-impedance. Eight bisection steps in a 40 mV window around each tap give the thresholds to 0.16 mV. The
-decision run gives each slice one overdrive (2 mV to 100 mV, each of both signs, the two signs on slices
-at opposite ends of the ladder) after about a full-scale sample of the opposite sign, which is stepped
-onto the node through its share capacitance.
+while a latch decides, so each node floats on the hold capacitance less its own preamplifier input
+(670 fF) and is set through 1 Mohm. The kickback of LATB then moves the node by the slice's own kick over
+the whole hold node, and the tap sees its own ladder impedance. On the shared hold node of the converter
+the kicks of the other 14 slices cancel, which the agreement below shows. Eight bisection steps in a
+40 mV window around each tap give the thresholds to 0.16 mV. The decision run gives each slice one
+overdrive (2 mV to 100 mV, each of both signs, the two signs on slices at opposite ends of the ladder)
+after about a full-scale sample of the opposite sign, which is stepped onto the node through the hold
+capacitance.
 
 The front end is clock_gen, level_shifter, sample_hold, bias, the ladder and 15 preamplifiers, with CLK
 and VIN each through 50 ohm. Six register clock pins load RCLK, and 150 fF and 15 fF stand for the latch

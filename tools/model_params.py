@@ -19,8 +19,9 @@ PERIOD = 5e-9
 START = 2e-9
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# hold node less the 15 preamplifier inputs (0.27 pF of 0.7 pF), as each slice's share
-HOLD_SHARE = "18f"
+# The hold node less the slice's own preamplifier input. Each slice's hold node floats on all of it,
+# because on the shared node the kickback of the other 14 slices cancels (Real-number model, Agreement).
+HOLD_NODE = "670f"
 
 OFFSET_WINDOW = 0.02
 OFFSET_STEPS = 8
@@ -118,9 +119,9 @@ def measure_taps(corner):
 def slices_deck(corner, title, levels, steps, analysis, control):
     """The 15 slices on their ladder taps, each with a hold node of its own.
 
-    The switch is open while a latch decides, so each hold node floats on its share of the hold
-    capacitance and takes the kickback as in the converter. It is set to its level through 1 Mohm, and
-    steps[k] moves it through the share capacitance, whose other end sits on the source vstepK.
+    The switch is open while a latch decides, so each hold node floats on the hold capacitance and takes
+    its own kickback as in the converter. It is set to its level through 1 Mohm, and steps[k] moves it
+    through the hold capacitance, whose other end sits on the source vstepK.
     """
     taps = " ".join(f"t{k}" for k in range(1, SLICES + 1))
     lines = [f"model parameters: {title}", corner.includes(), ".options klu",
@@ -128,7 +129,7 @@ def slices_deck(corner, title, levels, steps, analysis, control):
              "ibias ibias 0 10u", "xbias ibias vb vddh 0 bias", f"xladder vrefp vrefn {taps} 0 ladder", ""]
     for k in range(1, SLICES + 1):
         lines += [f"vvh{k} sh{k} 0 dc {levels[k - 1]:.7f}", f"rvh{k} sh{k} vh{k} 1meg",
-                  f"vstep{k} st{k} 0 {steps.get(k, 'dc 0')}", f"xshare{k} vh{k} st{k} cparasitic C={HOLD_SHARE}",
+                  f"vstep{k} st{k} 0 {steps.get(k, 'dc 0')}", f"xhold{k} vh{k} st{k} cparasitic C={HOLD_NODE}",
                   f"xslice{k} vh{k} t{k} vb latb c{k} cb{k} vddh vdd 0 slice"]
     lines += ["", analysis, "", ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -169,13 +170,13 @@ def decision_plan():
     return rising + [(2e-3, -1)] + falling
 
 
-# share of the hold capacitance over the whole hold node of one slice, with its preamplifier input
-STEP_SHARE = 0.38
+# hold capacitance over the hold node with the preamplifier input, the share of a step that reaches it
+STEP_SHARE = 0.96
 
 
 def decision_deck(corner, thresholds):
     """About a full-scale sample of the opposite sign, then the threshold plus the overdrive, LATB falling
-    0.45 ns after each hold instant at 2.5 ns and 7.5 ns. The first sample is a step through the share
+    0.45 ns after each hold instant at 2.5 ns and 7.5 ns. The first sample is a step through the hold
     capacitance, which returns exactly, so the second level is set by the DC source alone."""
     levels, steps = [], {}
     for k, (overdrive, sign) in enumerate(decision_plan(), start=1):

@@ -8,7 +8,8 @@ LATB kicks the hold node as well as the tap, and the slices turned 3.2 mV to 3.7
 A driven node does not move, so its threshold lay about 3.4 mV higher and +2 mV over the floating
 threshold was a wrong side. The decision run now sets each node through 1 Mohm like the bisection run,
 and the full-scale sample before is a step through the share capacitance that returns exactly. Every
-slice then decided, 0.57 ns at 2 mV.
+slice then decided, 0.57 ns at 2 mV. The share was later widened to the whole hold node (Real-number
+model, Agreement), and the decision run keeps the same floating node as the bisection run.
 
 The same runs took 11 s a bisection step. The KLU solver and a 50 ps output step brought that to 5.5 s,
 and a 20 ps output step took the front-end run from 106 s to 61 s, with pedestals within 0.03 mV and the
