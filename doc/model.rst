@@ -124,9 +124,10 @@ while a latch decides, so each node floats on the hold capacitance less its own 
 the whole hold node, and the tap sees its own ladder impedance. On the shared hold node of the converter
 the kicks of the other 14 slices cancel, which the agreement below shows. Eight bisection steps in a
 40 mV window around each tap give the thresholds to 0.16 mV. The decision run gives each slice one
-overdrive (2 mV to 100 mV, each of both signs, the two signs on slices at opposite ends of the ladder)
-after about a full-scale sample of the opposite sign, which is stepped onto the node through the hold
-capacitance.
+overdrive (2 mV to 100 mV, each of both signs, the two signs on slices mirrored about mid-scale) after
+about a full-scale sample of the opposite sign, which is stepped onto the node through the hold
+capacitance. The block runs fail when a slice turns more than 20 mV from its tap, when a slice decides
+wrong or not at all, or when a clock phase does not follow its TRKH edge once in every period.
 
 The front end is clock_gen, level_shifter, sample_hold, bias, the ladder and 15 preamplifiers, with CLK
 and VIN each through 50 ohm. Six register clock pins load RCLK, and 150 fF and 15 fF stand for the latch
@@ -168,3 +169,95 @@ transistor_v) in its run folder.
 cycles in 4096 samples at 200 MS/s (24.95 MHz), writes ``sine_codes.csv`` (sample, code) and prints
 ``sndr_db`` from ``tools/sndr.py``. ``make model CORNER=ss`` runs it at one corner and copies the
 parameters, the model's transitions, the decision table and the codes into ``build/model``.
+
+Agreement
+---------
+
+The agreement row compares the model's static transitions with those of the whole converter at tt
+(``signoff sim signoff/goda.toml model --corner tt``). Both sets come from the same run, the model's from
+its parameter file and the converter's from the extracted ladder and slices with the schematic front end.
+The transistor transitions lie within the 1.05 mV of bisection resolution of their ideal places at every
+k. Each attempt below is one run of that command unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold node of each slice in the block runs
+     - Slice offsets
+     - transition_error_lsb
+     - Mean model less transistor
+   * - its share of the hold capacitance, 18 fF
+     - -3.2 mV to -3.7 mV
+     - 0.065 LSB (transition 2)
+     - -0.047 LSB
+   * - the hold node less its own preamplifier input, 670 fF, against the transistor transitions of the
+       first run (the bisection alone rerun in its folder)
+     - -0.55 mV to -0.86 mV
+     - 0.029 LSB
+     - 0.0006 LSB
+   * - the same, the whole testbench
+     - -0.55 mV to -0.86 mV
+     - 0.029 LSB (transition 15)
+     - 0.0006 LSB
+
+With its share alone the node moves about 15 times as far as with the whole node, as if all 15 slices
+kicked the shared node alike. The transistors instead turn within 1 mV of where each slice sees only its own kick on
+the whole node, so the kicks of the slices on either side of the input cancel on the shared node. The
+parameter runs therefore float each hold node on 670 fF.
+
+Results
+-------
+
+All figures are from the model with parameters of block runs on the extracted ladder and slices and the
+schematic front end. No mismatch is drawn, so the offsets are systematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - transition_error_lsb (row model_agreement, at most 0.15 LSB)
+     - 0.029
+     -
+     -
+   * - sndr_db (stretch row sndr, at least 25 dB), 24.95 MHz
+     - 25.62
+     - 25.64
+     - 25.63
+   * - aperture_ps, mean of six ramps
+     - 174.6
+     - 178.3
+     - 178.2
+   * - aperture_spread_ps
+     - 96.3
+     - 98.8
+     - 93.6
+   * - pedestal_mv, worst
+     - -1.77
+     - -3.17
+     - -2.03
+   * - offset_mv, worst slice
+     - -0.86
+     - -0.39
+     - -1.33
+   * - decision_ns at 2 mV
+     - 0.617
+     - 1.139
+     - 0.424
+   * - hold_delay_ns, CLK fall to TRKH fall
+     - 0.386
+     - 0.556
+     - 0.324
+   * - cpu_s of model_sine
+     - 120
+     - 114
+     - 127
+
+The transition error is from ``signoff sim signoff/goda.toml model --corner tt``, which took 740 s of CPU
+time (about 130 s of block runs and about 150 s for each of the four converter transients, against the
+15 minute budget of the plan), and every other figure from ``signoff sim signoff/goda.toml model_sine
+--corner CORNER`` (ff through ``make model CORNER=ff``), against its 3 minute budget. The model testbench
+prints the same block-run figures at tt. An ideal 4-bit quantiser gives 25.59 dB on the same record, from
+``goda_sine`` without a parameter file. 1000 parameter sets of ``goda_transitions`` take 5.6 s.
