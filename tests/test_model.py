@@ -173,7 +173,7 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icar
 def parameters(offsets=None, pedestal_points=((0.1, 0.002), (1.0, 0.002))):
     return {"vrefn": 0.1, "vrefp": 1.0, "taps": IDEAL.copy(), "offsets": np.zeros(15) if offsets is None else offsets,
             "pedestal": list(pedestal_points), "decisions": {2e-3: 0.7e-9, 0.1: 0.3e-9},
-            "timing": {"hold_delay": 0.6e-9, "aperture": 0.25e-9}}
+            "timing": {"hold_delay": 0.4e-9, "aperture": 0.2e-9}}
 
 
 def test_icarus_is_present():
@@ -266,3 +266,68 @@ def test_decision_file_lists_overdrive_in_mv_and_time_in_ns(tmp_path):
 def test_corner_needs_the_signoff_environment():
     with pytest.raises(adc.MeasurementError, match="SIGNOFF_HEADER"):
         model_params.Corner({"SIGNOFF_DIR": "/tmp"})
+
+
+CLOCKED_BENCH = """`timescale 1ns / 1ps
+module clocked;
+    real vin = 0.5;
+    logic clk = 1'b1;
+    logic rst_n = 1'b0;
+    wire [3:0] d;
+    wire valid, dclk;
+    goda_model model (.VIN(vin), .CLK(clk), .RST_N(rst_n), .D(d), .VALID(valid), .DCLK(dclk));
+    real levels [0:LAST];
+    always #2.5 clk = ~clk;
+    always @(negedge dclk) if (valid) $display("code %0d", d);
+    initial begin
+LEVELS
+        #7 rst_n = 1'b1;
+    end
+    // each level is set as CLK rises; a decoy follows 0.3 ns after CLK falls, after the sampling instant
+    initial begin
+        for (int n = 0; n <= LAST; n++) begin
+            @(posedge clk) vin = levels[n] < 0.0 ? model.tap[8] : levels[n];
+            @(negedge clk) #0.3 vin = 1.5;
+        end
+        repeat (4) @(posedge clk);
+        $finish;
+    end
+endmodule
+"""
+
+
+def clocked_codes(folder, params, levels):
+    """Codes of a level each period through the clocked model, once VALID is high; a negative level stands for
+    tap 8 exactly."""
+    lines = "\n".join(f"        levels[{n}] = {float(level):.9f};" for n, level in enumerate(levels))
+    bench = folder / "clocked.sv"
+    bench.write_text(CLOCKED_BENCH.replace("LAST", str(len(levels) - 1)).replace("LEVELS", lines))
+    printed = model_bench.icarus(folder, "clocked", [bench, *model_bench.MODEL], [f"+params={params}"], "clocked")
+    return [int(line.split()[1]) for line in printed.splitlines() if line.startswith("code ")]
+
+
+def follows(codes, expected):
+    """Whether expected appears in codes, in order and unbroken."""
+    return any(codes[start:start + len(expected)] == expected for start in range(len(codes)))
+
+
+@needs_icarus
+def test_clocked_model_samples_before_the_hold_and_adds_the_pedestal(tmp_path):
+    model_params.write_params(parameters(pedestal_points=((0.5, -2e-3),)), tmp_path / "params.txt")
+
+    # 1 mV above a tap reads one code lower with a -2 mV pedestal, and the decoy after the sampling
+    # instant is never converted
+    levels = [0.128, IDEAL[4] + 1e-3, IDEAL[4] + 3e-3, 0.5, IDEAL[9] + 1e-3, IDEAL[9] + 3e-3]
+    assert follows(clocked_codes(tmp_path, tmp_path / "params.txt", levels), [0, 4, 5, 7, 9, 10])
+
+
+@needs_icarus
+def test_clocked_model_keeps_an_undecided_slice(tmp_path):
+    slow = parameters(pedestal_points=((0.5, 0.0),)) | {"decisions": {1e-3: 3e-9, 0.1: 0.3e-9}}
+    model_params.write_params(slow, tmp_path / "params.txt")
+
+    # at 1 mV slice 8 needs 3 ns, past the end of the latch phase, so it keeps its previous output;
+    # at 3 mV it decides; exactly on its threshold it never does
+    levels = [0.99, IDEAL[7] - 1e-3, 0.11, IDEAL[7] - 1e-3, 0.99, IDEAL[7] + 1e-3, 0.11, IDEAL[7] + 1e-3,
+              0.99, IDEAL[7] - 3e-3, 0.99, -1.0, 0.11, -1.0]
+    assert follows(clocked_codes(tmp_path, tmp_path / "params.txt", levels), [15, 8, 0, 7, 15, 8, 0, 7, 15, 7, 15, 8, 0, 7])
