@@ -64,7 +64,7 @@ CI prints. Two block budgets of the plan are missed: the preamplifier gain at ev
 ## Tools
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with OSDI,
-xschem, KLayout with its Python module, GNU make, Python 3 with NumPy and pytest, and `signoff`, the tested sign-off command of this
+xschem, KLayout with its Python module, Icarus Verilog 13 for the model, GNU make, Python 3 with NumPy and pytest, and `signoff`, the tested sign-off command of this
 machine. `signoff run signoff/goda.toml` judges the design against the rows of the specification. Its last
 line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list.
