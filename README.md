@@ -25,9 +25,9 @@ testbench that holds them simulates the extraction for the ladder and all 15 sli
 from its schematic (xschem leaves netlisted with the kit's junction areas and estimated wire loads). The
 Source column says which. Every figure below is from the run of `signoff run signoff/goda.toml` inside
 `bash .ci/run` in a fresh clone, which leaves them in `build/signoff/goda/spec/values.csv`. The Run column
-names the testbench and the columns the corner. The real-number model is not built yet. The corners are
-tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives) and ff (1.32 V, 3.6 V, 105 C, bcs
-passives).
+names the testbench and the columns the corner. The real-number model and its runs are described in
+`doc/model.rst`. The corners are tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives) and
+ff (1.32 V, 3.6 V, 105 C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
@@ -105,6 +105,7 @@ make typ          # the whole converter at tt on a slow ramp: codes to CSV, DNL 
 make corners      # the whole converter at tt, ss and ff: codes and wrong codes to CSV
 make mc SEED=7    # the whole converter with mismatch, eight instances drawn from SEED
 make crossings    # each block's shortest testbench at the crossings of the corners
+make model        # the model's parameters from the block runs of CORNER (default tt), its transitions and a sine
 make test         # the tests of the measurement scripts
 make datasheet    # doc/datasheet.rst and doc/plots from the last sign-off run in build/signoff/goda
 ```
@@ -127,6 +128,7 @@ pending list.
 |---|---|
 | design | xschem leaf cells, and the hand-written SPICE of slice, coder and the top level goda |
 | layout | the KLayout script that draws the ladder, the slice and the two-slice cell |
+| model | the real-number SystemVerilog model of the converter and its Icarus testbenches |
 | benches | ngspice testbenches, the Icarus testbenches of the output logic, with the generators of the longer stimuli, and the configurations of the crossings and the mismatch set |
 | rtl | the output logic in SystemVerilog, and the script that writes its synthesised netlist as SPICE |
 | flow | the configuration, constraints and run script of the stock OpenROAD flow for the output logic |
