@@ -234,15 +234,14 @@ module goda_model (
 
     initial DCLK = 1'b0;
 
-    // sample and hold: VIN an aperture delay before the hold instant, plus the pedestal
-    real sampled = 0.0;
+    // sample and hold: VIN an aperture delay before the hold instant, plus the pedestal. The held value
+    // is set at the strobe itself, because with no aperture delay the strobe and the TRKH fall coincide
+    // and a second process at the TRKH fall could read the previous sample. Only the slices read it,
+    // once LATB falls after the hold instant.
     real held = 0.0;
 
     always @(strobe)
-        sampled = VIN;
-
-    always @(negedge trkh)
-        held = sampled + pedestal(sampled);
+        held = VIN + pedestal(VIN);
 
     // clock period, which bounds how long a slice may take
     real last_fall = -1.0;
