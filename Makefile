@@ -61,8 +61,11 @@ python-packages:
 # drawn cells, from the kit's PCells
 layout: $(LAYOUTS)
 
+# the kit's PCell library writes and deletes its preprocessed modules in the temporary folder, so
+# builds that run together in other copies need folders of their own
 $(LAYOUTS) &: layout/draw.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
 
 # capacitance of the drawn ladder and slice into build/extracted
 pex: layout netlist
