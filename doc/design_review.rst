@@ -177,7 +177,8 @@ that reading and was fixed in the first cut.
      - A sine near fs/8 reads samples up to 0.27 LSB from a transition on the wrong side at tt (10 of
        36 such samples), because the held value lags the input by about 0.25 ns in track.
      - minor
-     - The effective aperture delay and its spread over VIN are to be measured and used by the model
-       and the datasheet.
-     - Planned with the real-number model: stretch row ``sndr`` (model_sine) and the timing table of
-       the datasheet.
+     - The model's block run of the front end measures the effective aperture delay on ramps of both
+       signs at three levels, and the model samples VIN that long before the hold instant (174.6 ps
+       mean and 96.3 ps spread at tt, schematic front end).
+     - The ``model`` and ``model_sine`` testbenches print ``aperture_ps`` and ``aperture_spread_ps``
+       at their corners, stretch row ``sndr`` (model_sine), and the timing table of the datasheet.
