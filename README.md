@@ -43,18 +43,19 @@ ff (1.32 V, 3.6 V, 105 C, bcs passives).
 | hold_pedestal | at most 10 mV | | 1.33 mV | | schematic | track_hold |
 | speed_250 (stretch): wrong codes at 250 MS/s | 0 | 0 | 0 | 0 | extracted ladder and slices | converter_fast |
 | hold margin of B at the register (project row) | at least 0.1 ns | 1.11 ns | 1.55 ns | 0.72 ns | extracted ladder and slices | converter |
+| setup margin of B at 250 MS/s (project row) | at least 0.3 ns | 0.84 ns | 0.40 ns | 1.04 ns | extracted ladder and slices | converter_fast |
 | LU.b, worst N+ to tie distance (project row) | at most 20 um | 2.2 um | | | drawn GDS | layout_rules |
 | wide-line spacing, worst margin (project row) | at least 0 um | 0.01 um | | | drawn GDS | layout_rules |
 | input_noise, input-referred rms, .noise estimate (project row) | at most 5.6 mV | 0.354 mV | | | extracted ladder and slice, schematic sample_hold | noise (signoff sim) |
-| model_agreement: model against transistor transitions | at most 0.15 LSB | | | | model and extracted ladder and slices | model |
-| yield: model instances with abs(DNL) at most 0.5 LSB | at least 99 % | | | | model, mismatch of the extracted slice and ladder | yield |
-| sndr (stretch): model, sine near fs/8 | at least 25 dB | | | | model | model_sine |
-| logic_bench and logic_reset: failures, unknown outputs | 0 | | | | RTL in Icarus | logic |
-| flow: routed violations, setup and hold slack | 0, at least 0 ns | | | | gate netlist, stock OpenROAD flow | flow |
+| model_agreement: model against transistor transitions | at most 0.15 LSB | 0.029 LSB | | | model, and extracted ladder and slices | model |
+| yield: model instances with abs(DNL) at most 0.5 LSB | at least 99 % | | 100 % and 100 % (two samples) | | model, mismatch of the extracted slices and ladders | yield |
+| sndr (stretch): model, sine near fs/8 | at least 25 dB | 25.62 dB | 25.64 dB | 25.63 dB | model | model_sine |
+| logic_bench and logic_reset: failures, unknown outputs | 0 | 0 of 232 checks, 0 | | | model and RTL, and gate netlist for reset, in Icarus | logic |
+| flow: routed violations, setup and hold slack | 0, at least 0 ns | 0, 0.339 ns, 0.118 ns | | | gate netlist, stock OpenROAD flow | flow |
 
 The power splits into 4.04 mW from VDDH, 0.60 mW from VDD, 0.30 mW from VREFP and -0.03 mW from VREFN,
 which absorbs the ladder current. The dnl and inl rows are run on nominal devices, so they show only the
-ladder's systematic error. The yield and model rows, which take mismatch, wait for the model. The
+ladder's systematic error. The yield row takes the mismatch of 30 extracted slices and 30 extracted ladders in each sample, whose fitted offset sigmas are 2.39 mV and 2.77 mV and whose worst abs(DNL) over 1000 model instances is 0.24 and 0.31 LSB (`doc/yield.rst`). The
 extracted slice has a lower offset sigma than its schematic (3.89 mV and 3.98 mV), because the kit draws
 its mismatch once for each device and the extraction lists every finger as a device (see
 `doc/layout.rst`). The ladder, the slice and the two-slice cell each pass DRC and LVS in their own
@@ -71,16 +72,17 @@ crossings of the corners (`make crossings`, `doc/crossings.rst`).
 The noise row is an estimate from .noise at tt, because ngspice has no periodic noise analysis. Its figure
 is from `signoff sim signoff/goda.toml noise --corner tt`: 342 uV from the slice at the mid tap (preamplifier,
 loads and ladder tap, referred to the input by its gain of 3.15) and 92 uV from the hold node in track, whose
-0.75 pF alone would give a kT/C of 74 uV. The model, yield, logic and flow rows are empty because their
-testbenches were not in the sign-off run above. At 200 MS/s and tt, D moves 0.11 ns to 0.14 ns after DCLK
+0.75 pF alone would give a kT/C of 74 uV. At 200 MS/s and tt, D moves 0.11 ns to 0.14 ns after DCLK
 rises and VALID 0.14 ns after it, and the code of a sample is complete on D 5.45 ns after its hold instant
 (`signoff sim signoff/goda.toml converter --corner tt`, extracted ladder and slices). At 250 MS/s the pin
 delays are the same within 1 ps (`converter_fast`, tt). `make datasheet` writes `doc/datasheet.rst` and its plots from the last sign-off run, with the
 timing at every corner, the power by rail, the noise, the yield and the areas of the drawn cells.
 
-The rows that are not met, and the parts that are not built yet, are listed in `signoff/pending`, which
-CI prints. Two block budgets of the plan are missed: the preamplifier gain at every corner (3.69 at ss,
--40 C, against 4 to 8) and the level shifter delay at ss, 105 C (0.55 ns against 0.5 ns).
+The rows that are not met are listed in `signoff/pending`, which CI prints. Every binding row of the
+specification is met. Two block budgets of the plan are missed after three recorded attempts each: the
+preamplifier gain at every corner (3.69 at ss, -40 C, against 4 to 8; `doc/failures/preamp_gain.rst`) and the
+level shifter delay at ss, 105 C (0.55 ns against 0.5 ns; `doc/failures/level_shifter_hot.rst`). The sign-off
+run ends SIGNOFF OPEN because of them, so GODA is not signed off.
 
 ## Tools
 
