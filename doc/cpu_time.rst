@@ -32,6 +32,23 @@ machine). The single run that it replaces took 22.3 minutes of CPU and about as 
 schematic of the first cut. The CPU time of the eight pieces includes 24 more conversions and the eight
 operating points, and eight runs on eight cores slow each other.
 
+Model, yield and the whole CI run
+---------------------------------
+
+The whole of ``bash .ci/run`` in a fresh clone with an empty HOME and CI=true, on 8 cores, with the model,
+yield, logic, flow and noise testbenches and six planted faults, took 21.1 minutes of wall time and
+100.3 minutes of user CPU (``/usr/bin/time`` around the command). ``signoff run signoff/goda.toml`` spent
+935 s in the spec check and 280 s in the faults. Within that run, as each command printed its own CPU
+time (``cpu_s``), the ``model`` testbench took 794 s at tt (the block runs and four whole-converter
+transients, against a budget of 15 min) and ``model_sine`` took 151 s, 139 s and 144 s at tt, ss and ff
+(budget 3 min each). The stock flow took 73 s of wall time.
+
+The ``yield`` testbench takes 139 s of ngspice CPU for each sample at ss (``/usr/bin/time`` around the
+deck that one sample writes, 30 extracted slices and 30 extracted ladders), nearly all of it in the nine
+bisection transients, against a budget of 4 min. The header's options (reltol 1e-4, no KLU) had taken
+more than 5 minutes for the first of the nine transients, so the deck sets reltol 1e-3 and KLU. The 1000
+model instances take about 6 s in Icarus.
+
 Output logic
 ------------
 
