@@ -45,8 +45,9 @@ transients, against a budget of 15 min) and ``model_sine`` took 151 s, 139 s and
 
 The ``yield`` testbench takes 139 s of ngspice CPU for each sample at ss (``/usr/bin/time`` around the
 deck that one sample writes, 30 extracted slices and 30 extracted ladders), nearly all of it in the nine
-bisection transients, against a budget of 4 min. The header's options (reltol 1e-4, no KLU) had taken
-more than 5 minutes for the first of the nine transients, so the deck sets reltol 1e-3 and KLU. The 1000
+bisection transients, against a budget of 4 min. With the header's options alone (reltol 1e-4, no KLU) the
+first of the nine 2.1 ns transients had reached only 0.64 ns after 5 minutes, so the deck sets reltol
+1e-3 and KLU. The 1000
 model instances take about 6 s in Icarus.
 
 Output logic
