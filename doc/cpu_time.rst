@@ -38,7 +38,8 @@ Model, yield and the whole CI run
 The whole of ``bash .ci/run`` in a fresh clone with an empty HOME and CI=true, on 8 cores, with the model,
 yield, logic, flow and noise testbenches and six planted faults, took 21.1 minutes of wall time and
 100.3 minutes of user CPU (``/usr/bin/time`` around the command). ``signoff run signoff/goda.toml`` spent
-935 s in the spec check and 280 s in the faults. Within that run, as each command printed its own CPU
+935 s in the spec check and 280 s in the faults. A second run of the same kind, after only documents had changed, took
+22.4 minutes of wall time and 110.5 minutes of CPU (1004 s in the spec check, 287 s in the faults). Within that run, as each command printed its own CPU
 time (``cpu_s``), the ``model`` testbench took 794 s at tt (the block runs and four whole-converter
 transients, against a budget of 15 min) and ``model_sine`` took 151 s, 139 s and 144 s at tt, ss and ff
 (budget 3 min each). The stock flow took 73 s of wall time.
