@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import adc  # noqa: E402
 import model_bench  # noqa: E402
+import model_params  # noqa: E402
 
 SLICES = 30
 LADDERS = 30
@@ -162,21 +162,23 @@ def yield_figures(transitions, vrefn=adc.VREFN, vrefp=adc.VREFP, limit=DNL_LIMIT
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--seed", type=int, default=os.environ.get("SIGNOFF_SEED"))
-    args = parser.parse_args(argv)
-    if args.folder is None or args.seed is None:
-        print("error: needs SIGNOFF_DIR and SIGNOFF_SEED, or --folder and --seed", file=sys.stderr)
+    parser.parse_args(argv)
+    try:
+        corner = model_params.Corner()
+        seed = int(os.environ.get("SIGNOFF_SEED", ""))
+    except ValueError:
+        print("error: needs SIGNOFF_SEED from sign-off", file=sys.stderr)
+        return 1
+    except adc.MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     try:
-        vrefn = float(os.environ.get("SIGNOFF_VREFN", adc.VREFN))
-        vrefp = float(os.environ.get("SIGNOFF_VREFP", adc.VREFP))
-        log = simulate(args.folder)
-        offsets, taps = parse(log)
-        fitted = fit(offsets, segment_errors(taps, vrefn, vrefp))
-        tap_volts, instance_offsets = draw(fitted, args.seed, vrefn=vrefn, vrefp=vrefp)
-        transitions = model_transitions(tap_volts, instance_offsets, args.folder, vrefn, vrefp)
-        share, worst = yield_figures(transitions, vrefn, vrefp)
+        model_params.run(corner, "yield", deck(corner.header, corner.netlist))
+        offsets, taps = parse((corner.folder / "yield.log").read_text())
+        fitted = fit(offsets, segment_errors(taps, corner.vrefn, corner.vrefp))
+        tap_volts, instance_offsets = draw(fitted, seed, vrefn=corner.vrefn, vrefp=corner.vrefp)
+        transitions = model_transitions(tap_volts, instance_offsets, corner.folder, corner.vrefn, corner.vrefp)
+        share, worst = yield_figures(transitions, corner.vrefn, corner.vrefp)
     except adc.MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -187,26 +189,6 @@ def main(argv=None):
     print(f"worst_dnl_lsb = {worst:.4g}")
     print(f"yield_pct = {share:.4g}")
     return 0
-
-
-def simulate(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise adc.MeasurementError("needs SIGNOFF_HEADER and SIGNOFF_NETLIST from sign-off")
-    init = ROOT / "build" / "spiceinit"
-    if not (init / ".spiceinit").is_file():
-        raise adc.MeasurementError(f"{init}/.spiceinit is missing; run make netlist")
-    (folder / "yield.sp").write_text(deck(header, netlist))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK="ihp-sg13g2")
-    with open(folder / "yield.log", "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "yield.sp"], cwd=folder, env=environment,
-                              stdout=stream, stderr=subprocess.STDOUT)
-    log = (folder / "yield.log").read_text()
-    if done.returncode != 0 or re.search(r"^Error", log, re.MULTILINE):
-        raise adc.MeasurementError(f"ngspice failed (exit {done.returncode}); see {folder / 'yield.log'}")
-    return log
 
 
 def instance_sets(taps, offsets, vrefn, vrefp):
