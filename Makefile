@@ -36,7 +36,7 @@ build/netlist/%.spice: design/%.sch
 build/netlist/goda_logic.spice: rtl/goda_logic.sv rtl/gen_spice.py
 	@mkdir -p build/netlist
 	yosys -q -l build/netlist/goda_logic.yosys.log -p '$(SYNTH)'
-	$(PYTHON) rtl/gen_spice.py build/netlist/goda_logic.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ --ports RCLK RST_N B D VALID
+	$(PYTHON) rtl/gen_spice.py build/netlist/goda_logic.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ --ports RCLK RST_N PDS B D VALID
 
 # the kit's start-up file, with one thread a run
 build/spiceinit/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit

@@ -29,7 +29,7 @@ vin vin 0 0.55
 xhold vin vin trkh trkhb 0 sample_hold
 
 * output logic on rclk, with the rom outputs on its b inputs
-xlogic rclk vdd b0 b1 b2 b3 q0 q1 q2 q3 valid vdd 0 goda_logic
+xlogic rclk vdd 0 b0 b1 b2 b3 q0 q1 q2 q3 valid vdd 0 goda_logic
 
 * latches of the 15 slices on latb, inputs held at the preamplifier common mode, a mid code
 vhigh high 0 0.31

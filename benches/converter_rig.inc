@@ -17,8 +17,9 @@ rvin vsrc vin 50
 vclock clock 0 pulse(0 {vdd} {start - 25p} 50p 50p {period/2 - 50p} {period})
 rclock clock clk 50
 vreset rst_n 0 pwl(0 0 {start + 1n} 0 {start + 1.05n} {vdd})
+vpd pd 0 0
 
-xgoda vin vrefp vrefn ibias clk rst_n d0 d1 d2 d3 valid dclk vdd vddh 0 goda
+xgoda vin vrefp vrefn ibias clk rst_n pd d0 d1 d2 d3 valid dclk vdd vddh 0 goda
 
 * pins loaded as by the next stage
 cd0 d0 0 20f

@@ -9,7 +9,7 @@
 .include coder.spice
 .include sg13g2_stdcell.spice
 
-.subckt goda VIN VREFP VREFN IBIAS CLK RST_N D0 D1 D2 D3 VALID DCLK VDD VDDH VSS
+.subckt goda VIN VREFP VREFN IBIAS CLK RST_N PD D0 D1 D2 D3 VALID DCLK VDD VDDH VSS
 
 * front end
 xsh VIN vh trkh trkhb VSS sample_hold
@@ -40,6 +40,6 @@ xcoder c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 + eval b0 b1 b2 b3 VDD VSS coder
 
 * output logic, synthesised onto kit cells
-xlogic rclk RST_N b0 b1 b2 b3 D0 D1 D2 D3 VALID VDD VSS goda_logic
+xlogic rclk RST_N VSS b0 b1 b2 b3 D0 D1 D2 D3 VALID VDD VSS goda_logic
 
 .ends goda

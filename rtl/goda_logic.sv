@@ -1,23 +1,35 @@
-module goda_logic (
+module goda_logic #(
+    // captures that VALID waits after RST_N rises or the clocks restart, so that VB has recovered;
+    // sized at 250 MS/s from the VB recovery at ss, -40 C with margin
+    parameter int unsigned SETTLE_CONVERSIONS = 520
+) (
     input  logic       RCLK,
     input  logic       RST_N,
+    input  logic       PDS,
     input  logic [3:0] B,
     output logic [3:0] D,
     output logic       VALID
 );
 
-    // valid from the second capture after reset
-    logic started;
+    localparam int unsigned WIDTH = $clog2(SETTLE_CONVERSIONS);
 
+    logic [WIDTH-1:0] count;
+
+    // PDS is synchronised to CLK by clock_gen and is high at the last capture before the clocks stop
     always_ff @(posedge RCLK or negedge RST_N) begin
         if (!RST_N) begin
-            D       <= 4'd0;
-            started <= 1'b0;
-            VALID   <= 1'b0;
+            D     <= 4'd0;
+            count <= '0;
+            VALID <= 1'b0;
         end else begin
-            D       <= B;
-            started <= 1'b1;
-            VALID   <= started;
+            D <= B;
+            if (PDS) begin
+                count <= '0;
+                VALID <= 1'b0;
+            end else if (!VALID) begin
+                count <= count + 1'b1;
+                VALID <= count == WIDTH'(SETTLE_CONVERSIONS - 1);
+            end
         end
     end
 

@@ -19,7 +19,7 @@ def pulse(time, rise, fall, high, edge=50e-12):
 
 
 def converter_waves(levels, codes=None, hold_margins=None, source_step=1.75e-9, dclk_lag=50e-12, bit_delays=(0.1e-9,) * 4,
-                    valid_delay=0.1e-9, period=PERIOD):
+                    period=PERIOD):
     """A converter run as the deck writes it: the source level changes in mid-track, so only the hold instant
     (TRKH falling, 3.0 ns into each period) sees the new one; the code of hold j is on D after RCLK rise j + 1."""
     count = len(levels) + 2
@@ -31,7 +31,7 @@ def converter_waves(levels, codes=None, hold_margins=None, source_step=1.75e-9, 
     clocks = [n * period + 3.25e-9 for n in range(count)]
     waves["rclk"] = sum(pulse(time, clock, clock + 2.5e-9, 1.2) for clock in clocks)
     waves["dclk"] = sum(pulse(time, clock + dclk_lag, clock + dclk_lag + 2.5e-9, 1.2) for clock in clocks)
-    waves["valid"] = pulse(time, clocks[1] + valid_delay, time[-1] + 1e-9, 1.2)
+    waves["valid"] = np.zeros_like(time)
     for n, level in enumerate(levels):
         waves["vsrc"] += level * ((time >= n * period + source_step) & (time < (n + 1) * period + source_step))
     for bit in range(4):
@@ -153,10 +153,24 @@ def test_ragged_waves_fail():
 
 def test_missing_column_fails(tmp_path, capsys, levels):
     waves = converter_waves(levels)
-    del waves["valid"]
+    del waves["rclk"]
     write(waves, tmp_path)
     assert run(tmp_path) == 1
-    assert "no column valid" in capsys.readouterr().out
+    assert "no column rclk" in capsys.readouterr().out
+
+
+def test_codes_are_read_from_the_second_capture_without_valid(levels):
+    waves = converter_waves(levels)
+    waves["valid"] = np.zeros_like(waves["time"])
+    records = adc.sample_codes(waves, 1.2)
+    assert [record["sample"] for record in records] == list(range(len(levels)))
+    assert len(adc.sample_codes(waves, 1.2, first=3)) == len(levels) - 2
+
+
+def test_run_with_a_single_capture_fails(levels):
+    waves = converter_waves(levels[:1])
+    with pytest.raises(adc.MeasurementError, match="no code was read"):
+        adc.sample_codes(waves, 1.2, first=5)
 
 
 def test_run_that_never_converts_fails(tmp_path, levels):
@@ -167,12 +181,12 @@ def test_run_that_never_converts_fails(tmp_path, levels):
 
 
 def test_pin_timing_after_dclk(tmp_path, capsys, levels):
-    write(converter_waves(levels, valid_delay=0.2e-9), tmp_path)
+    write(converter_waves(levels), tmp_path)
     assert run(tmp_path) == 0
     found = printed(capsys.readouterr().out)
     assert found["d_after_dclk_ns"] == pytest.approx(0.05, abs=0.005)
     assert found["d_after_dclk_min_ns"] == pytest.approx(0.05, abs=0.005)
-    assert found["valid_after_dclk_ns"] == pytest.approx(0.15, abs=0.005)
+    assert "valid_after_dclk_ns" not in found
     assert found["latency_ns"] == pytest.approx(5.25 + 0.05 + 0.05, abs=0.005)
 
 
@@ -184,15 +198,15 @@ def test_latency_follows_the_period(tmp_path, capsys, levels):
 
 def test_slowest_and_fastest_bit_in_both_orders(levels):
     for delays in ((0.1e-9, 0.3e-9, 0.1e-9, 0.2e-9), (0.3e-9, 0.1e-9, 0.2e-9, 0.1e-9)):
-        latest, earliest, _ = adc.pin_timing(converter_waves(levels, bit_delays=delays), 1.2)
+        latest, earliest = adc.pin_timing(converter_waves(levels, bit_delays=delays), 1.2)
         assert latest == pytest.approx(0.25e-9, abs=5e-12)
         assert earliest == pytest.approx(0.05e-9, abs=5e-12)
 
 
 def test_d_before_dclk_is_negative(levels):
-    latest, earliest, valid = adc.pin_timing(converter_waves(levels, dclk_lag=0.3e-9), 1.2)
+    latest, earliest = adc.pin_timing(converter_waves(levels, dclk_lag=0.3e-9), 1.2)
     assert latest == pytest.approx(-0.2e-9, abs=5e-12)
-    assert valid == pytest.approx(-0.2e-9, abs=5e-12)
+    assert earliest == pytest.approx(-0.2e-9, abs=5e-12)
 
 
 def test_missing_or_dead_dclk_fails(tmp_path, capsys, levels):

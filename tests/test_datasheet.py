@@ -37,12 +37,9 @@ BENCHES = {
     "track_hold": ["ss"], "converter_fast": ["tt", "ss", "ff"], "noise": ["tt"],
 }
 PRINTED = {
-    ("converter", "post.log"): {"tt": {"latency_ns": 5.43, "d_after_dclk_ns": 0.143, "d_after_dclk_min_ns": 0.113,
-                                       "valid_after_dclk_ns": 0.141},
-                                "ss": {"latency_ns": 5.61, "d_after_dclk_ns": 0.231, "d_after_dclk_min_ns": 0.187,
-                                       "valid_after_dclk_ns": 0.229},
-                                "ff": {"latency_ns": 5.31, "d_after_dclk_ns": 0.101, "d_after_dclk_min_ns": 0.082,
-                                       "valid_after_dclk_ns": 0.099}},
+    ("converter", "post.log"): {"tt": {"latency_ns": 5.43, "d_after_dclk_ns": 0.143, "d_after_dclk_min_ns": 0.113},
+                                "ss": {"latency_ns": 5.61, "d_after_dclk_ns": 0.231, "d_after_dclk_min_ns": 0.187},
+                                "ff": {"latency_ns": 5.31, "d_after_dclk_ns": 0.101, "d_after_dclk_min_ns": 0.082}},
     ("converter_sine", "post.log"): {"tt": {"power_vdd_mw": 0.595211, "power_vddh_mw": 4.04032, "power_vrefp_mw": 0.302423,
                                             "power_vrefn_mw": -0.030243, "power_mw": 4.90771}},
     ("noise", "run.log"): {"tt": {"slice_gain": 3.1485, "slice_noise_uv": 342.29, "hold_noise_uv": 91.932,

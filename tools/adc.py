@@ -84,28 +84,28 @@ def bits_to_code(levels, threshold):
     return sum(1 << bit for bit, volts in enumerate(levels) if volts > threshold)
 
 
-def sample_codes(waves, vdd, vrefn=VREFN, vrefp=VREFP, latency=1, strobe=1e-9):
+def sample_codes(waves, vdd, vrefn=VREFN, vrefp=VREFP, latency=1, strobe=1e-9, first=1):
     """One record for each hold instant whose code reached D: the source level held, the code read and the ideal one.
 
     The hold instant is TRKH falling. RCLK rises just after it and registers the code of the sample before,
     so the code of hold instant j is read from D at the RCLK rise j + latency, plus strobe. Only codes read
-    after VALID rose are kept.
+    at RCLK rise first or later are kept. The testbenches start from an operating point with VB settled, so
+    D is judged from the second capture after reset, long before the start-up count lets VALID rise.
     """
     time = column(waves, "time")
     holds = crossings(time, column(waves, "trkh"), midpoint(column(waves, "trkh")), "fall")
     clocks = crossings(time, column(waves, "rclk"), vdd / 2, "rise")
-    valid = crossings(time, column(waves, "valid"), vdd / 2, "rise")
     if not len(holds) or not len(clocks):
         raise MeasurementError("TRKH never fell or RCLK never rose, so no conversion happened")
-    if not len(valid):
-        raise MeasurementError("VALID never rose")
+    if len(clocks) <= first:
+        raise MeasurementError(f"RCLK rose {len(clocks)} times, so no code was read from capture {first} on")
     records = []
     for number, hold in enumerate(holds):
         after = clocks[clocks > hold]
         if len(after) <= latency:
             break
         strobe_at = after[latency] + strobe
-        if strobe_at > time[-1] or strobe_at < valid[0]:
+        if strobe_at > time[-1] or strobe_at < clocks[first]:
             continue
         volts = float(np.interp(hold, time, column(waves, "vsrc")))
         code = bits_to_code([np.interp(strobe_at, time, column(waves, f"d{bit}")) for bit in range(BITS)], vdd / 2)
@@ -176,10 +176,9 @@ def output_delays(waves, vdd, clock, output):
 
 
 def pin_timing(waves, vdd):
-    """(latest, earliest) move of D0 .. D3 after DCLK rises, and the rise of VALID after it, in s."""
+    """(latest, earliest) move of D0 .. D3 after DCLK rises, in s."""
     delays = np.concatenate([output_delays(waves, vdd, "dclk", f"d{bit}") for bit in range(BITS)])
-    valid = output_delays(waves, vdd, "dclk", "valid")
-    return float(np.max(delays)), float(np.min(delays)), float(np.max(valid))
+    return float(np.max(delays)), float(np.min(delays))
 
 
 def code_latency(waves, vdd, records, latency=1):

@@ -1,4 +1,4 @@
-"""Codes, wrong-code counts, B timing at the register, D and VALID timing at the pins, and power of a whole-converter run.
+"""Codes, wrong-code counts, B timing at the register, D timing at the pins, and power of a whole-converter run.
 
 Reads waves.txt that a converter deck wrote in its run folder, writes codes.csv beside it, and prints
 figures as name = number.
@@ -52,12 +52,12 @@ def figures(args):
         if wanted and found != wanted:
             raise adc.MeasurementError(f"the run gave {found} {name}, not {wanted}")
     hold, setup = adc.b_margins(waves, vdd)
-    latest, earliest, valid = adc.pin_timing(waves, vdd)
+    latest, earliest = adc.pin_timing(waves, vdd)
     found = {"samples": len(records), "wrong_codes": wrong, "judged_samples": judged, "wrong_mid_codes": wrong_mid,
              "mid_samples": mid, "wrong_edge_codes": wrong_edge, "edge_samples": edge,
              "b_hold_margin_ns": hold * 1e9, "b_setup_margin_ns": setup * 1e9,
              "mean_abs_error_lsb": float(np.mean([abs(r["code"] - r["expected"]) for r in records])),
-             "d_after_dclk_ns": latest * 1e9, "d_after_dclk_min_ns": earliest * 1e9, "valid_after_dclk_ns": valid * 1e9,
+             "d_after_dclk_ns": latest * 1e9, "d_after_dclk_min_ns": earliest * 1e9,
              "latency_ns": (adc.code_latency(waves, vdd, records) + latest) * 1e9}
 
     if args.power:

@@ -55,8 +55,7 @@ NOISE = [("slice_noise_uv", "Slice at the mid tap (preamplifier, loads, ladder t
          ("hold_ktc_uv", "kT/C of that capacitance", "uV")]
 TIMING = [("latency_ns", "Hold instant to the last move of its code on D"),
           ("d_after_dclk_ns", "D after DCLK rises, latest"),
-          ("d_after_dclk_min_ns", "D after DCLK rises, earliest"),
-          ("valid_after_dclk_ns", "VALID after DCLK rises")]
+          ("d_after_dclk_min_ns", "D after DCLK rises, earliest")]
 YIELD = ["yield_pct", "offset_sigma_mv", "segment_sigma_pct", "worst_dnl_lsb"]
 PLOTS = [("transfer.png", "Transfer, DNL and INL of the extracted ladder and 15 slices on nominal devices "
                           "(transfer_dc at tt, with the row limit of 0.35 LSB)."),
