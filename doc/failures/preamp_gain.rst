@@ -50,3 +50,36 @@ Adopting even sizing 1 would cost the following:
 - Slice area. The preamplifier well is 36 um wide in the 40 um pitch, and the 14 tail fingers of 5 um take 33.6 um of it. The 20 fingers of sizing 1 need 10 um fingers or a second row, about 5 um more height. The pair row of sizing 1 (two devices of 16 fingers and two dummies) takes about 34 um and still fits, while sizings 2 to 4 need a second common-centroid row. The shorter loads keep their five rows and so save no height. With 5 um more height the slice grows from 2066 um2 to about 2270 um2 and the two-slice cell to about 4530 um2, over its 4300 um2 area row. These areas are estimated from the coordinates in the layout script and were not drawn. The slice would then be redrawn, extracted and checked again.
 
 All figures in this note are from the schematic.
+
+Bound
+-----
+
+The preamplifier is a resistively loaded pair, so its differential gain is gm RL, and the output common
+mode is Id RL with Id half the tail current. The gain is therefore (gm/Id) times the common mode, and
+the common-mode ceiling of 0.35 V at ss, 105 C caps it at 0.35 V times gm/Id. Gain 4 there needs gm/Id
+of at least 11.4 per volt. The sizings above give gm/Id (gain over common mode) of 9.5 at 0.875 uA/um,
+10.6 at 0.625 uA/um, 10.9 at 0.58 uA/um and 11.9 at 0.44 uA/um at ss, 105 C, so gm/Id 11.4 needs a
+current density of about 0.5 uA/um or less.
+
+The output time constant is RL times the output capacitance, and RL is the common mode over Id. Fitted
+to the drawn pair (204 ps to 212 ps at 35 uA a side, 40 um wide) and to sizing 3 (272 ps at 70 uA a
+side, 160 um wide), the output capacitance is about 11.7 fF of latch input and wiring plus 0.28 fF for
+every micrometre of pair width. With the width set by the density, W = Id / j, the time constant is
+
+    tau = Vcm (Cfixed + cd Id / j) / Id = Vcm Cfixed / Id + Vcm cd / j
+
+and its second term alone is 0.35 V times 0.28 fF/um over 0.5 uA/um, 196 ps, against the budget of
+250 ps. The first term fits into the remaining 54 ps only for Id of at least 76 uA a side, a tail of
+about 150 uA and a pair about 150 um wide. That pair puts about 3.8 times the gate load of the drawn
+40 um pair on VH, about 1.6 pF for the 15 slices against a hold node of at most 0.75 pF, which also
+holds the hold MIM and the wiring. The hold node budget allows at most about 0.55 pF of pair gates,
+about 50 um a side at L 0.4 um. There the density is 0.7 uA/um and gm/Id about 10.3, so the gain
+stays below 3.7 at ss, 105 C even with the common mode at its ceiling. The budget of 4 at
+ss, 105 C is therefore out of reach at any tail current within the hold node and time-constant budgets.
+
+The same holds at the other two columns. At ff, 105 C the bcs loads put the common mode at about 0.79
+times its ss, 105 C value, at most 0.28 V, so gain 3 needs gm/Id of 10.8, which sizing 1 (80 um pair,
+100 uA tail) just reaches with 0.87 pF of pair gates on VH. At ss, -40 C the budget of 4 to 8 was
+reached only by sizings 1 to 4, each of which breaks the hold node budget. The three project gain rows
+carry the three recorded attempts of this note as out of reach and stay on the pending list, printed
+with their figures. All figures in this section are from the schematic runs above and the fit to them.
