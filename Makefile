@@ -23,7 +23,7 @@ MODEL_RUN := signoff sim signoff/goda.toml model_sine --corner $(CORNER) --out b
 SIGNOFF_DIR ?= build/signoff/goda
 CELLS_DIR ?= build/signoff
 
-.PHONY: netlist layout pex sim typ crossings corners mc model test signoff datasheet clean python-packages
+.PHONY: netlist layout pex sim typ crossings corners mc model startup test signoff datasheet clean python-packages
 
 netlist: $(NETLISTS) build/spiceinit/.spiceinit
 
@@ -106,6 +106,13 @@ model: netlist layout
 	$(MODEL_RUN)
 	cd build/model/runs/spec/model_sine/$(CORNER) && cp params.txt model_transitions.csv decision.csv sine_codes.csv $(CURDIR)/build/model/
 	@echo "parameters and transitions of $(CORNER) in build/model"
+
+# the whole converter from an IBIAS step and RST_N rising at ss, -40 C until 25 conversions after VALID rises;
+# hundreds of conversions, so CI never runs it
+startup: netlist layout
+	@rm -rf build/startup && mkdir -p build/startup
+	signoff sim benches/startup.toml startup --corner ss --out build/startup/runs > build/startup/sim.log 2>&1; \
+	status=$$?; cat build/startup/sim.log; exit $$status
 
 clean:
 	rm -rf build

@@ -11,7 +11,8 @@ clock generator with the level shifter in its loop, loaded by 15 latches and the
 .include ../build/netlist/rom.spice
 .include ../build/netlist/goda_logic.spice
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
-.options method=gear reltol=1e-4
+* rshunt gives the synchroniser flip-flops a path to ground, without which the operating point fails at ss
+.options method=gear reltol=1e-4 rshunt=1e12
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -20,7 +21,8 @@ vddh vddh 0 {vddh}
 vclk clk_source 0 pulse(0 {vdd} 0.475n 50p 50p 2.45n 5n)
 rclk clk_source clk 100
 
-xclock clk trkh trk trkb rclk latb eval dclk vdd 0 clock_gen
+vpd pd 0 0
+xclock clk pd trkh trk trkb rclk latb eval dclk pds vdd 0 clock_gen
 xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
 
 * switch and dummy gates on trkh and trkhb. both switch terminals sit on one bench source,
@@ -29,7 +31,7 @@ vin vin 0 0.55
 xhold vin vin trkh trkhb 0 sample_hold
 
 * output logic on rclk, with the rom outputs on its b inputs
-xlogic rclk vdd 0 b0 b1 b2 b3 q0 q1 q2 q3 valid vdd 0 goda_logic
+xlogic rclk vdd pds b0 b1 b2 b3 q0 q1 q2 q3 valid vdd 0 goda_logic
 
 * latches of the 15 slices on latb, inputs held at the preamplifier common mode, a mid code
 vhigh high 0 0.31

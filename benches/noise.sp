@@ -19,11 +19,12 @@ vvddh vddh 0 {vddh}
 vvrefp vrefp 0 {vrefp}
 vvrefn vrefn 0 {vrefn}
 ibias ibias 0 10u
+vpd pd 0 0
 vlatb latb 0 {vdd}
 
 * slices: the held level at tap 8 drives all 15, latches held in reset as in a track phase
 vvh vh 0 dc {(vrefp + vrefn) / 2} ac 1
-xbias ibias vb vddh 0 bias
+xbias ibias vb pd vdd vddh 0 bias
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 xs1 vh t1 vb latb c1 cb1 vddh vdd 0 slice
 xs2 vh t2 vb latb c2 cb2 vddh vdd 0 slice
@@ -51,7 +52,7 @@ xhold vin hvh trkh trkhb 0 sample_hold
 * switch shunts it, so its noise stays below 0.1 uV
 rleak hvh vin_source 1g
 iprobe 0 hvh dc 0 ac 0
-xbias_hold ibias_hold vb_hold vddh 0 bias
+xbias_hold ibias_hold vb_hold pd vdd vddh 0 bias
 ibias_hold ibias_hold 0 10u
 xladder_hold vrefp vrefn u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 0 ladder
 xh1 hvh u1 vb_hold latb e1 eb1 vddh vdd 0 slice

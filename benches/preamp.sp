@@ -13,6 +13,7 @@ preamp with its bias and a strongarm input as load
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 ibias ibias 0 10u
+vpd pd 0 0
 vlatb latb 0 {vdd}
 
 * 50 ohm drive with 20 ps edges
@@ -21,7 +22,7 @@ vn sn 0 dc {vmid}
 rp sp inp 50
 rn sn inn 50
 
-xbias ibias vb vddh 0 bias
+xbias ibias vb pd vdd vddh 0 bias
 xpre inp inn outp outn vb vddh 0 preamp
 xlatch outp outn latb latp latn vdd 0 strongarm
 

@@ -12,6 +12,7 @@ slice decisions at 2 mV overdrive after full-scale samples of the opposite sign
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 ibias ibias 0 10u
+vpd pd 0 0
 
 * track 0 to 2.5 ns of each period, latb falls 0.45 ns after the hold instant
 vlatb latb 0 pulse({vdd} 0 2.925n 50p 50p 2.45n 5n)
@@ -30,7 +31,7 @@ rtap1 st1 t1 200
 vtap15 st15 0 {tap15}
 rtap15 st15 t15 200
 
-xbias ibias vb vddh 0 bias
+xbias ibias vb pd vdd vddh 0 bias
 xslice1 vh1 t1 vb latb c1 cb1 vddh vdd 0 slice
 xslice15 vh15 t15 vb latb c15 cb15 vddh vdd 0 slice
 

@@ -15,10 +15,11 @@ vvddh vddh 0 {vddh}
 vvrefp vrefp 0 {vrefp}
 vvrefn vrefn 0 {vrefn}
 ibias ibias 0 10u
+vpd pd 0 0
 vvh vh 0 0.5
 vlatb latb 0 {vdd}
 
-xbias ibias vb vddh 0 bias
+xbias ibias vb pd vdd vddh 0 bias
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 
 * latb high keeps every strongarm in reset, so the preamplifier outputs are probed inside each slice

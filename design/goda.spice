@@ -14,8 +14,8 @@
 * front end
 xsh VIN vh trkh trkhb VSS sample_hold
 xshift trk trkb trkh trkhb VDD VDDH VSS level_shifter
-xclock CLK trkh trk trkb rclk latb eval DCLK VDD VSS clock_gen
-xbias IBIAS vb VDDH VSS bias
+xclock CLK PD trkh trk trkb rclk latb eval DCLK pds VDD VSS clock_gen
+xbias IBIAS vb pds VDD VDDH VSS bias
 xladder VREFP VREFN t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 VSS ladder
 
 * comparators
@@ -40,6 +40,6 @@ xcoder c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 + eval b0 b1 b2 b3 VDD VSS coder
 
 * output logic, synthesised onto kit cells
-xlogic rclk RST_N VSS b0 b1 b2 b3 D0 D1 D2 D3 VALID VDD VSS goda_logic
+xlogic rclk RST_N pds b0 b1 b2 b3 D0 D1 D2 D3 VALID VDD VSS goda_logic
 
 .ends goda

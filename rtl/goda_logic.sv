@@ -1,7 +1,8 @@
 module goda_logic #(
-    // captures that VALID waits after RST_N rises or the clocks restart, so that VB has recovered;
-    // sized at 250 MS/s from the VB recovery at ss, -40 C with margin
-    parameter int unsigned SETTLE_CONVERSIONS = 520
+    // captures that VALID waits after RST_N rises or the clocks restart, so that VB has recovered.
+    // 105 captures of 4 ns at 250 MS/s cover the 0.335 us recovery at ss, -40 C with 25 % margin, which
+    // also covers the slowest corner, ss at 105 C (0.386 us); VALID rises at the capture after them
+    parameter int unsigned SETTLE_CONVERSIONS = 106
 ) (
     input  logic       RCLK,
     input  logic       RST_N,

@@ -1,0 +1,136 @@
+"""VB recovery of the bias and 15 slices, and the start-up count of goda_logic held against it.
+
+Reads recovery.txt that the recovery deck wrote in its run folder (VB, PD, the IBIAS pin and the common mode
+of three preamplifiers), counts the captures of goda_logic until VALID in Icarus, and prints figures as
+name = number.
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import adc
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "rtl" / "goda_logic.sv", ROOT / "benches" / "settle_count.sv"]
+SLICES = ("cm1", "cm8", "cm15")
+BAND = 0.01
+
+# timing of the recovery deck
+STEP_AT = 10e-9
+POWER_DOWN_AT = 3.0e-6
+WAKE_AT = 3.5e-6
+
+# a capture takes 4 ns at 250 MS/s, for which the count is sized, and 5 ns at 200 MS/s, where the
+# wake-up is judged
+FAST_PERIOD = 4e-9
+PERIOD = 5e-9
+
+# PD falling to the first capture: at most one period until the first flip-flop takes it, one more to
+# PDS, one until the clock restarts and half a period to the first hold instant; RCLK and VALID follow
+# within 1 ns
+SYNC_PERIODS = 3.5
+PIN_DELAY = 1e-9
+
+
+def settled_time(time, signal, final, start, stop, band=BAND):
+    """First time in [start, stop] after which signal stays within band of final, interpolated at the last exit."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise adc.MeasurementError(f"the run holds too few points between {start * 1e6:g} us and {stop * 1e6:g} us")
+    if final <= 0:
+        raise adc.MeasurementError(f"the settled common mode is {final:g} V, so no preamplifier carries current")
+    t, error = time[inside], np.abs(signal[inside] / final - 1)
+    outside = np.flatnonzero(error > band)
+    if not len(outside):
+        return float(t[0])
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise adc.MeasurementError(f"the common mode is still {100 * error[-1]:.2f} % off its final value at {t[-1] * 1e6:g} us")
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    return float(t[last] + share * (t[last + 1] - t[last]))
+
+
+def recovery(waves):
+    """Start-up and wake-up recovery in s, the settled common mode in V and the common mode while powered down."""
+    time = adc.column(waves, "time")
+    if time[-1] <= WAKE_AT + 1e-6:
+        raise adc.MeasurementError(f"the run stops at {time[-1] * 1e6:g} us, too soon after the wake-up at {WAKE_AT * 1e6:g} us")
+    figures = {"start_recovery_us": 0.0, "wake_recovery_us": 0.0, "end_error_pct": 0.0, "power_down_cm_mv": 0.0}
+    for name in SLICES:
+        cm = adc.column(waves, name)
+        final = float(np.interp(POWER_DOWN_AT - 10e-9, time, cm))
+        start = settled_time(time, cm, final, STEP_AT, POWER_DOWN_AT - 10e-9) - STEP_AT
+        wake = settled_time(time, cm, final, WAKE_AT, time[-1]) - WAKE_AT
+        figures["start_recovery_us"] = max(figures["start_recovery_us"], start * 1e6)
+        figures["wake_recovery_us"] = max(figures["wake_recovery_us"], wake * 1e6)
+        figures["end_error_pct"] = max(figures["end_error_pct"], 100 * abs(cm[-1] / final - 1))
+        figures["power_down_cm_mv"] = max(figures["power_down_cm_mv"], 1e3 * float(np.interp(WAKE_AT, time, cm)))
+    figures["cm_v"] = float(np.interp(POWER_DOWN_AT - 10e-9, time, adc.column(waves, "cm8")))
+    figures["vb_v"] = float(np.interp(POWER_DOWN_AT - 10e-9, time, adc.column(waves, "v(vb)")))
+    figures["recovery_us"] = max(figures["start_recovery_us"], figures["wake_recovery_us"])
+    return figures
+
+
+def counts(log):
+    """Captures until VALID that the Icarus testbench printed, from RST_N rising and from PDS falling."""
+    found = {}
+    for name in ("captures_from_reset", "captures_from_pds", "captures_after_restart", "valid_in_power_down"):
+        values = re.findall(rf"(?m)^{name} = (\d+)\s*$", log)
+        if len(values) != 1:
+            raise adc.MeasurementError(f"the count testbench printed {name} {len(values)} times, not once")
+        found[name] = int(values[0])
+    if "$finish called" not in log:
+        raise adc.MeasurementError("the count testbench stopped before it called $finish")
+    return found
+
+
+def simulate_count(folder):
+    for source in SOURCES:
+        if not source.is_file():
+            raise adc.MeasurementError(f"{source} is missing")
+    binary = folder.resolve() / "settle_count.vvp"
+    try:
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES)],
+                                  capture_output=True, text=True)
+        if compiled.returncode:
+            raise adc.MeasurementError(f"iverilog failed: {compiled.stderr.strip()[:2000]}")
+        run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise adc.MeasurementError(f"Icarus could not run the count testbench: {error}") from None
+    (folder / "settle_count.log").write_text(run.stdout + run.stderr)
+    if run.returncode:
+        raise adc.MeasurementError(f"vvp ended with status {run.returncode}")
+    return counts(run.stdout)
+
+
+def held(found, captured):
+    """Margin of the count over the recovery at 250 MS/s, and the wake-up time at 200 MS/s."""
+    shortest = min(captured["captures_from_reset"], captured["captures_from_pds"], captured["captures_after_restart"])
+    margin = (shortest - 1) * FAST_PERIOD - found["recovery_us"] * 1e-6
+    wake = (SYNC_PERIODS + captured["captures_from_pds"] - 1) * PERIOD + PIN_DELAY
+    return {"settle_captures": shortest, "count_margin_us": margin * 1e6, "wake_up_us": wake * 1e6,
+            "valid_in_power_down": captured["valid_in_power_down"]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("folder", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        found = recovery(adc.read_waves(args.folder / "recovery.txt"))
+        found |= held(found, simulate_count(args.folder))
+    except adc.MeasurementError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

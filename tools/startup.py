@@ -1,0 +1,69 @@
+"""Start-up of the whole converter: when VALID rises after RST_N, and the codes read once it is high.
+
+Reads startup.txt that the startup deck wrote in its run folder and prints figures as name = number. The code
+of the sample held at hold instant j is read from D at RCLK rise j + 1, 1 ns late, as in the converter runs.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import adc
+
+AFTER_VALID = 16
+
+
+def startup_figures(waves):
+    time = adc.column(waves, "time")
+    vdd = float(np.mean(adc.column(waves, "v(vdd)")))
+    half = vdd / 2
+    resets = adc.crossings(time, adc.column(waves, "v(rst_n)"), half, "rise")
+    valids = adc.crossings(time, adc.column(waves, "valid"), half, "rise")
+    if len(resets) != 1:
+        raise adc.MeasurementError(f"RST_N rose {len(resets)} times, not once")
+    if not len(valids):
+        raise adc.MeasurementError(f"VALID never rose in the {time[-1] * 1e6:.3g} us of the run")
+    if adc.crossings(time, adc.column(waves, "valid"), half, "fall").size:
+        raise adc.MeasurementError("VALID fell again after it rose")
+    valid_at = float(valids[0])
+    clocks = adc.crossings(time, adc.column(waves, "rclk"), half, "rise")
+    dclks = adc.crossings(time, adc.column(waves, "dclk"), half, "rise")
+    before = dclks[dclks < valid_at]
+    if not len(before):
+        raise adc.MeasurementError("VALID rose before any DCLK rise")
+
+    records = [record for record in adc.sample_codes(waves, vdd, first=1)]
+    judged = []
+    for record in records:
+        hold = record["hold_ns"] * 1e-9
+        after = clocks[clocks > hold]
+        if after[1] + 1e-9 > valid_at:
+            judged.append(record)
+    if len(judged) < AFTER_VALID:
+        raise adc.MeasurementError(f"the run judged {len(judged)} conversions after VALID rose, fewer than {AFTER_VALID}")
+    wrong = [record for record in judged if record["code"] != record["expected"]]
+    return {"valid_rise_us": (valid_at - resets[0]) * 1e6,
+            "captures_to_valid": int(np.sum((clocks > resets[0]) & (clocks < valid_at))),
+            "valid_after_dclk_ns": (valid_at - before[-1]) * 1e9,
+            "judged_after_valid": len(judged), "wrong_after_valid": len(wrong),
+            "first_wrong_after_valid_us": wrong[0]["hold_ns"] * 1e-3 if wrong else 0.0}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("folder", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        found = startup_figures(adc.read_waves(args.folder / "startup.txt"))
+    except adc.MeasurementError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
