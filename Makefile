@@ -107,7 +107,7 @@ model: netlist layout
 	cd build/model/runs/spec/model_sine/$(CORNER) && cp params.txt model_transitions.csv decision.csv sine_codes.csv $(CURDIR)/build/model/
 	@echo "parameters and transitions of $(CORNER) in build/model"
 
-# the whole converter from an IBIAS step and RST_N rising at ss, -40 C until 25 conversions after VALID rises;
+# the whole converter from an IBIAS step and RST_N rising at ss, -40 C until about 20 conversions after VALID rises;
 # hundreds of conversions, so CI never runs it
 startup: netlist layout
 	@rm -rf build/startup && mkdir -p build/startup

@@ -21,8 +21,8 @@ vddh vddh 0 {vddh}
 vclk clk_source 0 pulse(0 {vdd} 0.475n 50p 50p 2.45n 5n)
 rclk clk_source clk 100
 
-* pd edges 1.125 periods apart, so they fall on eight phases of clk; then 5 periods of power-down released
-* just after a clk rise, which the synchroniser takes one period late
+* pd edges 1.125 periods apart fall on eight phases of clk. then five periods of power-down, released just
+* after a clk rise, which the synchroniser takes one period late
 vpd pd 0 pwl(
 + 0 0 15.4750n 0 15.5250n {vdd} 21.1000n {vdd}
 + 21.1500n 0 26.7250n 0 26.7750n {vdd} 32.3500n {vdd}

@@ -6,7 +6,7 @@ vb recovery of the bias and 15 slices after an ibias step and after a power-down
 .include ../build/netlist/bias.spice
 .include ../design/slice.spice
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
-* rshunt: with ibias at zero the bias nodes float at the operating point
+* rshunt, because the bias nodes float at the operating point while ibias is zero
 .options method=gear reltol=1e-4 rshunt=1e12
 
 vvdd vdd 0 {vdd}

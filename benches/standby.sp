@@ -9,7 +9,7 @@ goda standby: a few conversions, power-down with the clock running, then the clo
 * rshunt and the solver as in the converter benches
 .options method=gear reltol=1e-3 rshunt=1e12 klu
 
-* supplies; ibias and the references go to zero once the clocks have stopped
+* supplies. ibias and the references go to zero once the clocks have stopped
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 vvrefp vrefp 0 pwl(0 {vrefp} 60n {vrefp} 70n 0)
@@ -18,7 +18,7 @@ ibias ibias 0 pwl(0 10u 60n 10u 70n 0)
 vvin vsrc 0 0.55
 rvin vsrc vin 50
 
-* clock through 50 ohm for 20 periods, then held low; pd rises after six conversions
+* clock through 50 ohm for 20 periods, then held low. pd rises after six conversions
 vclock clock 0 pulse(0 {vdd} {start - 25p} 50p 50p {period/2 - 50p} {period} 20)
 rclock clock clk 50
 vreset rst_n 0 pwl(0 0 {start + 1n} 0 {start + 1.05n} {vdd})

@@ -7,8 +7,8 @@ E {}
 T {ibias diode 10u/2u in two 5u fingers (vsg near 1 V at 10 uA). it only drives gates, so the tail kickback never reaches the pin} -300 -330 0 0 0.2 0.2 {}
 T {vb diode at four times the ibias current, each preamp tail is 1.75 times it. 40 uA slews vb and its 8 pF in about 0.25 us, where 10 uA took over 1 us} 200 -330 0 0 0.2 0.2 {}
 T {vb runs past all 15 slices, 1 pF to vddh holds it against the tail kickback} 200 -300 0 0 0.2 0.2 {}
-T {m2 is 2 % narrower than the diode: m2 and m4 sit at higher drain voltages than the diodes they copy} -300 -300 0 0 0.2 0.2 {}
-T {power-down: vb to vddh and its sink off. the ibias diode keeps its current, so the pin voltage does not move} -300 220 0 0 0.2 0.2 {}
+T {m2 is 2 % narrower than the diode because m2 and m4 sit at higher drain voltages than the diodes they copy} -300 -300 0 0 0.2 0.2 {}
+T {in power-down vb goes to vddh and its sink is off. the ibias diode keeps its current, so the pin voltage does not move} -300 220 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=IBIAS}
 C {opin.sym} -360 -400 0 0 {name=p2 lab=VB}
 C {ipin.sym} -400 -380 0 0 {name=p3 lab=PD}

@@ -6,10 +6,10 @@ S {}
 E {}
 T {trkb is one stage from clk and trk two, so the pull-down that starts the hold edge in the level shifter switches first} -500 -300 0 0 0.2 0.2 {}
 T {clk is gated in the first stages. en changes only while clk is low, so the clock stops and restarts at a rising edge} -500 -270 0 0 0.2 0.2 {}
-T {readback of trkh with hv gates on vdd. the hv pmos sees only vdd of gate drive, so the 0.32u lv pmos (gate on vss) lifts holding as soon as the hv nmos lets go. it draws about 65 uA at tt while tracking and keeps rclk within 0.3 ns of the hold instant at ss with the power-down stack below m10. a longer or narrower pmos saves current but puts rclk at the 0.3 ns limit} -20 -300 0 0 0.2 0.2 {}
+T {readback of trkh with hv gates on vdd. the hv pmos sees only vdd of gate drive, so the 0.32u lv pmos (gate on vss) lifts holding as soon as the hv nmos lets go. it draws about 67 uA at tt while tracking and keeps rclk within 0.3 ns of the hold instant at ss with the power-down stack below m10. a longer or narrower pmos saves current but puts rclk at the 0.3 ns limit} -20 -300 0 0 0.2 0.2 {}
 T {low-threshold inverter: holding only has to reach about a third of vdd} 100 180 0 0 0.2 0.2 {}
 T {run_rclk sits at the foot of the stack and is wide, so the rclk rise loses only a few ps} 100 210 0 0 0.2 0.2 {}
-T {rclk drives six flip-flop clock pins and wire} 220 240 0 0 0.2 0.2 {}
+T {rclk drives the 12 flip-flop clock pins of goda_logic and wire} 220 240 0 0 0.2 0.2 {}
 T {three stages from rclk to latb so the capture always comes first. the last stage drives 15 latches (150 fF) and 40 fF of wire} 580 -300 0 0 0.2 0.2 {}
 T {0.55u nmos in the eval_delay3 stack makes up for the series stopped_n device} 960 210 0 0 0.2 0.2 {}
 T {0.5u channels keep eval 0.3 ns behind latb at ff, -40 C and 1.32 V, the fastest crossing} 960 180 0 0 0.2 0.2 {}

@@ -31,7 +31,7 @@ FAST_PERIOD = 4e-9
 PERIOD = 5e-9
 
 # PD falling to the first capture: at most one period until the first flip-flop takes it, one more to
-# PDS, one until the clock restarts and half a period to the first hold instant; RCLK and VALID follow
+# PDS, one until the clock restarts and half a period to the first hold instant. RCLK and VALID follow
 # within 1 ns
 SYNC_PERIODS = 3.5
 PIN_DELAY = 1e-9
