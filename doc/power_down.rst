@@ -28,7 +28,10 @@ With PD high the blocks hold these states:
    * - ladder
      - unchanged, so it draws about 0.3 mW from the references
 
-With PD low every block works as before. The ports of the two changed cells are:
+With PD low every block works as before. The whole converter at ss, -40 C reads all 62 codes of its
+testbench right, with 1.58 ns of hold and 0.88 ns of setup of B at the register (``signoff sim
+signoff/goda.toml converter --corner ss``, extracted ladder and slices). The ports of the two changed cells
+are:
 
 .. list-table::
    :header-rows: 1
