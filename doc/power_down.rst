@@ -338,9 +338,10 @@ minutes.
 Planted faults
 --------------
 
-``pd_unsynchronised`` feeds PD straight to the clock enable and to the forces of RCLK and EVAL. At ss the
-shortest LATB low pulse falls to 0.22 of its nominal width, and RCLK and EVAL to 0.23 and 0.24, so the
-pd_latb_runt row fails (``signoff sim signoff/goda.toml pd_toggle --corner ss`` on the patched copy).
+``pd_unsynchronised`` feeds PD straight to the clock enable and to the forces of RCLK and EVAL. The
+shortest LATB low pulse then falls to 0.18, 0.22 and 0.17 of its nominal width at tt, ss and ff, and the
+pd_latb_runt row fails (``signoff sim signoff/goda.toml pd_toggle --corner tt,ss,ff`` on the patched copy,
+schematic). The RCLK and EVAL pulses fall as far.
 
 ``settle_cold`` sizes the count from the recovery at ss, -40 C alone, without the margin, to 85 captures.
 At ss, 105 C the count margin is then -0.050 us and the settle_count_hot row fails (``signoff sim
