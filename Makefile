@@ -67,10 +67,13 @@ $(LAYOUTS) &: layout/draw.py
 	@mkdir -p build/tmp
 	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
 
-# capacitance of the drawn ladder and slice into build/extracted
+# capacitance of the drawn ladder and slice into build/extracted, and the same netlists with the fingers of each
+# drawn PCell instance merged into build/merged, which the testbenches simulate
 pex: layout netlist
 	signoff extract signoff/ladder.toml ladder
 	signoff extract signoff/slice.toml slice
+	$(PYTHON) layout/merge_fingers.py build/layout/ladder.gds ladder build/signoff/ladder.extract.ladder/cells/ladder build/extracted/ladder.spice build/merged/ladder.spice
+	$(PYTHON) layout/merge_fingers.py build/layout/slice.gds slice build/signoff/slice.extract.slice/cells/slice build/extracted/slice.spice build/merged/slice.spice
 
 # each block's shortest testbench at the crossings, one ngspice thread a run; the figures go to doc/crossings_table.rst
 crossings: netlist layout
