@@ -138,6 +138,14 @@ RAILS = {"VDDH": [(0.8, 1.8), (17.6, 18.6)], "VB": [(8.1, 8.7)], "VH": [(16.45, 
 LINES = {name: (spans[0][0] + spans[0][1]) / 2 for name, spans in RAILS.items()}
 C_X = 16.945
 CB_X = 22.255
+OUTN_X = 34.8
+OUTP_X = 35.6
+
+# preamplifier input pair: each device in two common-centroid halves of PAIR_FINGERS / 2 fingers
+PAIR_W = 40.0
+PAIR_L = 0.4
+PAIR_FINGERS = 8
+GATE_TRACKS = {"M2": 16.1, "M1": 16.8}
 
 
 # slice: preamplifier
@@ -162,53 +170,59 @@ def draw_preamp(cell):
     # input pair: dummy, M1, M2, M2, M1, dummy; M1 reads VH and drives outn, M2 reads TAP and drives outp
     y = 10.0
     gap = 0.88
-    x = CENTER - (2 * 1.08 + 4 * 3.42 + 5 * gap) / 2
+    half = PAIR_FINGERS // 2
+    finger = PAIR_W / PAIR_FINGERS
+    pitch = PAIR_L + 0.38
+    widths = {"dummy": 0.3 + pitch, "M1": 0.3 + half * pitch, "M2": 0.3 + half * pitch}
+    names = ("dummy", "M1", "M2", "M2", "M1", "dummy")
+    x = CENTER - (sum(widths[name] for name in names) + 5 * gap) / 2
     row = []
-    for name in ("dummy", "M1", "M2", "M2", "M1", "dummy"):
+    for name in names:
         if name == "dummy":
-            row.append((name, Device(cell, "pmosHV", 5, 0.4, 1, x, y)))
-            x += 1.08 + gap
+            row.append((name, Device(cell, "pmosHV", finger, PAIR_L, 1, x, y)))
         else:
-            row.append((name, Device(cell, "pmosHV", 20, 0.4, 4, x, y)))
-            x += 3.42 + gap
+            row.append((name, Device(cell, "pmosHV", PAIR_W / 2, PAIR_L, half, x, y)))
+        x += widths[name] + gap
     pair = [device for name, device in row if name != "dummy"]
 
     # sources to the tail bar below the row, drains to one Metal2 track each
+    sources = range(0, half + 1, 2)
+    drains = range(1, half, 2)
+    tracks = {"M1": y + 0.25 * finger, "M2": y + 0.75 * finger}
     for device in pair:
-        for i in (0, 2, 4):
+        for i in sources:
             device.extend(i, 9.3)
-    wire(cell, "Metal1", pair[0].strip(0), 9.3, pair[-1].strip(4), 9.3, 0.4)
+    wire(cell, "Metal1", pair[0].strip(0), 9.3, pair[-1].strip(half), 9.3, 0.4)
     for name, device in row:
         if name == "dummy":
             continue
-        track = 11.25 if name == "M1" else 13.75
-        for i in (1, 3):
-            via(cell, device.strip(i), track, 1, 2)
-    wire(cell, "Metal2", pair[0].strip(1), 11.25, 35.0, 11.25, 0.5)
-    wire(cell, "Metal2", pair[0].strip(1), 13.75, 35.8, 13.75, 0.5)
+        for i in drains:
+            via(cell, device.strip(i), tracks[name], 1, 2)
+    wire(cell, "Metal2", pair[0].strip(1), tracks["M1"], OUTN_X + 0.2, tracks["M1"], 0.5)
+    wire(cell, "Metal2", pair[0].strip(1), tracks["M2"], OUTP_X + 0.2, tracks["M2"], 0.5)
 
     # tail drains up to the pair's source bar
     for x in (tail.strip(5), tail.strip(9)):
         wire(cell, "Metal2", x, 5.5, x, 9.3, 0.4)
         via(cell, x, 9.3, 1, 2)
 
-    # gates: TAP on a short track over the middle, VH on a track over the whole row
+    # gates: TAP on a short track over the middle, VH on a track over the whole row, which rises to the
+    # Metal4 line above the centre of each M1 half
+    centres = {"M1": [], "M2": []}
     for name, device in row:
         yc = device.gate_bar()
         if name == "dummy":
             continue
-        wire(cell, "Metal1", device.gate(0), yc, device.gate(3), yc, 0.3)
-        xg = (device.gate(1) + device.gate(2)) / 2
-        if name == "M2":
-            wire(cell, "Metal1", xg, yc, xg, 16.1, 0.3)
-            via(cell, xg, 16.1, 1, 2)
-        else:
-            wire(cell, "Metal1", xg, yc, xg, 16.8, 0.3)
-            via(cell, xg, 16.8, 1, 2)
-    m2 = [device for name, device in row if name == "M2"]
-    m1 = [device for name, device in row if name == "M1"]
-    wire(cell, "Metal2", (m2[0].gate(1) + m2[0].gate(2)) / 2, 16.1, (m2[1].gate(1) + m2[1].gate(2)) / 2, 16.1, 0.4)
-    wire(cell, "Metal2", (m1[0].gate(1) + m1[0].gate(2)) / 2, 16.8, (m1[1].gate(1) + m1[1].gate(2)) / 2, 16.8, 0.4)
+        wire(cell, "Metal1", device.gate(0), yc, device.gate(half - 1), yc, 0.3)
+        xg = (device.gate(half // 2 - 1) + device.gate(half // 2)) / 2
+        centres[name].append(xg)
+        level = GATE_TRACKS[name]
+        wire(cell, "Metal1", xg, yc, xg, level, 0.3)
+        via(cell, xg, level, 1, 2)
+    for name, (left, right) in centres.items():
+        wire(cell, "Metal2", left, GATE_TRACKS[name], right, GATE_TRACKS[name], 0.4)
+    for xg in centres["M1"]:
+        via(cell, xg, GATE_TRACKS["M1"], 2, 4)
 
     # dummies: every terminal to the VDDH tie row above
     for name, device in row:
@@ -263,10 +277,11 @@ def draw_latch(cell):
     via(cell, 30.83, 33.6, 1, 2)
     wire(cell, "Metal2", 30.83, 33.6, 35.6, 33.6, 0.4)
     via(cell, 35.6, 33.6, 2, 3)
-    wire(cell, "Metal3", 34.8, 11.25, 34.8, 32.6, 0.4)
-    wire(cell, "Metal3", 35.6, 13.75, 35.6, 33.6, 0.4)
-    via(cell, 34.8, 11.25, 2, 3)
-    via(cell, 35.6, 13.75, 2, 3)
+    finger = PAIR_W / PAIR_FINGERS
+    wire(cell, "Metal3", OUTN_X, 10.0 + 0.25 * finger, OUTN_X, 32.6, 0.4)
+    wire(cell, "Metal3", OUTP_X, 10.0 + 0.75 * finger, OUTP_X, 33.6, 0.4)
+    via(cell, OUTN_X, 10.0 + 0.25 * finger, 2, 3)
+    via(cell, OUTP_X, 10.0 + 0.75 * finger, 2, 3)
 
     # xn and xp run up on Metal1 into the cross-coupled PMOS and on Metal3 to the resets
     for strip, riser in ((28.17, 28.6), (30.83, 30.4)):
@@ -420,8 +435,6 @@ def draw_lines(cell):
         via(cell, x, 18.1, 1, 4)
     for x in (6.0, 34.0):
         via(cell, x, 8.4, 1, 4)
-    for x in (13.55, 26.45):
-        via(cell, x, 16.8, 2, 4)
     box(cell, "Metal3", CENTER - 0.2, 0, CENTER + 0.2, 16.1)
     via(cell, CENTER, 16.1, 2, 3)
     label(cell, "Metal3", "TAP", CENTER, 0.3)
