@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {inp side drains to outn, so outp - outn follows inp - inn} -300 -340 0 0 0.3 0.3 {}
-T {pair 40u/0.4u: w l = 16 um2 keeps the pair offset near 1.6 mV sigma, wider pairs load vh and slow the output} -300 -210 0 0 0.2 0.2 {}
+T {pair 36u/0.5u: the kit draws a 3 nm length error once a device, which dominates the offset at 0.4u; a larger w l loads vh beyond its 0.6 pF to 0.75 pF} -300 -210 0 0 0.2 0.2 {}
 T {wells on vddh: a well tied to the source node slews with it after a full-scale step and loads vh for ns} -300 -190 0 0 0.2 0.2 {}
 T {tail 70u/2u in 14 fingers, seven times the bias diode for 70 uA} -300 -410 0 0 0.2 0.2 {}
 T {loads 32u/1u rppd (8.4 kohm), 35 uA each sets the output common mode near 0.29 V, 0.33 V at ss 105 C} -300 120 0 0 0.2 0.2 {}
@@ -21,12 +21,12 @@ C {lab_pin.sym} -40 -350 0 0 {name=l1 lab=VDDH}
 C {lab_pin.sym} -80 -320 0 0 {name=l2 lab=VB}
 C {lab_pin.sym} -40 -290 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} -40 -320 0 0 {name=l4 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} -160 -150 0 0 {name=M1 l=0.4u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -160 -150 0 0 {name=M1 l=0.5u w=36u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 -180 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} -180 -150 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} -140 -120 0 0 {name=l7 lab=OUTN}
 C {lab_pin.sym} -140 -150 0 0 {name=l8 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -150 0 0 {name=M2 l=0.4u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -150 0 0 {name=M2 l=0.5u w=36u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -180 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 40 -150 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 80 -120 0 0 {name=l11 lab=OUTP}

@@ -133,7 +133,7 @@ def ptap(cell, x1, y1, x2, y2):
 
 
 # slice: Metal4 lines across the pitch, and where the ports leave at the edges
-RAILS = {"VDDH": [(0.8, 1.8), (17.6, 18.6)], "VB": [(8.1, 8.7)], "VH": [(16.45, 17.15)],
+RAILS = {"VDDH": [(0.8, 1.8), (18.3, 19.2)], "VB": [(8.1, 8.7)], "VH": [(16.45, 17.15)],
          "VSS": [(26.0, 27.0), (49.75, 50.75)], "VDD": [(39.7, 41.5)], "LATB": [(43.5, 46.05)]}
 LINES = {name: (spans[0][0] + spans[0][1]) / 2 for name, spans in RAILS.items()}
 C_X = 16.945
@@ -142,8 +142,8 @@ OUTN_X = 34.8
 OUTP_X = 35.6
 
 # preamplifier input pair: each device in two common-centroid halves of PAIR_FINGERS / 2 fingers
-PAIR_W = 40.0
-PAIR_L = 0.4
+PAIR_W = 36.0
+PAIR_L = 0.5
 PAIR_FINGERS = 8
 GATE_TRACKS = {"M2": 16.1, "M1": 16.8}
 
@@ -423,7 +423,7 @@ def draw_lines(cell):
         label(cell, "Metal4", name, 0.5, LINES[name])
 
     # second VDDH and VSS lines strapped on Metal3 at the left edge
-    for y1, y2 in ((1.3, 18.1), (26.5, 50.25)):
+    for y1, y2 in ((1.3, 18.75), (26.5, 50.25)):
         wire(cell, "Metal3", 1.0, y1, 1.0, y2, 0.4)
         via(cell, 1.0, y1, 3, 4)
         via(cell, 1.0, y2, 3, 4)
@@ -432,7 +432,7 @@ def draw_lines(cell):
     for x in (5.0, 12.0, 28.0, 35.0):
         via(cell, x, 1.3, 1, 4)
     for x in (5.0, 12.0, 28.0, 36.5):
-        via(cell, x, 18.1, 1, 4)
+        via(cell, x, 18.4, 1, 4)
     for x in (6.0, 34.0):
         via(cell, x, 8.4, 1, 4)
     box(cell, "Metal3", CENTER - 0.2, 0, CENTER + 0.2, 16.1)
