@@ -15,43 +15,70 @@ IDEAL = adc.VREFN + LSB * np.arange(1, adc.CODES)
 
 
 def log_of(offsets, taps):
-    lines = [f"offset {k} {volts:.6g}" for k, volts in enumerate(offsets, 1)]
-    lines += [f"tap {ladder} {j} {volts:.6g}" for ladder, row in enumerate(taps, 1) for j, volts in enumerate(row, 1)]
+    """Echo lines of a run, offsets shape temperatures x slices and taps temperatures x ladders x 15."""
+    lines = []
+    for number, (row_offsets, row_taps) in enumerate(zip(np.atleast_2d(offsets), np.atleast_3d(taps)), 1):
+        lines += [f"offset {number} {k} {volts:.6g}" for k, volts in enumerate(row_offsets, 1)]
+        lines += [f"tap {number} {ladder} {j} {volts:.6g}" for ladder, row in enumerate(row_taps, 1)
+                  for j, volts in enumerate(row, 1)]
     return "ngspice noise\n" + "\n".join(lines) + "\n"
 
 
 def test_deck_holds_every_slice_and_ladder():
-    text = yield_bench.deck("/h.spice", "/n.spice", slices=4, ladders=3, steps=2)
+    text = yield_bench.deck("/h.spice", "/n.spice", (-40, 105), slices=4, ladders=3, steps=2, hot_steps=3)
     assert text.splitlines()[0].startswith("yield")
     assert text.count(" slice\n") == 4
     assert text.count(" ladder\n") == 3
     assert "xs4 vh4 tap4 vb1 latb c4 cb4 vddh vdd 0 slice" in text
-    assert "while step < 2" in text
+    assert text.index("option temp=-40") < text.index("while step < 2") < text.index("option temp=105")
+    assert text.index("option temp=105") < text.index("while step < 3")
+    assert "echo offset 2 4 $&volts" in text and "echo tap 2 3 15 $&volts" in text
+    assert f"let low4 = centre4 - {yield_bench.HOT_WINDOW}" in text
 
 
-def test_parse_reads_offsets_and_taps():
-    offsets = np.array([1e-3, -2e-3, 0.5e-3])
-    taps = np.vstack([IDEAL, IDEAL + 1e-4])
-    found_offsets, found_taps = yield_bench.parse(log_of(offsets, taps), slices=3, ladders=2)
+def test_parse_reads_offsets_and_taps_of_both_temperatures():
+    offsets = np.array([[1e-3, -2e-3, 0.5e-3], [1.2e-3, -2.1e-3, 0.4e-3]])
+    taps = np.stack([np.vstack([IDEAL, IDEAL + 1e-4]), np.vstack([IDEAL + 2e-4, IDEAL])])
+    found_offsets, found_taps = yield_bench.parse(log_of(offsets, taps), 2, slices=3, ladders=2)
     assert np.allclose(found_offsets, offsets)
     assert np.allclose(found_taps, taps)
 
 
 def test_parse_fails_on_missing_line():
-    log = log_of([1e-3, 2e-3], [IDEAL]).replace("offset 2 0.002\n", "")
+    log = log_of([[1e-3, 2e-3]], [[IDEAL]]).replace("offset 1 2 0.002\n", "")
     with pytest.raises(adc.MeasurementError, match="1 of 2 offsets"):
-        yield_bench.parse(log, slices=2, ladders=1)
+        yield_bench.parse(log, 1, slices=2, ladders=1)
+
+
+def test_parse_fails_on_missing_temperature():
+    log = log_of([[1e-3]], [[IDEAL]])
+    with pytest.raises(adc.MeasurementError, match="1 of 2 offsets"):
+        yield_bench.parse(log, 2, slices=1, ladders=1)
 
 
 def test_parse_fails_on_garbled_value():
-    log = log_of([1e-3], [IDEAL]).replace("offset 1 0.001", "offset 1 nan(x)")
+    log = log_of([[1e-3]], [[IDEAL]]).replace("offset 1 1 0.001", "offset 1 1 nan(x)")
     with pytest.raises(adc.MeasurementError):
-        yield_bench.parse(log, slices=1, ladders=1)
+        yield_bench.parse(log, 1, slices=1, ladders=1)
+
+
+def test_parse_fails_on_unknown_temperature():
+    log = log_of([[1e-3]], [[IDEAL]]).replace("offset 1 1 0.001", "offset 3 1 0.001")
+    with pytest.raises(adc.MeasurementError, match="unexpected"):
+        yield_bench.parse(log, 2, slices=1, ladders=1)
 
 
 def test_parse_fails_on_offset_at_window_edge():
     with pytest.raises(adc.MeasurementError, match="edge"):
-        yield_bench.parse(log_of([yield_bench.WINDOW], [IDEAL]), slices=1, ladders=1)
+        yield_bench.parse(log_of([[yield_bench.WINDOW]], [[IDEAL]]), 1, slices=1, ladders=1)
+
+
+def test_parse_fails_on_offset_at_edge_of_hot_window():
+    moved = [[1e-3], [1e-3 + yield_bench.HOT_WINDOW]]
+    with pytest.raises(adc.MeasurementError, match="between two temperatures"):
+        yield_bench.parse(log_of(moved, [[IDEAL], [IDEAL]]), 2, slices=1, ladders=1)
+    inside = [[1e-3], [1e-3 + yield_bench.HOT_WINDOW / 2]]
+    assert yield_bench.parse(log_of(inside, [[IDEAL], [IDEAL]]), 2, slices=1, ladders=1)[0].shape == (2, 1)
 
 
 def test_segment_errors_of_one_long_segment():
@@ -102,6 +129,11 @@ def test_yield_counts_wide_codes_in_both_orders():
     share_swapped, worst_swapped = yield_bench.yield_figures([wide, IDEAL])
     assert (share_swapped, worst_swapped) == (share, worst)
     assert yield_bench.yield_figures([IDEAL, IDEAL]) == (100.0, pytest.approx(0, abs=1e-9))
+
+
+def test_worse_temperature_is_the_lower_yield_then_the_larger_dnl():
+    assert yield_bench.worse([(100.0, 0.3, "cold"), (99.5, 0.2, "hot")])[2] == "hot"
+    assert yield_bench.worse([(100.0, 0.3, "cold"), (100.0, 0.25, "hot")])[2] == "cold"
 
 
 def test_model_instances_turn_at_tap_plus_offset(tmp_path):
