@@ -76,7 +76,7 @@ pex: layout netlist
 	$(PYTHON) layout/merge_fingers.py build/layout/slice.gds slice build/signoff/slice.extract.slice/cells/slice build/extracted/slice.spice build/merged/slice.spice
 
 # each block's shortest testbench at the crossings, one ngspice thread a run; the figures go to doc/crossings_table.rst
-crossings: netlist layout
+crossings: pex
 	@mkdir -p build
 	$(CROSSINGS_RUN) > build/crossings.log 2>&1; status=$$?; \
 	cat build/crossings.log; \
@@ -96,15 +96,15 @@ exit $$status
 endef
 
 # the whole converter at tt, ss and ff
-corners: netlist layout
+corners: pex
 	$(call converter_runs,$(CORNERS_RUN),3)
 
 # the whole converter at tt with the kit's mismatch models, eight instances drawn from SEED
-mc: netlist layout
+mc: pex
 	$(call converter_runs,$(MC_RUN),8)
 
 # the model's parameters from the block runs of one corner, its static transitions and its sine codes
-model: netlist layout
+model: pex
 	@rm -rf build/model && mkdir -p build/model
 	$(MODEL_RUN)
 	cd build/model/runs/spec/model_sine/$(CORNER) && cp params.txt model_transitions.csv decision.csv sine_codes.csv $(CURDIR)/build/model/
@@ -122,5 +122,5 @@ datasheet: python-packages layout
 	$(PYTHON) tools/datasheet.py $(SIGNOFF_DIR) --cells $(CELLS_DIR) --plots doc/plots --out doc/datasheet.rst || status=1; \
 	exit $$status
 
-signoff: netlist
+signoff: pex
 	signoff run signoff/goda.toml -j $$(nproc)
