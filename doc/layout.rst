@@ -4,9 +4,12 @@ Layout
 The core is drawn by one KLayout script, ``layout/draw.py``, from the PDK's PCells (library SG13_dev)
 at explicit coordinates. ``make layout`` writes three cells into ``build/layout``: the ladder, the slice
 and ``slice_pair``, two slices side by side at the slice pitch. ``make pex`` extracts the capacitance of
-the ladder and the slice with ``signoff extract`` into ``build/extracted``. Every testbench that
-includes the ladder or ``design/slice.spice`` simulates the extraction, for all 15 slices, because
-``benches/benches.toml`` lists both cells with their layout and ``parasitics = "c"``. The preamplifier,
+the ladder and the slice with ``signoff extract`` into ``build/extracted`` and writes the same netlists
+with the fingers of each drawn PCell instance merged into ``build/merged`` (Merged netlist, below). Every
+testbench that includes the ladder or ``design/slice.spice`` simulates the merged netlists, for all 15
+slices, because ``benches/benches.toml`` lists both cells with their layout, ``parasitics = "c"`` and
+the ``extracted`` key. ``make pex`` must therefore run before any simulation or sign-off of the drawn
+cells. The preamplifier,
 StrongARM and SR latch stay listed as schematic cells for their own testbenches, which now carry the
 estimated wire loads that the leaf schematics held before. ``slice_pair`` is not simulated in the
 converter. It serves DRC, LVS, the rule script and the planted layout fault.
@@ -78,7 +81,7 @@ coder. The regions, from the bottom edge up, are:
      - Contents
    * - 0.1 to 19.3
      - preamplifier in one NWell on VDDH under ThickGateOx: ntap row, tail M3 (14 fingers of
-       5 um by 2 um), input pair row, ntap row
+       5 um by 2 um), input pair row (fingers of 4.5 um by 0.5 um), ntap row
    * - 20.2 to 31.2
      - ptap strip, then the five rppd of the loads (32 um by 1 um) laid along x
    * - 33.6 to 36.5
@@ -92,7 +95,9 @@ coder. The regions, from the bottom edge up, are:
 
 The StrongARM is mirror-symmetric about x = 29.5 um and the SR latch stands to its left. The shared
 lines run on Metal4 across the whole pitch, so neighbouring slices join by abutment. Vertical runs
-are on Metal3. The second VDDH and VSS lines are strapped to the first ones on Metal3 at x = 1 um.
+are on Metal3. The second VDDH and VSS lines are strapped to the first ones on Metal3 at x = 1 um. The
+upper VDDH line lies 1.15 um above the VH line and not beside it, because its coupling made most of the
+wiring on the hold node (failure note "Hold node above its budget with the drawn slices").
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +116,7 @@ are on Metal3. The second VDDH and VSS lines are strapped to the first ones on M
      - x = 22.255 at the top edge
    * - VDDH
      - Metal4
-     - y = 0.8 to 1.8 and 17.6 to 18.6
+     - y = 0.8 to 1.8 and 18.3 to 19.2
    * - VB
      - Metal4
      - y = 8.1 to 8.7
@@ -134,9 +139,11 @@ are on Metal3. The second VDDH and VSS lines are strapped to the first ones on M
 Matching
 ~~~~~~~~
 
-Each input device (40 um by 0.4 um, ng=8) is split into two halves of four fingers, placed as
+Each input device (36 um by 0.5 um, ng=8) is split into two halves of four fingers, placed as
 dummy, M1, M2, M2, M1, dummy in one row centred on the slice, so both devices share one centroid.
-The dummies are single 5 um fingers with gate, source, drain and well on VDDH, and LVS drops them.
+The dummies are single 4.5 um fingers of the same length with gate, source, drain and well on VDDH,
+and LVS drops them. The length of 0.5 um was chosen against the kit's per-device length error, within
+the hold node budget (failure note "Slice offset on the merged netlist").
 The drains of each device collect on one Metal2 track that runs the whole row. The pair wells stay on
 VDDH, as the failure note "Preamplifier pair wells on the common source" explains.
 
@@ -180,6 +187,89 @@ includes the leaf netlists, so no device of a leaf is written twice.
      - Metal4
      - as in the slice, across both slices
 
+Merged netlist
+--------------
+
+The kit draws the length and width errors of a MOS device once for each device instance, unscaled by
+its area, while Magic lists every finger as a device of its own. ``layout/merge_fingers.py`` therefore
+merges the parallel fingers of each drawn PCell instance back into one device, with w summed, ng set to
+the number of fingers, l kept, and the junction areas and perimeters of each side summed. Every other
+line of the extraction is kept, its wiring capacitors among them. Each device of Magic's ``.ext`` file
+(``build/signoff/CELL.extract.CELL/cells/CELL/flat.ext``) is placed in the PCell instance of the GDS
+whose gate (GatPoly), resistor body (PolyRes) or MIM plate holds its coordinates, and is matched to
+its line in Magic's netlist by kind, nodes and size. Resistors and MIM capacitors follow the same rule.
+The script fails on a device that lies in no instance or in two, on fingers of one instance that are
+not parallel, on a device that it cannot match, and on a missing or unreadable input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices extracted
+     - Devices merged
+   * - slice
+     - 63
+     - 35 (two per input device, one tail, one of each other drawn instance)
+   * - ladder
+     - 33
+     - 33, since every segment and MIM is one instance
+
+Sign-off takes the merged netlists only if they match the schematic and hold at least half of the
+wiring capacitance that Magic finds, which they do in full. The merged netlist changes the mismatch
+draws, not the circuit. On the adopted slice the offset sigma over the 30 samples of slice_offset at ss
+is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Mid tap, -40 C and 105 C
+     - Tap 1
+     - Tap 15
+   * - merged, each drawn instance one device
+     - 2.73, 3.16 mV
+     - 2.71, 3.05 mV
+     - 2.50, 2.94 mV
+   * - Magic's, each finger one device
+     - 2.05, 2.33 mV
+     - 1.85, 2.19 mV
+     - 1.82, 1.97 mV
+
+Both rows are from ``signoff sim -j 2 signoff/goda.toml slice_offset --corner ss``, the second on a copy
+of the configuration without the ``extracted`` key. The per-finger figures are lower because eight
+fingers average eight length draws where the drawn layout has two PCell instances, so the rows of the
+specification and of the plan judge the merged figures.
+
+Hold node
+---------
+
+``benches/hold_node.sp`` measures the small-signal capacitance of VH at 10 MHz with the sample-and-hold
+in hold and the 15 drawn slices on the drawn ladder, at five levels of VH from 0.1 V to 1.0 V. Its
+configuration ``benches/hold_node.toml`` lists the three corners and lies outside ``signoff/``, so CI
+does not run it. The hold node must stay within 0.6 pF to 0.75 pF, for the track time constant and the
+pedestal. With the 8.8 um hold MIM it spans:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least
+     - Greatest
+   * - tt
+     - 0.623 pF
+     - 0.723 pF
+   * - ss
+     - 0.636 pF
+     - 0.737 pF
+   * - ff
+     - 0.611 pF
+     - 0.714 pF
+
+These are from ``signoff sim benches/hold_node.toml hold_node --corner tt,ss,ff`` (schematic
+sample-and-hold and bias, merged extracted slices and ladder). At each corner the capacitance is
+highest with VH between 0.55 V and 0.775 V, about 0.1 pF above its value at 0.1 V, because the load
+of each pair on VH changes with its state. The extracted VH wiring is 10.9 fF in each slice.
+
 Results
 -------
 
@@ -188,8 +278,9 @@ signoff/slice_pair.toml`` each end in SIGNOFF PASS, with no DRC violation in the
 and an LVS match from Magic and netgen. The drawn areas are 33582 um2 for the ladder, 2066 um2 for the
 slice and 4132 um2 for the two-slice cell, so the ladder and 15 slices take about 64600 um2 before
 the coder, clock and front end are placed. Every simulated figure below is from the extracted layout,
-with the schematic figure of the same testbench beside it where one was recorded. The bias cell stays
-a schematic in every testbench.
+merged as above, with the schematic figure of the same testbench beside it where one was recorded. The
+runs of ``signoff/slice.toml`` and ``signoff/slice_pair.toml`` simulate Magic's netlist, since those
+configurations have no ``extracted`` key. The bias cell stays a schematic in every testbench.
 
 .. list-table::
    :header-rows: 1
@@ -201,29 +292,34 @@ a schematic in every testbench.
      - Run
    * - decision at 10 mV after a full-scale sample, slice alone
      - tt, ss, ff
-     - 0.56, 0.96, 0.39 ns
+     - 0.56, 0.98, 0.39 ns
      -
      - ``signoff run signoff/slice.toml``
    * - decisions of two slices on taps 7 and 8
      - tt, ss, ff
-     - 0.48, 0.83, 0.33 ns, no error
+     - 0.49, 0.85, 0.34 ns, no error
      -
      - ``signoff run signoff/slice_pair.toml``
    * - decision_time at 2 mV
-     - tt
-     - 0.66 ns
-     - 0.56 ns
-     - ``signoff sim signoff/goda.toml slice_decision --corner tt``
-   * - decision_time at 2 mV
-     - ss, ff
-     - 1.23, 0.46 ns
-     - 1.07, 0.39 ns
-     - ``signoff sim signoff/goda.toml slice_decision --corner ss,ff``
-   * - slice offset sigma, 30 samples
+     - tt, ss, ff
+     - 0.67, 1.24, 0.47 ns
+     - 0.49, 0.93, 0.36 ns
+     - ``signoff sim signoff/goda.toml slice_decision --corner tt,ss,ff``, with ``--schematic``
+   * - slice offset sigma at the mid tap, 30 samples
      - ss, -40 C and 105 C
-     - 2.50, 2.69 mV
-     - 3.89, 3.98 mV
-     - ``signoff sim -j 2 signoff/goda.toml slice_offset --corner ss --samples 30``
+     - 2.73, 3.16 mV
+     - 2.65, 3.02 mV
+     - ``signoff sim -j 2 signoff/goda.toml slice_offset --corner ss``, with ``--schematic``
+   * - slice offset sigma at taps 1 and 15
+     - ss, -40 C and 105 C
+     - 2.71, 3.05 mV and 2.50, 2.94 mV
+     - 2.56, 2.87 mV and 2.48, 3.00 mV
+     - the same runs
+   * - hold node over VH and the corners
+     - tt, ss, ff
+     - 0.611 to 0.737 pF
+     -
+     - ``signoff sim benches/hold_node.toml hold_node --corner tt,ss,ff``
    * - dnl and inl, nominal devices, extracted ladder and slices
      - tt
      - 1.1e-6 and 4.0e-6 LSB
@@ -240,18 +336,22 @@ a schematic in every testbench.
      - 0.0105 LSB (10 fF estimate per tap)
      - ``signoff sim signoff/goda.toml ladder --corner tt``
 
-The decisions are slower than on the schematic because the extracted wiring of the latch nodes and
-outputs is larger than the estimated loads. The offset sigma is lower, mostly because the extraction
-lists every finger as a device of its own. The PDK draws its width and length mismatch (2 nm to 4 nm) once
-for each device, so the eight fingers of an input device average eight draws where the schematic
-draws one. A schematic of the slice with both input pairs written out finger by finger gave 2.94 mV
-in slice_offset over 30 samples at ss, -40 C, run through a configuration that lists it as the slice.
+The leaf schematics carry no wire loads, so the decisions on the schematic are faster than on the
+extraction, whose latch nodes and outputs carry their drawn wiring. The offsets of the schematic, with
+one device a side, and of the merged extraction, with two instances a side, agree within the spread of
+30 samples.
 
-transfer_dc now instantiates the 15 slices with LATB held high and probes ``xsK.outp`` and
-``xsK.outn``. One ngspice run of it at tt takes 115 s of CPU time on the extracted slices, against
-50 s on the slice schematics and 16 s for the preamplifier and StrongARM alone, so it exceeds the 1 min
-budget of the plan. The slice_cell and slice_pair_cell testbenches take 7.3 s and 10.2 s at tt. Each
-CPU time is the user time of ngspice in the run folder that ``signoff sim`` wrote.
+slice_offset holds three slices on one bias, at taps 1, 8 and 15, each behind the resistance of the
+ladder at its tap and bisected in the same transients. It prints offset_mv for the mid tap, which the
+offset row reads, and offset_tap1_mv and offset_tap15_mv for the ends, which the rows offset_tap1 and
+offset_tap15 hold to the same 5 mV. A run takes 3.6 s of ngspice CPU at ss, where the former deck with
+one slice took 1.3 s on the 40u/0.4u pair.
+
+transfer_dc instantiates the 15 slices with LATB held high and probes ``xsK.outp`` and ``xsK.outn``.
+One ngspice run of it at tt takes 25 s of CPU time on the merged slices, against 115 s on Magic's
+netlist with every finger a device, within the 1 min budget of the plan. The slice_cell and
+slice_pair_cell testbenches take 2.3 s and 3.6 s at tt on Magic's netlist. Each CPU time is the user
+time of ngspice in the run folder that ``signoff sim`` wrote.
 
 Rule script
 -----------
@@ -292,6 +392,7 @@ gives a worst tie distance of 28.15 um (``python3 tools/layout_rules.py build/la
 build/layout/slice_pair.gds`` in a patched copy), so row latchup_ties fails.
 
 ``ladder_segment`` lengthens R9, between T8 and T9, to 3.9 um in the schematic generator, in its
-generated schematic and in the layout script alike. Its build remakes the netlists and the GDS, and
-sign-off extracts the patched GDS itself, where LVS still matches. In a patched copy, transfer_dc at tt
-gave a dnl of 0.407 LSB (extracted ladder at a 50 um pitch, schematic slices) against the 0.35 LSB row.
+generated schematic and in the layout script alike. Its build (``make netlist layout pex``) remakes the
+netlists, the GDS and the merged netlists, so the testbenches simulate the patched ladder, and LVS
+still matches. In a patched copy built that way, transfer_dc at tt gave a dnl of 0.407 LSB (merged
+extracted ladder and slices) against the 0.35 LSB row.
