@@ -9,9 +9,8 @@ with the fingers of each drawn PCell instance merged into ``build/merged`` (Merg
 testbench that includes the ladder or ``design/slice.spice`` simulates the merged netlists, for all 15
 slices, because ``benches/benches.toml`` lists both cells with their layout, ``parasitics = "c"`` and
 the ``extracted`` key. ``make pex`` must therefore run before any simulation or sign-off of the drawn
-cells. The preamplifier,
-StrongARM and SR latch stay listed as schematic cells for their own testbenches, which now carry the
-estimated wire loads that the leaf schematics held before. ``slice_pair`` is not simulated in the
+cells. The preamplifier, StrongARM and SR latch stay listed as schematic cells for their own
+testbenches, which now carry the estimated wire loads that the leaf schematics held before. ``slice_pair`` is not simulated in the
 converter. It serves DRC, LVS, the rule script and the planted layout fault.
 
 The ladder lies below the row of slices, with one tap under the centre of each slice (x = 20 um in
