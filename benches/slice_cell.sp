@@ -10,7 +10,8 @@ slice alone, one decision each way at 10 mV after a full-scale sample of the opp
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
-ibias ibias 0 10u
+* the 40 uA that the bias cell's mirror sinks from its vb diode
+isink vb 0 40u
 
 * track 0 to 2.5 ns of each period, latb falls 0.45 ns after the hold instant
 vlatb latb 0 pulse({vdd} 0 2.925n 50p 50p 2.45n 5n)
@@ -22,9 +23,8 @@ chold vh 0 0.6p
 vtap st 0 {tap}
 rtap st tap 750
 
-* the bias cell's diode, filter and decoupling, written out so that the bench holds the drawn slice alone
-xdiode ibias ibias vddh vddh sg13_hv_pmos w=10u l=2u ng=2 m=1
-xfilter ibias vb 0 rppd w=0.5e-6 l=20e-6 m=1 b=0
+* the bias cell's vb diode and decoupling, written out so that the bench holds the drawn slice alone
+xdiode vb vb vddh vddh sg13_hv_pmos w=40u l=2u ng=8 m=1
 xdecouple vddh vb cap_cmim w=26e-6 l=26e-6 m=1
 xslice vh tap vb latb c cb vddh vdd 0 slice
 

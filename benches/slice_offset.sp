@@ -10,6 +10,7 @@ slice offsets by bisection of vh at taps 1, 8 and 15
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
+vpd pd 0 0
 vddh vddh 0 {vddh}
 ibias ibias 0 10u
 vlatb latb 0 pulse({vdd} 0 0.3n 50p 50p 10n 20n)
@@ -34,7 +35,7 @@ vtap15 st15 0 {vrefn+15*segment}
 rtap15 st15 tap15 176
 
 * one bias for the three slices, as for the 15 of the converter
-xbias ibias vb vddh 0 bias
+xbias ibias vb pd vdd vddh 0 bias
 xslice1 vh1 tap1 vb latb c1 cb1 vddh vdd 0 slice
 xslice8 vh8 tap8 vb latb c8 cb8 vddh vdd 0 slice
 xslice15 vh15 tap15 vb latb c15 cb15 vddh vdd 0 slice

@@ -10,7 +10,8 @@ two adjacent slices on taps 7 and 8, the held input just above one tap and then 
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
-ibias ibias 0 10u
+* the 40 uA that the bias cell's mirror sinks from its vb diode
+isink vb 0 40u
 
 * track 0 to 2.5 ns of each period, latb falls 0.45 ns after the hold instant
 vlatb latb 0 pulse({vdd} 0 2.925n 50p 50p 2.45n 5n)
@@ -24,9 +25,8 @@ rtap7 st7 t7 200
 vtap8 st8 0 {tap8}
 rtap8 st8 t8 200
 
-* the bias cell's diode, filter and decoupling, written out so that the bench holds the drawn cell alone
-xdiode ibias ibias vddh vddh sg13_hv_pmos w=10u l=2u ng=2 m=1
-xfilter ibias vb 0 rppd w=0.5e-6 l=20e-6 m=1 b=0
+* the bias cell's vb diode and decoupling, written out so that the bench holds the drawn cell alone
+xdiode vb vb vddh vddh sg13_hv_pmos w=40u l=2u ng=8 m=1
 xdecouple vddh vb cap_cmim w=26e-6 l=26e-6 m=1
 
 xpair vh t7 t8 vb latb c7 cb7 c8 cb8 vddh vdd 0 slice_pair

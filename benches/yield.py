@@ -51,6 +51,7 @@ def deck(header, netlist, temperatures=(-40.0, HOT), slices=SLICES, ladders=LADD
         ".options reltol=1e-3 klu",
         "",
         "vvdd vdd 0 {vdd}",
+        "vpd pd 0 0",
         "vvddh vddh 0 {vddh}",
         "vvrefp vrefp 0 {vrefp}",
         "vvrefn vrefn 0 {vrefn}",
@@ -61,7 +62,7 @@ def deck(header, netlist, temperatures=(-40.0, HOT), slices=SLICES, ladders=LADD
     ]
     biases = (slices + 14) // 15
     for bias in range(1, biases + 1):
-        lines += [f"ibias{bias} ibias{bias} 0 10u", f"xbias{bias} ibias{bias} vb{bias} vddh 0 bias"]
+        lines += [f"ibias{bias} ibias{bias} 0 10u", f"xbias{bias} ibias{bias} vb{bias} pd vdd vddh 0 bias"]
 
     lines += ["", "* slices behind the switch resistance and a hold capacitor, each on its own mid tap"]
     for k in range(1, slices + 1):
