@@ -31,6 +31,8 @@ def project(tmp_path, figures, views=None):
     cells = "* The cells of bench\n"
     for cell, view in (views or {"preamp": "schematic", "bias": "schematic"}).items():
         cells += f"* {cell}{', extracted by Magic' if view == 'extracted' else ''}\n.subckt {cell}\n.ends\n"
+        if view == "merged":
+            cells = cells.replace(f"* {cell}\n", f"* {cell}, extracted by the project\n* {cell}\n")
     for bench, logs in figures.items():
         for corner, text in logs.items():
             run = out / "spec" / bench / corner
@@ -77,6 +79,12 @@ def test_schematic_and_extracted_views_are_named(tmp_path):
     assert crossings.main([str(config), str(out), str(tmp_path / "table.rst")]) == 0
     assert "extracted" not in (tmp_path / "table.rst").read_text()
     config, out = project(tmp_path / "drawn", every_bench(1, 2), {"preamp": "extracted", "bias": "schematic"})
+    assert crossings.main([str(config), str(out), str(tmp_path / "table.rst")]) == 0
+    assert "extracted preamp, schematic otherwise" in (tmp_path / "table.rst").read_text()
+
+
+def test_a_netlist_of_the_project_counts_as_extracted(tmp_path):
+    config, out = project(tmp_path, every_bench(1, 2), {"preamp": "merged", "bias": "schematic"})
     assert crossings.main([str(config), str(out), str(tmp_path / "table.rst")]) == 0
     assert "extracted preamp, schematic otherwise" in (tmp_path / "table.rst").read_text()
 

@@ -87,8 +87,9 @@ def views(run):
     """View of each cell that a run simulated, from the line that sign-off writes above each cell in cells.spice."""
     found = {}
     for line in (run / "cells.spice").read_text().splitlines():
-        match = re.fullmatch(r"\* (\w+)(, extracted by \w+)?", line.strip())
-        if match:
+        # a netlist of the project's own comes as "* slice, extracted by the project" and then "* slice"
+        match = re.fullmatch(r"\* (\w+)(, extracted by [\w ]+)?", line.strip())
+        if match and found.get(match.group(1)) != "extracted":
             found[match.group(1)] = "extracted" if match.group(2) else "schematic"
     return found
 
