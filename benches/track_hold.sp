@@ -1,30 +1,45 @@
-track and hold with level shifter and 15 preamplifiers
+track and hold with clock generator, level shifter and 15 preamplifiers
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../build/netlist/clock_gen.spice
 .include ../build/netlist/level_shifter.spice
 .include ../build/netlist/sample_hold.spice
 .include ../build/netlist/preamp.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/ladder.spice
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
+.param step=50m
 * rshunt puts 1 Tohm on every node so that the operating point finds the floating hold node; without it
 * the operating point fails at ff, -40 C (singular matrix at vb)
 .options method=gear reltol=1e-4 rshunt=1e12
 
-* supplies and references
+* supplies and references; VDDH steps up by 50 mV in the hold phase of period 13 and back in that of 16
 vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
+vddh vddh 0 pwl(0 {vddh} 69n {vddh} 69.1n {vddh + step} 84n {vddh + step} 84.1n {vddh})
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 ibias ibias 0 10u
 
-* track phase 0.5 ns to 3.0 ns of every 5 ns period, 50 ps edges through 100 ohm
-vtrk trk_source 0 pulse(0 {vdd} 0.475n 50p 50p 2.45n 5n)
-vtrkb trkb_source 0 pulse({vdd} 0 0.475n 50p 50p 2.45n 5n)
-rtrk trk_source trk 100
-rtrkb trkb_source trkb 100
+* 200 MHz clock, high tracks from 0.5 ns to 3.0 ns of every period, 50 ps edges through 50 ohm
+vclock clock 0 pulse(0 {vdd} 0.475n 50p 50p 2.45n 5n)
+rclock clock clk 50
+
+xclock clk trkh trk trkb rclk latb eval dclk vdd 0 clock_gen
+
+* clock loads: six register clock pins on rclk, and the gates of the 15 latch tails and resets and of the
+* rom precharge and footer on latb and eval
+xreg0 q0 qn0 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
+xreg1 q1 qn1 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
+xreg2 q2 qn2 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
+xreg3 q3 qn3 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
+xreg4 q4 qn4 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
+xreg5 q5 qn5 rclk vdd vdd vdd 0 sg13g2_dfrbp_1
+xlatb_load latb 0 cparasitic C=150f
+xeval_load eval 0 cparasitic C=15f
+xdclk_load dclk 0 cparasitic C=50f
 
 * full-scale steps both ways, then two periods at each inner level
 vin vin_source 0 pwl(0 0.1
@@ -32,7 +47,8 @@ vin vin_source 0 pwl(0 0.1
 + 20.475n 1.0 20.525n 0.1
 + 30.475n 0.1 30.525n 0.325
 + 40.475n 0.325 40.525n 0.55
-+ 50.475n 0.55 50.525n 0.775)
++ 50.475n 0.55 50.525n 0.775
++ 60.475n 0.775 60.525n 0.55)
 rin vin_source vin 50
 
 xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
@@ -88,7 +104,7 @@ xwire_outp15 outp15 0 cparasitic C=4f
 xwire_outn15 outn15 0 cparasitic C=4f
 
 .save v(vh) v(vin) v(trkh)
-.tran 5p 61n
+.tran 5p 86n
 
 .control
 run
@@ -102,6 +118,12 @@ meas tran held_low2 find v(vh) at=30.3n
 meas tran held_325 find v(vh) at=40.3n
 meas tran held_550 find v(vh) at=50.3n
 meas tran held_775 find v(vh) at=60.3n
+
+* held value in hold phases 12 to 16 at 0.55 V: 12 and 15 steady, 13 and 16 with the VDDH step
+meas tran held_nominal find v(vh) at=65.3n
+meas tran held_step_up find v(vh) at=70.3n
+meas tran held_raised find v(vh) at=80.3n
+meas tran held_step_down find v(vh) at=85.3n
 
 * a step is judged against the next period at the same input, so the pedestal drops out
 let settle_up = abs(held_up - held_high)
@@ -124,8 +146,16 @@ foreach level ped_low ped_high ped_low2 ped_325 ped_550 ped_775
   end
 end
 
+let supply_up = abs(held_step_up - held_nominal)
+let supply_down = abs(held_step_down - held_raised)
+let supply_step_mv = 1000 * supply_up
+if supply_down > supply_up
+  let supply_step_mv = 1000 * supply_down
+end
+
 echo "settling_mv = $&settling_mv"
 echo "pedestal_mv = $&pedestal_mv"
+echo "supply_step_mv = $&supply_step_mv"
 
 * held node, input and switch gate for the datasheet plot
 let vh = v(vh)

@@ -24,6 +24,9 @@ Ports
    * - RST_N
      - input logic
      - resets the output logic, active low
+   * - PD
+     - input logic
+     - power-down, active high
    * - D[3:0]
      - output logic
      - code, from goda_logic
@@ -33,6 +36,9 @@ Ports
    * - DCLK
      - output logic
      - data clock
+
+The parameter SYNC_PERIODS (default 2) is the latency of the power-down synchroniser in CLK periods, and
+stands for the flip-flops of clock_gen until that design is fixed.
 
 Equations
 ---------
@@ -66,6 +72,20 @@ the transistors do.
 RCLK, LATB, EVAL and DCLK follow TRKH as in clock_gen. Each edge is a measured delay after the TRKH edge
 that starts it: the hold edge for the rise of RCLK and DCLK and the fall of LATB and EVAL, the track edge
 for the others. goda_logic registers B on RCLK.
+
+Power-down
+----------
+
+PD is sampled at every CLK rise by a chain of SYNC_PERIODS flip-flops, whose last stage is PDS, so PDS
+follows PD at the SYNC_PERIODS-th CLK rise that sees the new level. The clocks of each period follow the
+PDS of the period before: at a CLK rise that finds PDS high the track phase does not start, and at the
+first CLK rise that finds it low again it starts as usual. The clocks therefore stop and restart only at
+the start of a track phase, the last capture before a stop sees PDS high and the first capture after a
+restart sees it low. A stop ends the last hold phase as a track edge would (RCLK and DCLK fall, LATB
+rises), but TRKH stays low and EVAL stays low, so the ROM precharges and B reads 0. While stopped, TRKH
+is low, LATB high, EVAL low, and RCLK and DCLK low, and the held value and the SR latches keep their last
+state. After a restart the ROM first evaluates the decisions of the last sample before the stop, which
+the first capture registers while VALID is low.
 
 Parameter file
 --------------
@@ -119,17 +139,22 @@ Block runs
 netlist of the corner, so the ladder and the slices are extracted and the front end is schematic.
 
 The slices run all 15 on the taps of the ladder, each with a hold node of its own. The switch is open
-while a latch decides, so each node floats on the hold capacitance less its own preamplifier input
-(670 fF) and is set through 1 Mohm. The kickback of LATB then moves the node by the slice's own kick over
-the whole hold node, and the tap sees its own ladder impedance. On the shared hold node of the converter
-the kicks of the other 14 slices cancel, which the agreement below shows. Eight bisection steps in a
-40 mV window around each tap give the thresholds to 0.16 mV. The decision run gives each slice one
-overdrive (2 mV to 100 mV, each of both signs, the two signs on slices mirrored about mid-scale) after
-about a full-scale sample of the opposite sign, which is stepped onto the node through the hold
-capacitance. The block runs fail when a slice turns more than 20 mV from its tap, when a slice decides
-wrong or not at all, or when a clock phase does not follow its TRKH edge once in every period.
+while a latch decides, so each node floats on the rest of the hold node and is set through 1 Mohm. The
+kickback of LATB then moves the node by the slice's own kick over the whole hold node, and the tap sees
+its own ladder impedance. On the shared hold node of the converter the kicks of the other 14 slices
+cancel, which the agreement below shows. The rest of the hold node comes from the netlist of the corner.
+A run with the sample_hold (switch open) and the 15 slices on one VH, as in goda, probes VH with an AC
+current at 20 MHz while VH sits at each tap in turn, and a second set of slices, each alone on its own
+node, gives the input of the slice at that tap. The difference (650 fF to 720 fF at tt, from 690 fF to
+760 fF on VH and 40 fF at one slice) is placed on each slice's node as a plain capacitor, because the
+measured value already holds the capacitor corner. Eight bisection steps in a 40 mV window around each
+tap give the thresholds to 0.16 mV. The decision run gives each slice one overdrive (2 mV to 100 mV, each
+of both signs, the two signs on slices mirrored about mid-scale) after about a full-scale sample of the
+opposite sign, which is stepped onto the node through the rest of the hold node. The block runs fail when
+a slice turns more than 20 mV from its tap, when a slice decides wrong or not at all, or when a clock
+phase does not follow its TRKH edge once in every period.
 
-The front end is clock_gen, level_shifter, sample_hold, bias, the ladder and 15 preamplifiers, with CLK
+The front end is sample_hold, level_shifter, clock_gen, bias, the ladder and 15 preamplifiers, with CLK
 and VIN each through 50 ohm. Six register clock pins load RCLK, and 150 fF and 15 fF stand for the latch
 and ROM clock gates on LATB and EVAL. Ten inputs from 0.1 V to 1.0 V held still give the pedestal, and
 three levels passed at 70 mV/ns both ways (the steepest slope of a full-scale sine at fs/8) give the
@@ -140,6 +165,21 @@ aperture delay:
    t_a = \frac{V_{IN}(t_{TRKH\downarrow}) + p - V_H}{dV_{IN}/dt}
 
 The parameter file takes the mean of the six, and the model bench prints their spread.
+
+Mismatch draws
+--------------
+
+Under a mismatch sample ngspice draws the kit's mismatch of each device as it expands the netlist, one
+instance after another, from the seed of the sample. Two decks of the same seed therefore give a device
+the same draw only if the same devices come before it in the same order. goda instantiates sample_hold,
+level_shifter, clock_gen, bias, the ladder and then the 15 slices, so the ladder run and the slice runs
+place idle copies of sample_hold, level_shifter and clock_gen (every input tied) ahead of the bias, the
+ladder and the slices, and the front-end run keeps the order of goda up to the ladder. The first offset
+step prints the threshold shift (``delvto``) of the input device of slices 1, 8 and 15 and of the bias
+diode, and every converter run prints the same devices under ``xgoda`` and the 15 taps at its operating
+point. The model testbenches fail unless the threshold shifts agree to the printed digits and the taps
+agree within 20 uV. A deck with one resistor placed ahead of two preamplifier pairs gave every pair
+another draw under the same seed, which is the trap that this order avoids.
 
 Static transitions
 ------------------

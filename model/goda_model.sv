@@ -1,9 +1,13 @@
 `timescale 1ns / 1ps
 
-module goda_model (
+module goda_model #(
+    // CLK rises from the first that sees PD high to the one after which PDS is high
+    parameter int SYNC_PERIODS = 2
+) (
     input  real        VIN,
     input  logic       CLK,
     input  logic       RST_N,
+    input  logic       PD,
     output logic [3:0] D,
     output logic       VALID,
     output logic       DCLK
@@ -203,6 +207,11 @@ module goda_model (
         convert_static = rom(thermometer);
     endfunction
 
+    // power-down synchroniser on CLK rises, whose last stage is PDS
+    logic [SYNC_PERIODS:1] sync = '0;
+    logic running = 1'b1;
+    wire pds = sync[SYNC_PERIODS];
+
     // clock phases, each edge a measured delay after the hold or track edge of TRKH
     logic trkh = 1'b1;
     logic rclk = 1'b0;
@@ -210,13 +219,27 @@ module goda_model (
     logic eval_clock = 1'b1;
     logic strobe = 1'b0;
 
-    always @(negedge CLK) begin
-        trkh <= #(hold_delay * 1e9) 1'b0;
-        strobe <= #((hold_delay - aperture) * 1e9) ~strobe;
-    end
+    always @(negedge CLK)
+        if (running) begin
+            trkh <= #(hold_delay * 1e9) 1'b0;
+            strobe <= #((hold_delay - aperture) * 1e9) ~strobe;
+        end
 
-    always @(posedge CLK)
-        trkh <= #(track_delay * 1e9) 1'b1;
+    // The clocks stop or restart only at a CLK rise, where a track phase starts, and follow the PDS of
+    // the period before, so the last capture before a stop sees PDS high and the first after a restart
+    // sees it low. A stop ends the last hold phase as a track edge would, but TRKH stays low and EVAL
+    // stays in precharge.
+    always @(posedge CLK) begin
+        running = !pds;
+        sync <= SYNC_PERIODS'({sync, PD === 1'b1});
+        if (running)
+            trkh <= #(track_delay * 1e9) 1'b1;
+        else begin
+            rclk <= #((track_delay + rclk_fall) * 1e9) 1'b0;
+            latb <= #((track_delay + latb_rise) * 1e9) 1'b1;
+            DCLK <= #((track_delay + dclk_fall) * 1e9) 1'b0;
+        end
+    end
 
     always @(negedge trkh) begin
         rclk <= #(rclk_rise * 1e9) 1'b1;
@@ -283,6 +306,7 @@ module goda_model (
     goda_logic output_logic (
         .RCLK  (rclk),
         .RST_N (RST_N),
+        .PDS   (pds),
         .B     (b),
         .D     (D),
         .VALID (VALID)

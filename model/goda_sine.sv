@@ -16,6 +16,7 @@ module goda_sine;
         .VIN   (vin),
         .CLK   (clk),
         .RST_N (rst_n),
+        .PD    (1'b0),
         .D     (d),
         .VALID (valid),
         .DCLK  (dclk)

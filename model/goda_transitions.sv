@@ -12,6 +12,7 @@ module goda_transitions;
         .VIN   (vin),
         .CLK   (clk),
         .RST_N (rst_n),
+        .PD    (1'b0),
         .D     (d),
         .VALID (valid),
         .DCLK  (dclk)

@@ -11,7 +11,7 @@ module goda_logic #(
     output logic       VALID
 );
 
-    localparam int unsigned WIDTH = $clog2(SETTLE_CONVERSIONS);
+    localparam int unsigned WIDTH = SETTLE_CONVERSIONS > 1 ? $clog2(SETTLE_CONVERSIONS) : 1;
 
     logic [WIDTH-1:0] count;
 

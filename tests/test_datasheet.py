@@ -21,6 +21,7 @@ ROWS = {
     "hold_pedestal": [("ss", 1.3309)],
     "power": [("tt", 4.90771)],
     "model_agreement": [("tt", 0.081)],
+    "model_agreement_mismatch": [("tt, sample 1", 0.062), ("tt, sample 2", 0.094)],
     "yield": [("ss, sample 1", 99.7), ("ss, sample 2", 99.9)],
     "sndr": [("tt", 25.3), ("ss", 24.9), ("ff", 25.1)],
     "speed_250": [("tt", 0), ("ss", 0), ("ff", 0)],
@@ -46,6 +47,8 @@ PRINTED = {
                                   "hold_cap_pf": 0.75461, "hold_ktc_uv": 74.105, "input_noise_uv": 354.42}},
     ("model", "command.log"): {"tt": {"transition_error_lsb": 0.081, "worst_transition": 9, "aperture_ps": 252.0,
                                       "aperture_spread_ps": 31.0, "pedestal_mv": -1.2, "cpu_s": 610.0}},
+    ("logic", "command.log"): {"tt": {"settle_conversions": 520, "bench_valid_after_reset_captures": 520,
+                                      "bench_valid_after_restart_captures": 520, "failures": 0}},
     ("yield", "command.log"): {"ss_sample_1": {"yield_pct": 99.7, "offset_sigma_mv": 2.61, "segment_sigma_pct": 0.48, "worst_dnl_lsb": 0.62},
                                "ss_sample_2": {"yield_pct": 99.9, "offset_sigma_mv": 2.55, "segment_sigma_pct": 0.49, "worst_dnl_lsb": 0.58}},
 }
@@ -122,6 +125,8 @@ def test_rows_keep_their_corners_and_sources(tmp_path, capsys):
     assert entries(text, "Model against transistors, transitions")[1] == "0.081"
     assert entries(text, "Model against transistors, transitions")[5] == "model"
     assert entries(text, "Yield, abs(DNL) at most 0.5 LSB")[2] == "99.7 (sample 1), 99.9 (sample 2)"
+    assert entries(text, "Model against transistors, mismatch samples")[1:3] == ["0.062 (sample 1), 0.094 (sample 2)", ""]
+    assert entries(text, "Model against transistors, mismatch samples")[5] == "model"
     assert entries(text, "SNDR of the model near fs/8 (stretch)")[-1] == "not met (stretch)"
     assert entries(text, "Worst setup slack, 250 MHz, 5 % derate")[1] == "1.23"
 
@@ -131,6 +136,9 @@ def test_timing_power_noise_and_area(tmp_path, capsys):
     assert entries(text, "D after DCLK rises, latest") == ["0.143", "0.231", "0.101", "ns"]
     assert entries(text, "Hold instant to the last move of its code on D") == ["5.43", "5.61", "5.31", "ns"]
     assert "aperture delay of 252 ps at tt, which moves by 31 ps" in " ".join(text.split())
+    words = " ".join(text.split())
+    assert "It rises at capture 520 after RST_N rises and at capture 520 after the clocks restart" in words
+    assert "At 200 MS/s that is 2.60 us after RST_N rises." in words
     assert entries(text, "``worst_transition``") == ["9"]
     assert entries(text, "``pedestal_mv``") == ["-1.20"]
     assert "``cpu_s``" not in text
@@ -214,3 +222,18 @@ def test_numbers_keep_three_figures():
     assert datasheet.number(354.42) == "354"
     assert datasheet.number(-0.030243) == "-0.030"
     assert datasheet.number(float("inf")) == "inf"
+
+
+def test_valid_timing_comes_from_the_logic_bench(tmp_path, capsys):
+    printed = dict(PRINTED)
+    printed[("logic", "command.log")] = {"tt": {"settle_conversions": 64, "bench_valid_after_reset_captures": 63,
+                                                "bench_valid_after_restart_captures": 64}}
+    _, text, _ = generate(tmp_path, build(tmp_path, ROWS, printed), capsys)
+    assert "It rises at capture 63 after RST_N rises and at capture 64 after the clocks restart" in " ".join(text.split())
+
+
+def test_missing_valid_timing_fails(tmp_path, capsys):
+    printed = {key: value for key, value in PRINTED.items() if key[0] != "logic"}
+    status, text, error = generate(tmp_path, build(tmp_path, ROWS, printed), capsys)
+    assert status == 1 and text == ""
+    assert "logic.settle_conversions at tt: no run folder spec/logic/tt" in error

@@ -173,7 +173,8 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icar
 def parameters(offsets=None, pedestal_points=((0.1, 0.002), (1.0, 0.002))):
     return {"vrefn": 0.1, "vrefp": 1.0, "taps": IDEAL.copy(), "offsets": np.zeros(15) if offsets is None else offsets,
             "pedestal": list(pedestal_points), "decisions": {2e-3: 0.7e-9, 0.1: 0.3e-9},
-            "timing": {"hold_delay": 0.4e-9, "aperture": 0.2e-9}}
+            "timing": {"hold_delay": 0.4e-9, "aperture": 0.2e-9},
+            "hold_node": np.full(15, 0.7e-12), "hold_shared": np.full(15, 0.75e-12)}
 
 
 def test_icarus_is_present():
@@ -275,10 +276,10 @@ module clocked;
     logic rst_n = 1'b0;
     wire [3:0] d;
     wire valid, dclk;
-    goda_model model (.VIN(vin), .CLK(clk), .RST_N(rst_n), .D(d), .VALID(valid), .DCLK(dclk));
+    goda_model model (.VIN(vin), .CLK(clk), .RST_N(rst_n), .PD(1'b0), .D(d), .VALID(valid), .DCLK(dclk));
     real levels [0:LAST];
     always #2.5 clk = ~clk;
-    always @(negedge dclk) if (valid) $display("code %0d", d);
+    always @(negedge dclk) if (rst_n) $display("code %0d", d);
     initial begin
 LEVELS
         #7 rst_n = 1'b1;
@@ -297,8 +298,8 @@ endmodule
 
 
 def clocked_codes(folder, params, levels):
-    """Codes of a level each period through the clocked model, once VALID is high; a negative level stands for
-    tap 8 exactly."""
+    """Codes of a level each period through the clocked model, read from D after reset whatever VALID says, as
+    the start-up count holds VALID low for longer than these runs; a negative level stands for tap 8 exactly."""
     lines = "\n".join(f"        levels[{n}] = {float(level):.9f};" for n, level in enumerate(levels))
     bench = folder / "clocked.sv"
     bench.write_text(CLOCKED_BENCH.replace("LAST", str(len(levels) - 1)).replace("LEVELS", lines))
@@ -331,3 +332,94 @@ def test_clocked_model_keeps_an_undecided_slice(tmp_path):
     levels = [0.99, IDEAL[7] - 1e-3, 0.11, IDEAL[7] - 1e-3, 0.99, IDEAL[7] + 1e-3, 0.11, IDEAL[7] + 1e-3,
               0.99, IDEAL[7] - 3e-3, 0.99, -1.0, 0.11, -1.0]
     assert follows(clocked_codes(tmp_path, tmp_path / "params.txt", levels), [15, 8, 0, 7, 15, 8, 0, 7, 15, 7, 15, 8, 0, 7])
+
+
+POWER_DOWN_BENCH = """`timescale 1ns / 1ps
+module power_down;
+    real vin = 0.5;
+    logic clk = 1'b1;
+    logic rst_n = 1'b0;
+    logic pd = 1'b0;
+    wire [3:0] d;
+    wire valid, dclk;
+    goda_model #(.SYNC_PERIODS(LATENCY)) model (.VIN(vin), .CLK(clk), .RST_N(rst_n), .PD(pd), .D(d), .VALID(valid),
+                                               .DCLK(dclk));
+    always #2.5 clk = ~clk;
+    always @(posedge clk) $display("clk %0.3f", $realtime);
+    always @(model.pds) $display("pds %0.3f %b", $realtime, model.pds);
+    always @(model.trkh) $display("trkh %0.3f %b", $realtime, model.trkh);
+    always @(posedge model.rclk) $display("capture %0.3f %b", $realtime, model.pds);
+    always @(dclk) $display("dclk %0.3f %b", $realtime, dclk);
+    always @(negedge clk) #1.5 $display("levels %0.3f %b%b%b%b%b", $realtime, model.trkh, model.latb, model.eval_clock,
+                                        model.rclk, dclk);
+    initial begin
+        #7 rst_n = 1'b1;
+        #(23.0 + PHASE) pd = 1'b1;
+        #(STOPPED) pd = 1'b0;
+        #40 $finish;
+    end
+endmodule
+"""
+
+
+def power_down_events(folder, latency, phase, stopped=30.0):
+    """Events of the model around one PD pulse that starts PHASE ns after a CLK rise, as (kind, time, value)."""
+    text = POWER_DOWN_BENCH.replace("LATENCY", str(latency)).replace("PHASE", f"{phase:g}").replace("STOPPED", f"{stopped:g}")
+    bench = folder / "power_down.sv"
+    bench.write_text(text)
+    printed = model_bench.icarus(folder, "power_down", [bench, *model_bench.MODEL], [], "power_down")
+    events = []
+    for line in printed.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] in ("clk", "pds", "trkh", "capture", "dclk", "levels"):
+            events.append((words[0], float(words[1]), words[2] if len(words) > 2 else ""))
+    return events
+
+
+def times(events, kind, value=None):
+    return np.array([time for name, time, level in events if name == kind and (value is None or level == value)])
+
+
+@needs_icarus
+@pytest.mark.parametrize("latency, phase", [(1, 0.2), (2, 0.2), (2, 4.9), (3, 2.6)])
+def test_power_down_follows_the_synchroniser_and_stops_at_a_track_phase(tmp_path, latency, phase):
+    events = power_down_events(tmp_path, latency, phase)
+    clocks = times(events, "clk")
+    pd_rise, pd_fall = 30.0 + phase, 60.0 + phase
+    first_high = clocks[clocks > pd_rise][0]
+    first_low = clocks[clocks > pd_fall][0]
+
+    # PDS moves at the LATENCY-th CLK rise that sees the new PD level
+    rises, falls = times(events, "pds", "1"), times(events, "pds", "0")
+    assert rises == pytest.approx([first_high + 5.0 * (latency - 1)])
+    assert falls == pytest.approx([first_low + 5.0 * (latency - 1)])
+
+    # every capture sees a steady PDS, high at the last before the stop and low at the first after the restart
+    captures = [(time, level) for name, time, level in events if name == "capture"]
+    before = [level for time, level in captures if time < rises[0] + 5.0]
+    after = [level for time, level in captures if time > rises[0] + 5.0]
+    assert before[-1] == "1" and before[:-1] == ["0"] * (len(before) - 1)
+    assert after[0] == "0" and after.count("1") == 0
+
+    # the clocks stop at the CLK rise after PDS rose and restart at the one after it fell, both with TRKH low
+    track = times(events, "trkh", "1")
+    hold = times(events, "trkh", "0")
+    stop, restart = rises[0] + 5.0, falls[0] + 5.0
+    assert not np.any((track > stop) & (track < restart))
+    assert not np.any((hold > stop) & (hold < restart))
+    assert np.min(track[track > restart]) - restart == pytest.approx(0.44, abs=1e-3)
+    assert np.max(hold[hold < stop]) < stop
+
+    # forced levels while stopped: TRKH low, LATB high, EVAL low, RCLK and DCLK low
+    levels = [(time, word) for name, time, word in events if name == "levels"]
+    stopped = [word for time, word in levels if stop < time < restart]
+    assert stopped and set(stopped) == {"01000"}
+    running = [word for time, word in levels if time < stop - 5.0 or time > restart + 5.0]
+    assert set(running) == {"00011"}
+
+
+@needs_icarus
+def test_power_down_pulse_missed_by_every_clk_rise_leaves_the_clocks_running(tmp_path):
+    events = power_down_events(tmp_path, 2, 0.5, stopped=3.0)
+    assert len(times(events, "pds", "1")) == 0
+    assert np.all(np.diff(times(events, "trkh", "0")) == pytest.approx(5.0))

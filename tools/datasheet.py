@@ -15,7 +15,7 @@ CORNER_WORDS = {"tt": "tt (1.2 V, 3.3 V, 27 C)", "ss": "ss (1.08 V, 3.0 V, -40 C
                 "ff": "ff (1.32 V, 3.6 V, 105 C, bcs passives)"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 CELL_LINE = re.compile(r"^\* (\S+)(, extracted by \S+)?$")
-MODEL_BENCHES = {"model": "model", "model_sine": "model", "yield": "model"}
+MODEL_BENCHES = {"model": "model", "model_mismatch": "model", "model_sine": "model", "yield": "model"}
 OWN_SOURCES = {"logic": "RTL in Icarus", "flow": "gate netlist, stock OpenROAD flow", "layout_rules": "drawn GDS"}
 DRAWN = ("ladder", "slice", "slice_pair")
 
@@ -33,6 +33,7 @@ ELECTRICAL = [
     ("hold_pedestal", "Hold pedestal"),
     ("power", "Power at 200 MS/s"),
     ("model_agreement", "Model against transistors, transitions"),
+    ("model_agreement_mismatch", "Model against transistors, mismatch samples"),
     ("yield", "Yield, abs(DNL) at most 0.5 LSB"),
     ("sndr", "SNDR of the model near fs/8 (stretch)"),
     ("speed_250", "Wrong codes at 250 MS/s (stretch)"),
@@ -317,8 +318,9 @@ def write(run, plots):
         ["IBIAS", "analog in", "about VDDH - 1 V", "10 uA drawn out of the pin sets the preamplifier tails"],
         ["CLK", "in", "VDD", "conversion clock, 200 MHz, 50 % duty, high is track"],
         ["RST_N", "in", "VDD", "resets the output logic, active low"],
+        ["PD", "in", "VDD", "power-down, active high, beyond the specification"],
         ["D[3:0]", "out", "VDD", "code, straight binary, changes after DCLK rises"],
-        ["VALID", "out", "VDD", "high from the first complete conversion after reset"],
+        ["VALID", "out", "VDD", "high once the start-up count has passed after reset or power-down"],
         ["DCLK", "out", "VDD", "data clock, a separate buffer of RCLK"],
         ["VDD", "supply", "1.08 V to 1.32 V", "core (lv devices)"],
         ["VDDH", "supply", "3.0 V to 3.6 V", "front end (hv devices)"],
@@ -341,6 +343,15 @@ def write(run, plots):
         f"are from the converter testbench at 200 MS/s ({converter_source}), measured at VDD/2 with 20 fF on each "
         "output and 50 fF on DCLK. A delay is taken from the DCLK rise nearest to each move."))
     add(corner_table(run, "converter", TIMING, "ns"))
+    settle = run.figure("logic", "settle_conversions", "tt")
+    after_reset = run.figure("logic", "bench_valid_after_reset_captures", "tt")
+    after_restart = run.figure("logic", "bench_valid_after_restart_captures", "tt")
+    if None not in (settle, after_reset, after_restart):
+        add(para(f"VALID is registered on the same RCLK edge as D by a flip-flop of the same kind, so it moves within the "
+                 f"D timing above. It rises at capture {number(after_reset)} after RST_N rises and at capture "
+                 f"{number(after_restart)} after the clocks restart from a power-down, for a start-up count of "
+                 f"{number(settle)} (``logic``, the self-checking testbench around the model and the RTL in Icarus). "
+                 f"At 200 MS/s that is {number(after_reset * 5e-3)} us after RST_N rises."))
     aperture = run.figure("model", "aperture_ps", "tt")
     spread = run.figure("model", "aperture_spread_ps", "tt")
     if aperture is not None and spread is not None:
@@ -397,7 +408,8 @@ def write(run, plots):
                                  (run.printed(folder, "yield", name, folder.name) for folder in samples)]] for name in names]))
 
     add("Output logic\n------------\n")
-    add(para("goda_logic registers B on RCLK rising and raises VALID two captures after RST_N rises. Its testbench runs "
+    add(para("goda_logic registers B on RCLK rising at every capture and raises VALID once a start-up count of captures "
+        "has passed after RST_N rises or the clocks restart. Its testbench runs "
         "around the model in Icarus, and its flow is the kit's stock OpenROAD flow with the slow and fast libraries "
         "and a 5 % derate."))
     add(row_table(run, LOGIC))
@@ -415,8 +427,10 @@ def write(run, plots):
 
     add("Stability and start-up\n----------------------\n")
     add(para("No block has feedback around an amplifier, and none biases itself. The preamplifier is open loop with "
-        "resistor loads, and the bias mirror takes its current from IBIAS. So no stability or start-up row "
-        "applies."))
+        "resistor loads, and the bias mirror takes its current from IBIAS, so no stability row applies. VB still "
+        "slews for about a microsecond after IBIAS is applied, so VALID stays low for the start-up count of "
+        "captures after RST_N rises or the clocks restart (Timing). IBIAS must be applied no later than RST_N "
+        "rises."))
 
     add("Plots\n-----\n")
     for name, caption in PLOTS:

@@ -1,11 +1,13 @@
-"""The command testbenches of the real-number model: model (agreement with the transistors) and model_sine.
+"""The command testbenches of the real-number model: model and model_mismatch (agreement with the transistors,
+nominal and on one mismatch sample) and model_sine.
 
-Both run the block runs of the corner first (tools/model_params.py), write the model's parameter file in
-$SIGNOFF_DIR and print figures as name = number. Any failed simulation exits non-zero.
+Each runs the block runs of the corner first (tools/model_params.py), writes the model's parameter file in
+$SIGNOFF_DIR and prints figures as name = number. Any failed simulation exits non-zero.
 """
 
 import argparse
 import csv
+import os
 import resource
 import subprocess
 import sys
@@ -82,8 +84,9 @@ def rig():
     raise adc.MeasurementError("benches/converter_rig.inc has no .save line")
 
 
-def converter_deck(corner, levels):
-    """One conversion of each level at 200 MS/s, the source moving to the next level as CLK rises."""
+def converter_deck(corner, levels, probes=None):
+    """One conversion of each level at 200 MS/s, the source moving to the next level as CLK rises, with the
+    taps at the operating point and the threshold shifts of the probe devices."""
     points, before = [], levels[0]
     for n, level in enumerate(levels):
         begin = model_params.START + n * model_params.PERIOD
@@ -91,6 +94,9 @@ def converter_deck(corner, levels):
         before = level
     stop = model_params.START + (len(levels) + 0.7) * model_params.PERIOD
     bits = " ".join(f"v(xgoda.b{bit})" for bit in range(4))
+    taps = " ".join(f"v(xgoda.t{k})" for k in range(1, 16))
+    reads = "\n".join(f'let tap{k} = v(xgoda.t{k})[0]\necho "tap{k} = $&tap{k}"' for k in range(1, 16))
+    draws = model_params.draw_lines(probes or {}, "xgoda.")
     return f"""model agreement: whole converter, one bisection step
 {corner.includes(stdcells=True)}
 {subcircuits(ROOT / "design" / "coder.spice")}
@@ -99,11 +105,13 @@ def converter_deck(corner, levels):
 vvin vsrc 0 pwl({" ".join(points)})
 {rig()}
 
-.save v(vsrc) v(xgoda.trkh) {bits}
+.save v(vsrc) v(xgoda.trkh) {bits} {taps}
 .tran 50p {{stop}}
 
 .control
 run
+{reads}
+{draws}
 set wr_vecnames
 set wr_singlescale
 wrdata converter.txt v(vsrc) v(xgoda.trkh) {bits}
@@ -130,11 +138,36 @@ def codes_from_waves(waves, count, vdd):
                              vdd / 2) for moment in read]
 
 
-def converter_codes(corner, name, levels):
-    model_params.run(corner, name, converter_deck(corner, levels))
+def converter_codes(corner, name, levels, probes=None, printed=None):
+    """Codes of the levels from the whole converter; the figures that the run printed go to printed."""
+    figures = model_params.run(corner, name, converter_deck(corner, levels, probes))
+    if printed is not None:
+        printed.update(figures)
     waves = corner.folder / f"{name}.txt"
     (corner.folder / "converter.txt").replace(waves)
     return codes_from_waves(adc.read_waves(waves), len(levels), corner.vdd)
+
+
+# The tap voltages of two runs of the same ladder agree to the solver's tolerance, while one draw of its
+# mismatch moves a tap by about a millivolt.
+SAME_TAP = 20e-6
+
+
+def same_draws(parameters, printed):
+    """Differences of the probe devices' threshold shifts and of the taps between the block runs and the
+    converter run, which must draw the same mismatch; raises if they did not."""
+    names = list(parameters["probes"])
+    converter = np.array(model_params.wanted(printed, names, "the converter run"))
+    blocks = np.array([parameters["draws"][name] for name in names])
+    taps = np.array(model_params.wanted(printed, [f"tap{k}" for k in range(1, 16)], "the converter run"))
+    found = {"draw_difference_v": float(np.max(np.abs(converter - blocks))),
+             "tap_difference_v": float(np.max(np.abs(taps - parameters["taps"]))),
+             "delvto_slice8_v": float(parameters["draws"]["delvto_slice8"])}
+    if np.any(np.abs(converter - blocks) > 1e-5 * np.abs(blocks) + 1e-12) or found["tap_difference_v"] > SAME_TAP:
+        raise adc.MeasurementError(f"the block runs and the converter drew different mismatch: threshold shifts "
+                                   f"{blocks.tolist()} against {converter.tolist()}, taps up to "
+                                   f"{found['tap_difference_v'] * 1e3:.3f} mV apart")
+    return found
 
 
 def transistor_transitions(corner, convert=None):
@@ -174,19 +207,32 @@ def parameters_of(corner):
     return parameters, params
 
 
+def compare(model, transistor, ideal, lsb):
+    """Largest model and ideal-converter differences from the transistor transitions, in LSB."""
+    error = (model - transistor) / lsb
+    ideal_error = (ideal - transistor) / lsb
+    return {"transition_error_lsb": float(np.max(np.abs(error))),
+            "worst_transition": int(np.argmax(np.abs(error)) + 1),
+            "mean_error_lsb": float(np.mean(error)),
+            "ideal_error_lsb": float(np.max(np.abs(ideal_error))),
+            "ideal_worst_transition": int(np.argmax(np.abs(ideal_error)) + 1)}
+
+
 def agreement(corner):
+    """The model's static transitions against the whole converter's, both from the corner and seed of the run,
+    beside those of an ideal converter."""
     parameters, params = parameters_of(corner)
     model = model_transitions(corner.folder, params)
-    transistor = transistor_transitions(corner)
+    printed = {}
+    convert = lambda name, levels: converter_codes(corner, name, levels, parameters["probes"], printed)
+    transistor = transistor_transitions(corner, convert)
+    ideal = corner.vrefn + corner.lsb() * np.arange(1, 16)
     with open(corner.folder / "transitions.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["k", "model_v", "transistor_v"])
+        table.writerow(["k", "model_v", "transistor_v", "ideal_v"])
         for k in range(15):
-            table.writerow([k + 1, f"{model[k]:.6f}", f"{transistor[k]:.6f}"])
-    error = (model - transistor) / corner.lsb()
-    found = {"transition_error_lsb": float(np.max(np.abs(error))),
-             "worst_transition": int(np.argmax(np.abs(error)) + 1),
-             "mean_error_lsb": float(np.mean(error))}
+            table.writerow([k + 1, f"{model[k]:.6f}", f"{transistor[k]:.6f}", f"{ideal[k]:.6f}"])
+    found = compare(model, transistor, ideal, corner.lsb()) | same_draws(parameters, printed)
     return found | model_params.figures(parameters)
 
 
@@ -222,6 +268,8 @@ def main(argv=None):
     except adc.MeasurementError as error:
         print(f"error: {error}")
         return 1
+    if os.environ.get("SIGNOFF_SEED"):
+        found["seed"] = int(os.environ["SIGNOFF_SEED"])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in found.items():

@@ -19,9 +19,8 @@ PERIOD = 5e-9
 START = 2e-9
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# The hold node less the slice's own preamplifier input. Each slice's hold node floats on all of it,
-# because on the shared node the kickback of the other 14 slices cancels (Real-number model, Agreement).
-HOLD_NODE = "670f"
+# level of the AC probe that measures the hold node, far below the 1 / (2 pi f C) of the node
+PROBE_FREQUENCY = 20e6
 
 OFFSET_WINDOW = 0.02
 OFFSET_STEPS = 8
@@ -83,6 +82,72 @@ def run(corner, name, deck):
     return figures
 
 
+# The kit draws each device's mismatch as ngspice expands the netlist, in order, so a block run sees the
+# draws of the whole converter only if it instantiates the same cells in the same order as goda. These
+# idle copies of the blocks that goda instantiates ahead of the bias and the ladder keep that order.
+IDLE_FRONT_END = ["* idle front end, in the order of goda, so that the cells below draw the converter's mismatch",
+                  "xsh_idle 0 0 0 0 0 sample_hold",
+                  "xshift_idle 0 vdd idle_trkh idle_trkhb vdd vddh 0 level_shifter",
+                  "xclock_idle 0 0 idle_trk idle_trkb idle_rclk idle_latb idle_eval idle_dclk vdd 0 clock_gen"]
+
+
+def subcircuits(text):
+    """{name: (ports, instance lines)} of every .subckt in a SPICE text."""
+    found, current = {}, None
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current and words[0][0].lower() == "x":
+            found[current][1].append([word.lower() for word in words if "=" not in word])
+    return found
+
+
+def gate_device(cells, cell, net, model="sg13_hv_pmos"):
+    """Instance path inside cell to the first device of the model whose gate is net, through its subcircuits."""
+    if cell not in cells:
+        raise adc.MeasurementError(f"the netlist defines no {cell}")
+    ports, instances = cells[cell]
+    for words in instances:
+        name, nodes, kind = words[0], words[1:-1], words[-1]
+        if kind == model and len(nodes) == 4 and nodes[1] == net:
+            return [name]
+        if kind in cells and kind != model and net in nodes:
+            inner = cells[kind][0]
+            if len(inner) == len(nodes):
+                try:
+                    return [name] + gate_device(cells, kind, inner[nodes.index(net)], model)
+                except adc.MeasurementError:
+                    continue
+    raise adc.MeasurementError(f"{cell} has no {model} with its gate on {net}")
+
+
+# slices whose input device and the bias diode show that two decks drew the same mismatch
+DRAWN_SLICES = (1, 8, 15)
+
+
+def draw_probes(netlist):
+    """{figure name: ngspice device name, less the prefix of the level above} of the devices whose threshold
+    shift two decks of one seed must share: the input device of a few slices and the bias diode."""
+    cells = subcircuits(Path(netlist).read_text())
+    probes = {f"delvto_slice{k}": ".".join([f"xslice{k}", *gate_device(cells, "slice", "vh")]) for k in DRAWN_SLICES}
+    probes["delvto_bias"] = ".".join(["xbias", *gate_device(cells, "bias", "ibias")])
+    return probes
+
+
+def draw_lines(probes, prefix=""):
+    """Control lines that print the threshold shift of each probe, in V."""
+    lines = []
+    for name, path in probes.items():
+        lines += [f"let {name} = @n.{prefix}{path}.nsg13_hv_pmos[delvto]", f'echo "{name} = $&{name}"']
+    return "\n".join(lines)
+
+
 def wanted(figures, names, deck):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -95,10 +160,16 @@ def wanted(figures, names, deck):
 def ladder_deck(corner):
     taps = " ".join(f"t{k}" for k in range(1, SLICES + 1))
     prints = "\n".join(f"let tap{k} = v(t{k})\nprint tap{k}" for k in range(1, SLICES + 1))
+    idle = "\n".join(IDLE_FRONT_END)
     return f"""model parameters: ladder taps
 {corner.includes()}
+vvdd vdd 0 {{vdd}}
+vvddh vddh 0 {{vddh}}
 vvrefp vrefp 0 {{vrefp}}
 vvrefn vrefn 0 {{vrefn}}
+ibias ibias 0 10u
+{idle}
+xbias ibias vb vddh 0 bias
 xladder vrefp vrefn {taps} 0 ladder
 
 .control
@@ -116,41 +187,50 @@ def measure_taps(corner):
 
 # slices on the ladder
 
-def slices_deck(corner, title, levels, steps, analysis, control):
+def slices_deck(corner, title, levels, steps, analysis, control, hold_node):
     """The 15 slices on their ladder taps, each with a hold node of its own.
 
     The switch is open while a latch decides, so each hold node floats on the hold capacitance and takes
     its own kickback as in the converter. It is set to its level through 1 Mohm, and steps[k] moves it
-    through the hold capacitance, whose other end sits on the source vstepK.
+    through the rest of the hold node (hold_node[k] in F), whose other end sits on the source vstepK.
     """
     taps = " ".join(f"t{k}" for k in range(1, SLICES + 1))
     lines = [f"model parameters: {title}", corner.includes(), ".options klu",
              "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "vvrefp vrefp 0 {vrefp}", "vvrefn vrefn 0 {vrefn}",
-             "ibias ibias 0 10u", "xbias ibias vb vddh 0 bias", f"xladder vrefp vrefn {taps} 0 ladder", ""]
+             "ibias ibias 0 10u", *IDLE_FRONT_END, "xbias ibias vb vddh 0 bias", f"xladder vrefp vrefn {taps} 0 ladder", ""]
+    lines += [f"xslice{k} vh{k} t{k} vb latb c{k} cb{k} vddh vdd 0 slice" for k in range(1, SLICES + 1)]
+
+    # a plain capacitor, because the measured node already holds the corner of the kit's capacitors
+    lines += ["", "* rest of each hold node, measured on the converter's netlist"]
     for k in range(1, SLICES + 1):
         lines += [f"vvh{k} sh{k} 0 dc {levels[k - 1]:.7f}", f"rvh{k} sh{k} vh{k} 1meg",
-                  f"vstep{k} st{k} 0 {steps.get(k, 'dc 0')}", f"xhold{k} vh{k} st{k} cparasitic C={HOLD_NODE}",
-                  f"xslice{k} vh{k} t{k} vb latb c{k} cb{k} vddh vdd 0 slice"]
+                  f"vstep{k} st{k} 0 {steps.get(k, 'dc 0')}", f"chold{k} vh{k} st{k} {hold_node[k - 1]:.5e}"]
     lines += ["", analysis, "", ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def offset_deck(corner, levels):
+def offset_deck(corner, levels, hold_node, probes=None):
     """One bisection step: each hold node at its level, LATB falling at 0.3 ns, C read at 2.2 ns."""
     latb = "vlatb latb 0 pulse({vdd} 0 0.3n 50p 50p 10n 20n)"
     reads = "\n".join(f"meas tran c{k} find v(c{k}) at=2.2n" for k in range(1, SLICES + 1))
     prints = "\n".join(f'echo "c{k} = $&c{k}"' for k in range(1, SLICES + 1))
     control = f"tran 50p 2.3n\n{reads}\nlet half = vecmax(v(latb)) / 2\necho \"half = $&half\"\n{prints}"
-    return slices_deck(corner, "slice thresholds, one bisection step", levels, {}, latb, control)
+    if probes:
+        control += "\n" + draw_lines(probes)
+    return slices_deck(corner, "slice thresholds, one bisection step", levels, {}, latb, control, hold_node)
 
 
-def measure_thresholds(corner, taps):
-    """Hold-node level at which each slice turns, by a bisection of 8 steps in a 40 mV window around its tap."""
+def measure_thresholds(corner, taps, hold_node, probes=None):
+    """Hold-node level at which each slice turns, by a bisection of 8 steps in a 40 mV window around its tap,
+    with the threshold shifts of the probe devices from the first step."""
     low = taps - OFFSET_WINDOW
     high = taps + OFFSET_WINDOW
+    draws = {}
     for step in range(OFFSET_STEPS):
         trial = 0.5 * (low + high)
-        figures = run(corner, f"offset{step}", offset_deck(corner, trial))
+        figures = run(corner, f"offset{step}", offset_deck(corner, trial, hold_node, probes if step == 0 else None))
+        if step == 0 and probes:
+            draws = dict(zip(probes, wanted(figures, list(probes), "offset0.sp")))
         half = wanted(figures, ["half"], "offset.sp")[0]
         above = np.array(wanted(figures, [f"c{k}" for k in range(1, SLICES + 1)], "offset.sp")) > half
         high = np.where(above, trial, high)
@@ -159,7 +239,46 @@ def measure_thresholds(corner, taps):
     if np.any(edge):
         slices = ", ".join(str(k + 1) for k in np.flatnonzero(edge))
         raise adc.MeasurementError(f"slice {slices} turns outside {OFFSET_WINDOW * 1e3:g} mV of its tap")
-    return 0.5 * (low + high)
+    return 0.5 * (low + high), draws
+
+
+# hold node: the sample_hold with its switch open and the 15 slices on one VH, as in goda, probed at each tap
+# level, and a second set of slices, each alone on its node, for the input of the slice itself
+
+def hold_node_deck(corner, taps):
+    tap_nodes = " ".join(f"t{k}" for k in range(1, SLICES + 1))
+    own_nodes = " ".join(f"u{k}" for k in range(1, SLICES + 1))
+    lines = [f"model parameters: hold node of each slice", corner.includes(),
+             "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "vvrefp vrefp 0 {vrefp}", "vvrefn vrefn 0 {vrefn}",
+             "ibias ibias 0 10u", "ibias_own ibias_own 0 10u", "vlatb latb 0 {vdd}",
+             f"vlevel level 0 dc {taps[0]:.7f}", "vtrkh trkh 0 0", "vtrkhb trkhb 0 {vddh}", "rvin level vin 50", "",
+             "xsh vin vh trkh trkhb 0 sample_hold", "xbias ibias vb vddh 0 bias", f"xladder vrefp vrefn {tap_nodes} 0 ladder"]
+    lines += [f"xslice{k} vh t{k} vb latb c{k} cb{k} vddh vdd 0 slice" for k in range(1, SLICES + 1)]
+    lines += ["rleak vh level 1g", "iprobe 0 vh dc 0 ac 1", "",
+              "xbias_own ibias_own vb_own vddh 0 bias", f"xladder_own vrefp vrefn {own_nodes} 0 ladder"]
+    for k in range(1, SLICES + 1):
+        lines += [f"xown{k} vs{k} u{k} vb_own latb e{k} eb{k} vddh vdd 0 slice", f"rleak{k} vs{k} level 1g",
+                  f"iprobe{k} 0 vs{k} dc 0 ac 1"]
+    lines += ["", ".control"]
+    omega = 2 * np.pi * PROBE_FREQUENCY
+    for k in range(1, SLICES + 1):
+        lines += [f"alter vlevel dc = {taps[k - 1]:.7f}", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+                  f"let shared{k} = 1 / ({omega:.6e} * abs(v(vh)))", f"let own{k} = 1 / ({omega:.6e} * abs(v(vs{k})))",
+                  f'echo "shared{k} = $&shared{k}"', f'echo "own{k} = $&own{k}"', "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_hold_node(corner, taps):
+    """Capacitance of VH at each tap level less the input of the slice at that tap, in F."""
+    figures = run(corner, "hold_node", hold_node_deck(corner, taps))
+    shared = np.array(wanted(figures, [f"shared{k}" for k in range(1, SLICES + 1)], "hold_node.sp"))
+    own = np.array(wanted(figures, [f"own{k}" for k in range(1, SLICES + 1)], "hold_node.sp"))
+    rest = shared - own
+    if np.any(own <= 0) or np.any(rest <= 0) or np.any(shared > 5e-12):
+        raise adc.MeasurementError(f"the hold node run gave {shared.min():.3g} F to {shared.max():.3g} F on VH "
+                                   f"and {own.min():.3g} F to {own.max():.3g} F at one slice")
+    return rest, shared
 
 
 def decision_plan():
@@ -174,7 +293,7 @@ def decision_plan():
 STEP_SHARE = 0.96
 
 
-def decision_deck(corner, thresholds):
+def decision_deck(corner, thresholds, hold_node):
     """About a full-scale sample of the opposite sign, then the threshold plus the overdrive, LATB falling
     0.45 ns after each hold instant at 2.5 ns and 7.5 ns. The first sample is a step through the hold
     capacitance, which returns exactly, so the second level is set by the DC source alone."""
@@ -189,13 +308,13 @@ def decision_deck(corner, thresholds):
     outputs = " ".join(f"v(c{k})" for k in range(1, SLICES + 1))
     control = (f"tran 20p 10.5n\nset wr_vecnames\nset wr_singlescale\n"
                f"wrdata decision.txt v(latb) {outputs}")
-    return slices_deck(corner, "slice decisions against overdrive", levels, steps, latb, control)
+    return slices_deck(corner, "slice decisions against overdrive", levels, steps, latb, control, hold_node)
 
 
-def measure_decisions(corner, thresholds):
+def measure_decisions(corner, thresholds, hold_node):
     """Worst decision time of each overdrive over both signs, from LATB falling to C at VDD/2."""
     worst = {overdrive: 0.0 for overdrive in OVERDRIVES}
-    run(corner, "decision", decision_deck(corner, thresholds))
+    run(corner, "decision", decision_deck(corner, thresholds, hold_node))
     waves = adc.read_waves(corner.folder / "decision.txt")
     time = adc.column(waves, "time")
     half = corner.vdd / 2
@@ -259,9 +378,10 @@ rclock clock clk 50
 vvin vsrc 0 pwl({pwl})
 rvin vsrc vin 50
 
-xclock clk trkh trk trkb rclk latb eval dclk vdd 0 clock_gen
-xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
+* the blocks in the order of goda, so that they draw the converter's mismatch
 xhold vin vh trkh trkhb 0 sample_hold
+xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
+xclock clk trkh trk trkb rclk latb eval dclk vdd 0 clock_gen
 xbias ibias vb vddh 0 bias
 xladder vrefp vrefn {taps} 0 ladder
 {preamps}
@@ -344,13 +464,17 @@ def hold_figures(waves, periods, vdd):
 # all of it
 
 def measure(corner):
-    """Every parameter of the model at this corner, with the figures for the datasheet."""
+    """Every parameter of the model at this corner, with the figures for the datasheet and the threshold
+    shifts of the probe devices of the slice runs."""
+    probes = draw_probes(corner.netlist)
     taps = measure_taps(corner)
-    thresholds = measure_thresholds(corner, taps)
-    decisions = measure_decisions(corner, thresholds)
+    hold_node, shared = measure_hold_node(corner, taps)
+    thresholds, draws = measure_thresholds(corner, taps, hold_node, probes)
+    decisions = measure_decisions(corner, thresholds, hold_node)
     timing, pedestal, apertures = measure_hold(corner)
     return {"taps": taps, "offsets": thresholds - taps, "decisions": decisions, "timing": timing,
-            "pedestal": pedestal, "apertures": apertures, "vrefn": corner.vrefn, "vrefp": corner.vrefp}
+            "pedestal": pedestal, "apertures": apertures, "vrefn": corner.vrefn, "vrefp": corner.vrefp,
+            "hold_node": hold_node, "hold_shared": shared, "draws": draws, "probes": probes}
 
 
 def write_params(parameters, path, source=""):
@@ -377,7 +501,10 @@ def figures(parameters):
             "decision_ns": decisions[2e-3] * 1e9,
             "hold_delay_ns": parameters["timing"]["hold_delay"] * 1e9,
             "tap_error_mv": adc.worst(parameters["taps"] - (parameters["vrefn"] + np.arange(1, SLICES + 1)
-                                                             * adc.lsb(parameters["vrefn"], parameters["vrefp"]))) * 1e3}
+                                                             * adc.lsb(parameters["vrefn"], parameters["vrefp"]))) * 1e3,
+            "hold_node_ff": float(np.mean(parameters["hold_shared"])) * 1e15,
+            "hold_rest_min_ff": float(np.min(parameters["hold_node"])) * 1e15,
+            "hold_rest_max_ff": float(np.max(parameters["hold_node"])) * 1e15}
 
 
 def write_decisions(decisions, path):
