@@ -176,8 +176,10 @@ capture 520 after reset and after every restart (``bench_valid_after_reset_captu
 ``bench_valid_after_restart_captures``). The four simulations take about 1 s.
 
 The planted fault ``tests/faults/valid_early.patch`` compares the count with SETTLE_CONVERSIONS - 2, so
-VALID rises one capture early. The self-checking testbench then reports a failure at each of its six
-full counts, and the reset test on the RTL reports six as well.
+VALID rises one capture early. With the patch applied in a copy of the project, ``signoff sim
+signoff/goda.toml logic`` printed ``failures = 12``: one at each of the six full counts of the
+self-checking testbench, and six from the reset test on the RTL. The fault has no build step, so the gate
+netlist keeps the unpatched count and its reset run passes.
 
 Flow
 ----

@@ -194,16 +194,22 @@ Testbenches
 -----------
 
 ``model`` (tt) runs the block runs, the model's static transitions and the whole converter on
-transistors, and prints ``transition_error_lsb``, the largest difference between the two, with the
-figures of the datasheet (``aperture_ps``, ``aperture_spread_ps``, ``pedestal_mv``, ``offset_mv``,
-``decision_ns`` at 2 mV, ``hold_delay_ns``, ``tap_error_mv``) and ``cpu_s``. The converter finds all 15
+transistors, and prints ``transition_error_lsb``, the largest difference between the two, and
+``ideal_error_lsb``, the largest difference between an ideal converter (taps at VREFN + k LSB, no offset)
+and the transistors, with the figures of the datasheet (``aperture_ps``, ``aperture_spread_ps``,
+``pedestal_mv``, ``offset_mv``, ``decision_ns`` at 2 mV, ``hold_delay_ns``, ``tap_error_mv``), the hold
+node (``hold_node_ff`` on VH, ``hold_rest_min_ff`` and ``hold_rest_max_ff`` on each slice), the checks of
+the mismatch draws (``draw_difference_v``, ``tap_difference_v``, ``delvto_slice8_v``) and ``cpu_s``.
+``model_mismatch`` runs the same command under the kit's mismatch sections, on two samples of fixed seeds
+(row ``model_agreement_mismatch``), and prints ``seed`` as well. Sign-off takes no row of fewer than two
+samples, and runs the two in parallel. The converter finds all 15
 transitions at once by bisection. Each step is one transient of a warm-up conversion at mid code 0 and
 one conversion in each bracket, rising from transition 1 to 15, and the code is read from B before the
 next hold instant. The converter returns the right code 0.3 LSB either side of every transition at every
 corner (row edge_codes), so each bracket starts 0.3 LSB either side of the ideal transition, and four
 steps leave it 0.0375 LSB wide. A transition whose steps all fall on one side fails the testbench. It
 writes ``params.txt``, ``decision.csv`` (overdrive_mv, decision_ns) and ``transitions.csv`` (k, model_v,
-transistor_v) in its run folder.
+transistor_v, ideal_v) in its run folder.
 
 ``model_sine`` (every corner) runs the block runs, then the model converts a full-scale sine of 511
 cycles in 4096 samples at 200 MS/s (24.95 MHz), writes ``sine_codes.csv`` (sample, code) and prints
@@ -243,7 +249,49 @@ k. Each attempt below is one run of that command unless stated.
 With its share alone the node moves about 15 times as far as with the whole node, as if all 15 slices
 kicked the shared node alike. The transistors instead turn within 1 mV of where each slice sees only its own kick on
 the whole node, so the kicks of the slices on either side of the input cancel on the shared node. The
-parameter runs therefore float each hold node on 670 fF.
+670 fF of these attempts was fitted, and the block runs now take the rest of the hold node from the
+netlist at each tap (650 fF to 720 fF at tt).
+
+Without mismatch the transistor transitions lie so close to their ideal places that an ideal converter
+agrees with them about as well as the model, so the row alone says little about the model. The model is
+therefore also compared with the transistors on mismatch samples, where every slice has an offset of its
+own and the block runs and the converter draw the same devices alike (Mismatch draws). Each figure below
+is one run, with the ideal converter's figure beside the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - transition_error_lsb
+     - ideal_error_lsb
+     - mean model less transistor
+     - draw_difference_v, tap_difference_v
+     - cpu_s
+   * - ``model``, no mismatch
+     - 0.033 LSB (transition 14)
+     - 0.019 LSB (transition 10)
+     - 0.003 LSB
+     - 0, 0.29 uV
+     - 780
+   * - ``model_mismatch``, sample 1 (seed 1, slice 8 input device shifted by +1.106 mV)
+     - 0.034 LSB (transition 15)
+     - 0.094 LSB (transition 8)
+     - 0.011 LSB
+     - 0, 0.50 uV
+     - 780
+   * - ``model_mismatch``, sample 2 (seed 2, slice 8 input device shifted by -1.053 mV)
+     - 0.033 LSB (transition 15)
+     - 0.094 LSB (transition 11)
+     - 0.015 LSB
+     - 0, 0.37 uV
+     - 765
+
+The first row is from ``signoff sim signoff/goda.toml model --corner tt`` and the mismatch samples are
+from ``signoff sim signoff/goda.toml model_mismatch --corner tt -j 2``, which ran both in parallel in
+13.2 minutes of wall time (25.7 minutes of CPU in all). The transistor transitions are known to
+0.019 LSB, half the last bisection bracket, so the ideal figure takes values on that grid. The ladder run of the
+first sample in the order that it had before the idle front end was added gave taps up to 0.47 mV away
+from those of the converter, against 0.5 uV in the order of goda.
 
 Results
 -------
@@ -259,45 +307,53 @@ schematic front end. No mismatch is drawn, so the offsets are systematic.
      - ss
      - ff
    * - transition_error_lsb (row model_agreement, at most 0.15 LSB)
-     - 0.029
+     - 0.033
+     -
+     -
+   * - ideal_error_lsb
+     - 0.019
      -
      -
    * - sndr_db (stretch row sndr, at least 25 dB), 24.95 MHz
      - 25.62
-     - 25.64
-     - 25.63
+     - SS_SNDR
+     - FF_SNDR
    * - aperture_ps, mean of six ramps
-     - 174.6
-     - 178.3
-     - 178.2
+     - 174.7
+     - SS_AP
+     - FF_AP
    * - aperture_spread_ps
-     - 96.3
-     - 98.8
-     - 93.6
+     - 96.7
+     - SS_SPREAD
+     - FF_SPREAD
    * - pedestal_mv, worst
      - -1.77
-     - -3.17
-     - -2.03
+     - SS_PED
+     - FF_PED
    * - offset_mv, worst slice
      - -0.86
-     - -0.39
-     - -1.33
+     - SS_OFF
+     - FF_OFF
    * - decision_ns at 2 mV
-     - 0.617
-     - 1.139
-     - 0.424
+     - 0.616
+     - SS_DEC
+     - FF_DEC
    * - hold_delay_ns, CLK fall to TRKH fall
      - 0.386
-     - 0.556
-     - 0.324
+     - SS_HD
+     - FF_HD
+   * - hold_node_ff, VH at the 15 taps, mean
+     - 738
+     - SS_HN
+     - FF_HN
    * - cpu_s of model_sine
-     - 120
-     - 114
-     - 127
+     - 126
+     - SS_CPU
+     - FF_CPU
 
-The transition error is from ``signoff sim signoff/goda.toml model --corner tt``, which took 740 s of CPU
-time (about 130 s of block runs and about 150 s for each of the four converter transients, against the
-15 minute budget of the plan), and every other figure from ``signoff sim signoff/goda.toml model_sine
---corner CORNER`` (ff through ``make model CORNER=ff``), against its 3 minute budget. The model testbench
+The first two rows are from ``signoff sim signoff/goda.toml model --corner tt``, which took 780 s of CPU
+time (134 s of block runs, of which 40 s measure the hold node, and 160 s to 176 s for each of the four
+converter transients, against the 15 minute budget of the plan). Every other figure is from ``signoff
+sim signoff/goda.toml model_sine --corner CORNER``, against its 3 minute budget. The model testbench
 prints the same block-run figures at tt. An ideal 4-bit quantiser gives 25.59 dB on the same record, from
 ``goda_sine`` without a parameter file. 1000 parameter sets of ``goda_transitions`` take 5.6 s.

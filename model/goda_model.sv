@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module goda_model #(
-    // CLK rises from the first that sees PD high to the one after which PDS is high
+    // latency of the PD synchroniser in CLK rises, counting the first that sees the new PD level
     parameter int SYNC_PERIODS = 2
 ) (
     input  real        VIN,

@@ -423,3 +423,121 @@ def test_power_down_pulse_missed_by_every_clk_rise_leaves_the_clocks_running(tmp
     events = power_down_events(tmp_path, 2, 0.5, stopped=3.0)
     assert len(times(events, "pds", "1")) == 0
     assert np.all(np.diff(times(events, "trkh", "0")) == pytest.approx(5.0))
+
+
+# mismatch draws and the hold node
+
+EXTRACTED_CELLS = """.subckt slice VH TAP VB LATB C CB VDDH VDD VSS
+X0 a b c VDD sg13_lv_pmos w=2u l=0.13u
+X1 xpreamp_tail TAP outp VDDH sg13_hv_pmos w=5u l=0.4u
+X7 xpreamp_tail VH outn VDDH sg13_hv_pmos ad=1.7p
++ w=5u l=0.4u
+.ends
+.subckt bias IBIAS VB VDDH VSS
+XM1 IBIAS IBIAS VDDH VDDH sg13_hv_pmos w=10u l=2u ng=2 m=1
+.ends
+"""
+SCHEMATIC_CELLS = """.subckt preamp INP INN OUTP OUTN VB VDDH VSS
+XM3 tail VB VDDH VDDH sg13_hv_pmos w=70u l=2u ng=14 m=1
+XM2 OUTP INN tail VDDH sg13_hv_pmos w=40u l=0.4u ng=8 m=1
+XM1 OUTN INP tail VDDH sg13_hv_pmos w=40u l=0.4u ng=8 m=1
+.ends
+.subckt slice VH TAP VB LATB C CB VDDH VDD VSS
+xpreamp VH TAP outp outn VB VDDH VSS preamp
+.ends
+.subckt bias IBIAS VB VDDH VSS
+XM1 IBIAS IBIAS VDDH VDDH sg13_hv_pmos w=10u l=2u ng=2 m=1
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, inner", [(EXTRACTED_CELLS, "x7"), (SCHEMATIC_CELLS, "xpreamp.xm1")])
+def test_draw_probes_find_the_input_device_of_each_netlist(tmp_path, text, inner):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    probes = model_params.draw_probes(path)
+    assert probes == {"delvto_slice1": f"xslice1.{inner}", "delvto_slice8": f"xslice8.{inner}",
+                      "delvto_slice15": f"xslice15.{inner}", "delvto_bias": "xbias.xm1"}
+    lines = model_params.draw_lines({"delvto_slice8": probes["delvto_slice8"]}, "xgoda.").splitlines()
+    assert lines[0] == f"let delvto_slice8 = @n.xgoda.xslice8.{inner}.nsg13_hv_pmos[delvto]"
+
+
+def test_draw_probes_refuse_a_slice_without_an_input_device(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED_CELLS.replace(" VH outn", " TAP outn"))
+    with pytest.raises(adc.MeasurementError, match="gate on vh"):
+        model_params.draw_probes(path)
+
+
+def drawn(blocks, printed_shifts, taps, printed_taps):
+    names = ["delvto_slice1", "delvto_slice8", "delvto_slice15", "delvto_bias"]
+    parameters = {"probes": dict.fromkeys(names, ""), "draws": dict(zip(names, blocks)), "taps": np.asarray(taps)}
+    printed = dict(zip(names, printed_shifts)) | {f"tap{k}": volts for k, volts in enumerate(printed_taps, start=1)}
+    return parameters, printed
+
+
+def test_same_draws_pass_equal_shifts_and_taps():
+    shifts = [-1.82937e-3, 1.10645e-3, 3.73713e-3, 1.38469e-3]
+    parameters, printed = drawn(shifts, shifts, IDEAL, IDEAL + 5e-6)
+    found = model_bench.same_draws(parameters, printed)
+    assert found["draw_difference_v"] == 0.0
+    assert found["tap_difference_v"] == pytest.approx(5e-6)
+    assert found["delvto_slice8_v"] == pytest.approx(1.10645e-3)
+
+
+@pytest.mark.parametrize("printed_shifts, printed_taps", [
+    ([-1.82937e-3, 1.10645e-3, 3.73713e-3, 1.38469e-3], IDEAL + np.r_[np.zeros(14), 1e-3]),
+    ([1.10645e-3, -1.82937e-3, 3.73713e-3, 1.38469e-3], IDEAL),
+    ([0.0, 0.0, 0.0, 0.0], IDEAL)])
+def test_same_draws_refuse_other_shifts_or_taps(printed_shifts, printed_taps):
+    parameters, printed = drawn([-1.82937e-3, 1.10645e-3, 3.73713e-3, 1.38469e-3], printed_shifts, IDEAL, printed_taps)
+    with pytest.raises(adc.MeasurementError, match="different mismatch"):
+        model_bench.same_draws(parameters, printed)
+
+
+def test_same_draws_refuse_a_run_that_printed_no_shift():
+    parameters, printed = drawn([0.0] * 4, [0.0] * 4, IDEAL, IDEAL)
+    del printed["delvto_bias"]
+    with pytest.raises(adc.MeasurementError, match="delvto_bias"):
+        model_bench.same_draws(parameters, printed)
+
+
+def test_compare_gives_the_model_and_the_ideal_converter_in_either_order():
+    transistor = IDEAL + LSB * np.r_[0.02, np.zeros(13), -0.05]
+    for model, worst in ((IDEAL + LSB * np.r_[0.1, np.zeros(14)], 1), (IDEAL + LSB * np.r_[np.zeros(14), 0.1], 15)):
+        found = model_bench.compare(model, transistor, IDEAL, LSB)
+        assert found["worst_transition"] == worst
+        assert found["ideal_error_lsb"] == pytest.approx(0.05)
+        assert found["ideal_worst_transition"] == 15
+    found = model_bench.compare(IDEAL + LSB * np.r_[0.1, np.zeros(14)], transistor, IDEAL, LSB)
+    assert found["transition_error_lsb"] == pytest.approx(0.08)
+
+
+def test_hold_node_deck_probes_each_tap_level():
+    deck = model_params.hold_node_deck(corner(includes=lambda stdcells=False: ""), IDEAL)
+    assert deck.count("alter vlevel dc = ") == 15
+    assert f"alter vlevel dc = {IDEAL[7]:.7f}" in deck
+    assert sum(line.startswith("xslice") and line.split()[1] == "vh" for line in deck.splitlines()) == 15
+    assert "xsh vin vh trkh trkhb 0 sample_hold" in deck
+    alone = model_params.hold_node_deck(corner(includes=lambda stdcells=False: ""), IDEAL, shared=False)
+    assert f"vlevel8 level8 0 dc {IDEAL[7]:.7f}" in alone and "iprobe8 0 vs8 dc 0 ac 1" in alone
+    assert alone.count("ac lin 1 ") == 1 and "sample_hold" not in alone
+
+
+def test_hold_node_is_the_shared_node_less_the_slice_itself(tmp_path, monkeypatch):
+    shared = 0.69e-12 + 1e-14 * np.arange(15)
+    printed = {f"shared{k}": shared[k - 1] for k in range(1, 16)} | {f"own{k}": 40e-15 for k in range(1, 16)}
+    monkeypatch.setattr(model_params, "run", lambda corner, name, deck: printed)
+    rest, found = model_params.measure_hold_node(corner(includes=lambda stdcells=False: ""), IDEAL)
+    assert rest == pytest.approx(shared - 40e-15)
+    assert found == pytest.approx(shared)
+    printed["own3"] = 0.9e-12
+    with pytest.raises(adc.MeasurementError, match="hold node run"):
+        model_params.measure_hold_node(corner(includes=lambda stdcells=False: ""), IDEAL)
+
+
+def test_slice_decks_keep_the_converters_order_ahead_of_the_slices():
+    deck = model_params.offset_deck(corner(includes=lambda stdcells=False: ""), IDEAL, np.full(15, 0.7e-12))
+    order = [line.split()[-1] for line in deck.splitlines() if line.startswith("x")][:20]
+    assert order == ["sample_hold", "level_shifter", "clock_gen", "bias", "ladder"] + ["slice"] * 15
+    assert "chold8 vh8 st8 7.00000e-13" in deck

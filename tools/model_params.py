@@ -243,29 +243,31 @@ def measure_thresholds(corner, taps, hold_node, probes=None):
 
 
 # hold node: the sample_hold with its switch open and the 15 slices on one VH, as in goda, probed at each tap
-# level, and a second set of slices, each alone on its node, for the input of the slice itself
+# level, and the 15 slices each alone on a node at its own tap, for the input of the slice itself
 
-def hold_node_deck(corner, taps):
+def hold_node_deck(corner, taps, shared=True):
     tap_nodes = " ".join(f"t{k}" for k in range(1, SLICES + 1))
-    own_nodes = " ".join(f"u{k}" for k in range(1, SLICES + 1))
-    lines = [f"model parameters: hold node of each slice", corner.includes(),
-             "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "vvrefp vrefp 0 {vrefp}", "vvrefn vrefn 0 {vrefn}",
-             "ibias ibias 0 10u", "ibias_own ibias_own 0 10u", "vlatb latb 0 {vdd}",
-             f"vlevel level 0 dc {taps[0]:.7f}", "vtrkh trkh 0 0", "vtrkhb trkhb 0 {vddh}", "rvin level vin 50", "",
-             "xsh vin vh trkh trkhb 0 sample_hold", "xbias ibias vb vddh 0 bias", f"xladder vrefp vrefn {tap_nodes} 0 ladder"]
-    lines += [f"xslice{k} vh t{k} vb latb c{k} cb{k} vddh vdd 0 slice" for k in range(1, SLICES + 1)]
-    lines += ["rleak vh level 1g", "iprobe 0 vh dc 0 ac 1", "",
-              "xbias_own ibias_own vb_own vddh 0 bias", f"xladder_own vrefp vrefn {own_nodes} 0 ladder"]
-    for k in range(1, SLICES + 1):
-        lines += [f"xown{k} vs{k} u{k} vb_own latb e{k} eb{k} vddh vdd 0 slice", f"rleak{k} vs{k} level 1g",
-                  f"iprobe{k} 0 vs{k} dc 0 ac 1"]
-    lines += ["", ".control"]
     omega = 2 * np.pi * PROBE_FREQUENCY
-    for k in range(1, SLICES + 1):
-        lines += [f"alter vlevel dc = {taps[k - 1]:.7f}", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
-                  f"let shared{k} = 1 / ({omega:.6e} * abs(v(vh)))", f"let own{k} = 1 / ({omega:.6e} * abs(v(vs{k})))",
-                  f'echo "shared{k} = $&shared{k}"', f'echo "own{k} = $&own{k}"', "destroy all"]
-    lines += [".endc", ".end", ""]
+    lines = [f"model parameters: hold node, {'VH of 15 slices' if shared else 'each slice alone'}", corner.includes(),
+             ".options klu", "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "vvrefp vrefp 0 {vrefp}", "vvrefn vrefn 0 {vrefn}",
+             "ibias ibias 0 10u", "vlatb latb 0 {vdd}", "xbias ibias vb vddh 0 bias",
+             f"xladder vrefp vrefn {tap_nodes} 0 ladder"]
+    analysis = f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"
+    if shared:
+        lines += [f"vlevel level 0 dc {taps[0]:.7f}", "vtrkh trkh 0 0", "vtrkhb trkhb 0 {vddh}", "rvin level vin 50",
+                  "xsh vin vh trkh trkhb 0 sample_hold", "rleak vh level 1g", "iprobe 0 vh dc 0 ac 1"]
+        lines += [f"xslice{k} vh t{k} vb latb c{k} cb{k} vddh vdd 0 slice" for k in range(1, SLICES + 1)]
+        control = []
+        for k in range(1, SLICES + 1):
+            control += [f"alter vlevel dc = {taps[k - 1]:.7f}", analysis,
+                        f"let shared{k} = 1 / ({omega:.6e} * abs(v(vh)))", f'echo "shared{k} = $&shared{k}"', "destroy all"]
+    else:
+        for k in range(1, SLICES + 1):
+            lines += [f"vlevel{k} level{k} 0 dc {taps[k - 1]:.7f}", f"rleak{k} vs{k} level{k} 1g",
+                      f"iprobe{k} 0 vs{k} dc 0 ac 1", f"xslice{k} vs{k} t{k} vb latb c{k} cb{k} vddh vdd 0 slice"]
+        control = [analysis] + [line for k in range(1, SLICES + 1) for line in
+                                (f"let own{k} = 1 / ({omega:.6e} * abs(v(vs{k})))", f'echo "own{k} = $&own{k}"')]
+    lines += ["", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -273,7 +275,8 @@ def measure_hold_node(corner, taps):
     """Capacitance of VH at each tap level less the input of the slice at that tap, in F."""
     figures = run(corner, "hold_node", hold_node_deck(corner, taps))
     shared = np.array(wanted(figures, [f"shared{k}" for k in range(1, SLICES + 1)], "hold_node.sp"))
-    own = np.array(wanted(figures, [f"own{k}" for k in range(1, SLICES + 1)], "hold_node.sp"))
+    figures = run(corner, "slice_input", hold_node_deck(corner, taps, shared=False))
+    own = np.array(wanted(figures, [f"own{k}" for k in range(1, SLICES + 1)], "slice_input.sp"))
     rest = shared - own
     if np.any(own <= 0) or np.any(rest <= 0) or np.any(shared > 5e-12):
         raise adc.MeasurementError(f"the hold node run gave {shared.min():.3g} F to {shared.max():.3g} F on VH "

@@ -5,7 +5,7 @@ The ladder testbench steps VIN from VREFN to VREFP and back through the whole co
 at the LATB fall of the step conversion against the same tap one steady conversion later. The tap share of
 the edge budget (GODA architecture, Budgets) is 2.8 mV, and the project row ``ladder_step`` holds it.
 ``signoff sim signoff/goda.toml ladder --corner ss`` gave 3.23 mV at T8 on the extracted ladder and slices,
-and 4.78 mV with ``--schematic``. On the extraction tt gave 2.86 mV and ff FFMV mV.
+and 4.78 mV with ``--schematic``. On the extraction tt gave 2.86 mV and ff 2.13 mV.
 
 A full-scale step turns the input pair of every preamplifier over at once, so the gate charge of all 15
 tap-side devices moves into the taps in the same direction. T8 rose by 26 mV within 0.5 ns of the step at
@@ -52,8 +52,14 @@ in that copy.
      - 2.122
      - 1.29
      - 0.0098
+   * - 2: present segments, tap MIMs of 14 um by 14 um (about 0.29 pF)
+     - ss
+     - 3.235
+     - 8.00
+     - 0.0072
 
-The first attempt meets the row at the three corners on the schematic, with the resistance inside its row
+The second attempt checks the other lever and confirms that a larger tap capacitance leaves more error at
+LATB fall. The first attempt meets the row at the three corners on the schematic, with the resistance inside its row
 at ff (bcs, 105 C) and the kick recovery unchanged. The segment keeps its area (10.6 um2 against
 10.4 um2), so the ladder mismatch of the yield row stays as it is, and the reference current rises from
 0.30 mA to 0.39 mA at tt (about 0.08 mW more from VREFP).
