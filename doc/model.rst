@@ -200,16 +200,17 @@ and the transistors, with the figures of the datasheet (``aperture_ps``, ``apert
 ``pedestal_mv``, ``offset_mv``, ``decision_ns`` at 2 mV, ``hold_delay_ns``, ``tap_error_mv``), the hold
 node (``hold_node_ff`` on VH, ``hold_rest_min_ff`` and ``hold_rest_max_ff`` on each slice), the checks of
 the mismatch draws (``draw_difference_v``, ``tap_difference_v``, ``delvto_slice8_v``) and ``cpu_s``.
-``model_mismatch`` runs the same command under the kit's mismatch sections, on two samples of fixed seeds
-(row ``model_agreement_mismatch``), and prints ``seed`` as well. Sign-off takes no row of fewer than two
-samples, and runs the two in parallel. The converter finds all 15
-transitions at once by bisection. Each step is one transient of a warm-up conversion at mid code 0 and
+The converter finds all 15 transitions at once by bisection. Each step is one transient of a warm-up conversion at mid code 0 and
 one conversion in each bracket, rising from transition 1 to 15, and the code is read from B before the
 next hold instant. The converter returns the right code 0.3 LSB either side of every transition at every
 corner (row edge_codes), so each bracket starts 0.3 LSB either side of the ideal transition, and four
 steps leave it 0.0375 LSB wide. A transition whose steps all fall on one side fails the testbench. It
 writes ``params.txt``, ``decision.csv`` (overdrive_mv, decision_ns) and ``transitions.csv`` (k, model_v,
 transistor_v, ideal_v) in its run folder.
+
+``model_mismatch`` (tt) runs the same command under the kit's mismatch sections on two samples of fixed
+seeds (row ``model_agreement_mismatch``) and prints ``seed`` as well. Sign-off takes no row of fewer than
+two samples, and runs the two in parallel.
 
 ``model_sine`` (every corner) runs the block runs, then the model converts a full-scale sine of 511
 cycles in 4096 samples at 200 MS/s (24.95 MHz), writes ``sine_codes.csv`` (sample, code) and prints
@@ -316,40 +317,40 @@ schematic front end. No mismatch is drawn, so the offsets are systematic.
      -
    * - sndr_db (stretch row sndr, at least 25 dB), 24.95 MHz
      - 25.62
-     - SS_SNDR
-     - FF_SNDR
+     - 25.64
+     - 25.63
    * - aperture_ps, mean of six ramps
      - 174.7
-     - SS_AP
-     - FF_AP
+     - 178.3
+     - 178.2
    * - aperture_spread_ps
      - 96.7
-     - SS_SPREAD
-     - FF_SPREAD
+     - 98.8
+     - 93.6
    * - pedestal_mv, worst
      - -1.77
-     - SS_PED
-     - FF_PED
+     - -3.17
+     - -2.03
    * - offset_mv, worst slice
      - -0.86
-     - SS_OFF
-     - FF_OFF
+     - -0.39
+     - -1.33
    * - decision_ns at 2 mV
      - 0.616
-     - SS_DEC
-     - FF_DEC
+     - 1.139
+     - 0.425
    * - hold_delay_ns, CLK fall to TRKH fall
      - 0.386
-     - SS_HD
-     - FF_HD
+     - 0.556
+     - 0.324
    * - hold_node_ff, VH at the 15 taps, mean
      - 738
-     - SS_HN
-     - FF_HN
+     - 766
+     - 720
    * - cpu_s of model_sine
      - 126
-     - SS_CPU
-     - FF_CPU
+     - 96
+     - 110
 
 The first two rows are from ``signoff sim signoff/goda.toml model --corner tt``, which took 780 s of CPU
 time (134 s of block runs, of which 40 s measure the hold node, and 160 s to 176 s for each of the four
