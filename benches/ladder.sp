@@ -10,61 +10,50 @@ GODA ladder: tap accuracy, recovery from a preamplifier gate kick, taps at LATB 
 * rshunt lets the operating point find the floating hold node and the precharged bit lines
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 
-* references and supply of the kick test
-vrefp refp 0 {vrefp}
-vrefn refn 0 {vrefn}
-rrefp refp vrefp_pin 2
-rrefn refn vrefn_pin 2
-vddh vddh 0 {vddh}
-
-xladder vrefp_pin vrefn_pin t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
-
-* one preamplifier input device on every tap, half the 70 uA tail each
-.subckt gate_load tap drain vddh
-i1 vddh src 35u
-xm1 drain tap src src sg13_hv_pmos w=40u l=0.4u ng=8 m=1
-.ends
-
-vout out 0 0.3
-rout out quiet 100
-xg1 t1 quiet vddh gate_load
-xg2 t2 quiet vddh gate_load
-xg3 t3 quiet vddh gate_load
-xg4 t4 quiet vddh gate_load
-xg5 t5 quiet vddh gate_load
-xg6 t6 quiet vddh gate_load
-xg7 t7 quiet vddh gate_load
-xg9 t9 quiet vddh gate_load
-xg10 t10 quiet vddh gate_load
-xg11 t11 quiet vddh gate_load
-xg12 t12 quiet vddh gate_load
-xg13 t13 quiet vddh gate_load
-xg14 t14 quiet vddh gate_load
-xg15 t15 quiet vddh gate_load
-
-* kick on the mid tap, which sees the highest source resistance
-* The drain of the T8 device is pulled down 0.2 V in 50 ps, a generous
-* allowance for latch kickback on a preamplifier output.
-vkick kick 0 pwl(0 0.3 1n 0.3 1.05n 0.1)
-rkick kick kdrain 100
-xg8 t8 kdrain vddh gate_load
-
-* whole converter on its own references, input and clock through 50 ohm
+* whole converter, input and clock through 50 ohm
 vvdd vdd 0 {vdd}
-vconverter_vrefp cvrefp 0 {vrefp}
-vconverter_vrefn cvrefn 0 {vrefn}
+vvddh vddh 0 {vddh}
+vvrefp vrefp 0 {vrefp}
+vvrefn vrefn 0 {vrefn}
 ibias ibias 0 10u
 vclock clock 0 pulse(0 {vdd} {start - 25p} 50p 50p {period/2 - 50p} {period})
 rclock clock clk 50
 vreset rst_n 0 pwl(0 0 {start + 1n} 0 {start + 1.05n} {vdd})
 vpd pd 0 0
 
+* kick test: a second ladder with 15 preamplifiers on its taps and a bias of their own. The output on the
+* tap side of the T8 preamplifier is pulled down 0.2 V in 50 ps through 100 ohm at 1 ns, a generous
+* allowance for latch kickback.
+vrefp_kick refp_kick 0 {vrefp}
+vrefn_kick refn_kick 0 {vrefn}
+ibias_kick ibias_kick 0 10u
+vquiet quiet 0 {(vrefp + vrefn) / 2}
+vkick kick 0 pwl(0 0.3 1n 0.3 1.05n 0.1)
+rkick kick kp8 100
+xbias_kick ibias_kick vb_kick vddh 0 bias
+xladder_kick refp_kick refn_kick k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 0 ladder
+xkick1 quiet k1 kp1 kn1 vb_kick vddh 0 preamp
+xkick2 quiet k2 kp2 kn2 vb_kick vddh 0 preamp
+xkick3 quiet k3 kp3 kn3 vb_kick vddh 0 preamp
+xkick4 quiet k4 kp4 kn4 vb_kick vddh 0 preamp
+xkick5 quiet k5 kp5 kn5 vb_kick vddh 0 preamp
+xkick6 quiet k6 kp6 kn6 vb_kick vddh 0 preamp
+xkick7 quiet k7 kp7 kn7 vb_kick vddh 0 preamp
+xkick8 quiet k8 kp8 kn8 vb_kick vddh 0 preamp
+xkick9 quiet k9 kp9 kn9 vb_kick vddh 0 preamp
+xkick10 quiet k10 kp10 kn10 vb_kick vddh 0 preamp
+xkick11 quiet k11 kp11 kn11 vb_kick vddh 0 preamp
+xkick12 quiet k12 kp12 kn12 vb_kick vddh 0 preamp
+xkick13 quiet k13 kp13 kn13 vb_kick vddh 0 preamp
+xkick14 quiet k14 kp14 kn14 vb_kick vddh 0 preamp
+xkick15 quiet k15 kp15 kn15 vb_kick vddh 0 preamp
+
 * three conversions at VREFN, then full-scale steps up and down, each followed by one steady conversion
 vvin vsrc 0 pwl(0 {vrefn} {start + 3*period} {vrefn} {start + 3*period + 50p} {vrefp}
 + {start + 5*period} {vrefp} {start + 5*period + 50p} {vrefn})
 rvin vsrc vin 50
 
-xgoda vin cvrefp cvrefn ibias clk rst_n pd d0 d1 d2 d3 valid dclk vdd vddh 0 goda
+xgoda vin vrefp vrefn ibias clk rst_n pd d0 d1 d2 d3 valid dclk vdd vddh 0 goda
 cd0 d0 0 20f
 cd1 d1 0 20f
 cd2 d2 0 20f
@@ -72,9 +61,7 @@ cd3 d3 0 20f
 cvalid valid 0 20f
 cdclk dclk 0 50f
 
-.save v(vrefp_pin) v(vrefn_pin) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8)
-+ v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) i(vrefn)
-+ v(vdd) v(xgoda.latb) v(xgoda.vh) v(xgoda.t1) v(xgoda.t2) v(xgoda.t3) v(xgoda.t4) v(xgoda.t5)
+.save i(vvrefn) v(vrefp) v(vrefn) v(vdd) v(k8) v(xgoda.latb) v(xgoda.vh) v(xgoda.t1) v(xgoda.t2) v(xgoda.t3) v(xgoda.t4) v(xgoda.t5)
 + v(xgoda.t6) v(xgoda.t7) v(xgoda.t8) v(xgoda.t9) v(xgoda.t10) v(xgoda.t11) v(xgoda.t12) v(xgoda.t13)
 + v(xgoda.t14) v(xgoda.t15)
 
@@ -82,33 +69,28 @@ cdclk dclk 0 50f
 
 .control
 run
-let lsb = (v(vrefp_pin)[0] - v(vrefn_pin)[0]) / 16
+let lsb = (v(vrefp)[0] - v(vrefn)[0]) / 16
 let worst = 0
 let k = 1
 while k <= 15
-  let tap = v(t{$&k})
-  let error = abs(tap[0] - v(vrefn_pin)[0] - k * lsb)
+  let tap = v(xgoda.t{$&k})
+  let error = abs(tap[0] - v(vrefn)[0] - k * lsb)
   if error > worst
     let worst = error
   end
   let k = k + 1
 end
 let tap_error_lsb = worst / lsb
-let ladder_kohm = 16 * lsb / i(vrefn)[0] / 1000
+let ladder_kohm = 16 * lsb / i(vvrefn)[0] / 1000
 
-* kick at 1 ns, read back 0.3 ns later
-meas tran before find v(t8) at=0.99n
-meas tran after find v(t8) at=1.3n
-meas tran dip min v(t8) from=1n to=2n
-let recovery_lsb = abs(after - before) / lsb
-let kick_mv = 1000 * (before - dip)
-
-* taps of the converter at the LATB falls of the steps (4 and 6) and of the steady conversions after them
+* LATB falls of the steps (4 and 6) and of the steady conversions after them
 let half = v(vdd)[0] / 2
 meas tran step_up when v(xgoda.latb)=$&half fall=4
 meas tran steady_high when v(xgoda.latb)=$&half fall=5
 meas tran step_down when v(xgoda.latb)=$&half fall=6
 meas tran steady_low when v(xgoda.latb)=$&half fall=7
+
+* each tap after a step against the steady conversion
 let step_error = 0
 let step_tap = 0
 let k = 1
@@ -130,6 +112,13 @@ while k <= 15
   let k = k + 1
 end
 let step_error_mv = 1000 * step_error
+
+* kick at 1 ns, read back 0.3 ns later
+meas tran before find v(k8) at=0.99n
+meas tran after find v(k8) at=1.3n
+meas tran dip min v(k8) from=1n to=2n
+let recovery_lsb = abs(after - before) / lsb
+let kick_mv = 1000 * (before - dip)
 meas tran held_top find v(xgoda.vh) at=$&step_up
 
 echo "tap_error_lsb = $&tap_error_lsb"

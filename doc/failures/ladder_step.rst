@@ -1,8 +1,10 @@
 Tap error after a full-scale step
 =================================
 
-The ladder testbench steps VIN from VREFN to VREFP and back through the whole converter and reads each tap
-at the LATB fall of the step conversion against the same tap one steady conversion later. The tap share of
+The ladder testbench runs the whole converter, with its clock and input through 50 ohm, steps VIN from
+VREFN to VREFP and back, and reads each tap at the LATB fall of the step conversion against the same tap
+one steady conversion later. The kick test of the ladder_recovery row runs beside it on a second ladder,
+whose taps drive 15 preamplifiers with a bias of their own. The tap share of
 the edge budget (GODA architecture, Budgets) is 2.8 mV, and the project row ``ladder_step`` holds it.
 ``signoff sim signoff/goda.toml ladder --corner ss`` gave 3.23 mV at T8 on the extracted ladder and slices,
 and 4.78 mV with ``--schematic``. On the extraction tt gave 2.86 mV and ff 2.13 mV.
