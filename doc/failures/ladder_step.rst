@@ -4,9 +4,8 @@ Tap error after a full-scale step
 The ladder testbench runs the whole converter, with its clock and input through 50 ohm, steps VIN from
 VREFN to VREFP and back, and reads each tap at the LATB fall of the step conversion against the same tap
 one steady conversion later. The kick test of the ladder_recovery row runs beside it on a second ladder,
-whose taps drive 15 preamplifiers with a bias of their own. The tap share of
-the edge budget (GODA architecture, Budgets) is 2.8 mV, and the project row ``ladder_step`` holds it.
-``signoff sim signoff/goda.toml ladder --corner ss`` gave 3.23 mV at T8 on the extracted ladder and slices,
+whose taps drive 15 preamplifiers with a bias of their own. The tap share of the edge budget (GODA architecture, Budgets) is 2.8 mV, and the project row ``ladder_step`` holds it.
+``signoff sim signoff/goda.toml ladder --corner ss`` gave 3.24 mV at T8 on the extracted ladder and slices,
 and 4.78 mV with ``--schematic``. On the extraction tt gave 2.86 mV and ff 2.13 mV.
 
 A full-scale step turns the input pair of every preamplifier over at once, so the gate charge of all 15
@@ -16,7 +15,7 @@ ss and then fell with a time constant of about 1.1 ns, which is the slowest mode
 impedance. The LATB fall comes about 3 ns after the step, so 3 mV to 5 mV are left.
 
 A larger tap MIM lowers the first kick but slows the mode in proportion, so it leaves more error at LATB
-fall. The ladder resistance sets the time constant alone, and the ladder_resistance row (2 kOhm to 4 kOhm)
+fall. A lower ladder resistance shortens the time constant without raising the kick, and the ladder_resistance row (2 kOhm to 4 kOhm)
 leaves room below the present 2.98 kOhm at tt.
 
 Attempts
@@ -33,37 +32,31 @@ in that copy.
      - Corner
      - ladder_kohm
      - step_error_mv
-     - recovery_lsb
    * - present ladder, 16 segments of 4 um by 2.6 um
      - ss
      - 3.235
      - 4.78
-     - 0.0100
    * - 1: segments of 4.6 um by 2.3 um, tap MIMs unchanged
      - ss
      - 2.519
      - 2.32
-     - 0.0087
    * - 1
      - tt
      - 2.318
      - 1.96
-     - 0.0093
    * - 1
      - ff
      - 2.122
      - 1.29
-     - 0.0098
    * - 2: present segments, tap MIMs of 14 um by 14 um (about 0.29 pF)
      - ss
      - 3.235
      - 8.00
-     - 0.0072
 
 The second attempt checks the other lever and confirms that a larger tap capacitance leaves more error at
-LATB fall. The first attempt meets the row at the three corners on the schematic, with the resistance inside its row
-at ff (bcs, 105 C) and the kick recovery unchanged. The segment keeps its area (10.6 um2 against
-10.4 um2), so the ladder mismatch of the yield row stays as it is, and the reference current rises from
+LATB fall. The first attempt meets the row at the three corners on the schematic, with the resistance
+inside its row at ff (bcs, 105 C). The segment keeps its area (10.6 um2 against
+10.4 um2), so the ladder mismatch of the yield row should stay about as it is, and the reference current rises from
 0.30 mA to 0.39 mA at tt (about 0.08 mW more from VREFP).
 
 The row is judged on the extracted ladder, which ``layout/draw.py`` draws. It stays missed until the drawn
