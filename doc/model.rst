@@ -24,6 +24,9 @@ Ports
    * - RST_N
      - input logic
      - resets the output logic, active low
+   * - PD
+     - input logic
+     - power-down, active high
    * - D[3:0]
      - output logic
      - code, from goda_logic
@@ -33,6 +36,9 @@ Ports
    * - DCLK
      - output logic
      - data clock
+
+The parameter SYNC_PERIODS (default 2) is the latency of the power-down synchroniser in CLK periods, and
+stands for the flip-flops of clock_gen until that design is fixed.
 
 Equations
 ---------
@@ -66,6 +72,20 @@ the transistors do.
 RCLK, LATB, EVAL and DCLK follow TRKH as in clock_gen. Each edge is a measured delay after the TRKH edge
 that starts it: the hold edge for the rise of RCLK and DCLK and the fall of LATB and EVAL, the track edge
 for the others. goda_logic registers B on RCLK.
+
+Power-down
+----------
+
+PD is sampled at every CLK rise by a chain of SYNC_PERIODS flip-flops, whose last stage is PDS, so PDS
+follows PD at the SYNC_PERIODS-th CLK rise that sees the new level. The clocks of each period follow the
+PDS of the period before: at a CLK rise that finds PDS high the track phase does not start, and at the
+first CLK rise that finds it low again it starts as usual. The clocks therefore stop and restart only at
+the start of a track phase, the last capture before a stop sees PDS high and the first capture after a
+restart sees it low. A stop ends the last hold phase as a track edge would (RCLK and DCLK fall, LATB
+rises), but TRKH stays low and EVAL stays low, so the ROM precharges and B reads 0. While stopped, TRKH
+is low, LATB high, EVAL low, and RCLK and DCLK low, and the held value and the SR latches keep their last
+state. After a restart the ROM first evaluates the decisions of the last sample before the stop, which
+the first capture registers while VALID is low.
 
 Parameter file
 --------------
@@ -119,17 +139,22 @@ Block runs
 netlist of the corner, so the ladder and the slices are extracted and the front end is schematic.
 
 The slices run all 15 on the taps of the ladder, each with a hold node of its own. The switch is open
-while a latch decides, so each node floats on the hold capacitance less its own preamplifier input
-(670 fF) and is set through 1 Mohm. The kickback of LATB then moves the node by the slice's own kick over
-the whole hold node, and the tap sees its own ladder impedance. On the shared hold node of the converter
-the kicks of the other 14 slices cancel, which the agreement below shows. Eight bisection steps in a
-40 mV window around each tap give the thresholds to 0.16 mV. The decision run gives each slice one
-overdrive (2 mV to 100 mV, each of both signs, the two signs on slices mirrored about mid-scale) after
-about a full-scale sample of the opposite sign, which is stepped onto the node through the hold
-capacitance. The block runs fail when a slice turns more than 20 mV from its tap, when a slice decides
-wrong or not at all, or when a clock phase does not follow its TRKH edge once in every period.
+while a latch decides, so each node floats on the rest of the hold node and is set through 1 Mohm. The
+kickback of LATB then moves the node by the slice's own kick over the whole hold node, and the tap sees
+its own ladder impedance. On the shared hold node of the converter the kicks of the other 14 slices
+cancel, which the agreement below shows. The rest of the hold node comes from the netlist of the corner.
+A run with the sample_hold (switch open) and the 15 slices on one VH, as in goda, probes VH with an AC
+current at 20 MHz while VH sits at each tap in turn, and a second set of slices, each alone on its own
+node, gives the input of the slice at that tap. The difference (650 fF to 720 fF at tt, from 690 fF to
+760 fF on VH and 40 fF at one slice) is placed on each slice's node as a plain capacitor, because the
+measured value already holds the capacitor corner. Eight bisection steps in a 40 mV window around each
+tap give the thresholds to 0.16 mV. The decision run gives each slice one overdrive (2 mV to 100 mV, each
+of both signs, the two signs on slices mirrored about mid-scale) after about a full-scale sample of the
+opposite sign, which is stepped onto the node through the rest of the hold node. The block runs fail when
+a slice turns more than 20 mV from its tap, when a slice decides wrong or not at all, or when a clock
+phase does not follow its TRKH edge once in every period.
 
-The front end is clock_gen, level_shifter, sample_hold, bias, the ladder and 15 preamplifiers, with CLK
+The front end is sample_hold, level_shifter, clock_gen, bias, the ladder and 15 preamplifiers, with CLK
 and VIN each through 50 ohm. Six register clock pins load RCLK, and 150 fF and 15 fF stand for the latch
 and ROM clock gates on LATB and EVAL. Ten inputs from 0.1 V to 1.0 V held still give the pedestal, and
 three levels passed at 70 mV/ns both ways (the steepest slope of a full-scale sine at fs/8) give the
@@ -140,6 +165,21 @@ aperture delay:
    t_a = \frac{V_{IN}(t_{TRKH\downarrow}) + p - V_H}{dV_{IN}/dt}
 
 The parameter file takes the mean of the six, and the model bench prints their spread.
+
+Mismatch draws
+--------------
+
+Under a mismatch sample ngspice draws the kit's mismatch of each device as it expands the netlist, one
+instance after another, from the seed of the sample. Two decks of the same seed therefore give a device
+the same draw only if the same devices come before it in the same order. goda instantiates sample_hold,
+level_shifter, clock_gen, bias, the ladder and then the 15 slices, so the ladder run and the slice runs
+place idle copies of sample_hold, level_shifter and clock_gen (every input tied) ahead of the bias, the
+ladder and the slices, and the front-end run keeps the order of goda up to the ladder. The first offset
+step prints the threshold shift (``delvto``) of the input device of slices 1, 8 and 15 and of the bias
+diode, and every converter run prints the same devices under ``xgoda`` and the 15 taps at its operating
+point. The model testbenches fail unless the threshold shifts agree to the printed digits and the taps
+agree within 20 uV. A deck with one resistor placed ahead of two preamplifier pairs gave every pair
+another draw under the same seed, which is the trap that this order avoids.
 
 Static transitions
 ------------------
@@ -154,16 +194,23 @@ Testbenches
 -----------
 
 ``model`` (tt) runs the block runs, the model's static transitions and the whole converter on
-transistors, and prints ``transition_error_lsb``, the largest difference between the two, with the
-figures of the datasheet (``aperture_ps``, ``aperture_spread_ps``, ``pedestal_mv``, ``offset_mv``,
-``decision_ns`` at 2 mV, ``hold_delay_ns``, ``tap_error_mv``) and ``cpu_s``. The converter finds all 15
-transitions at once by bisection. Each step is one transient of a warm-up conversion at mid code 0 and
+transistors, and prints ``transition_error_lsb``, the largest difference between the two, and
+``ideal_error_lsb``, the largest difference between an ideal converter (taps at VREFN + k LSB, no offset)
+and the transistors, with the figures of the datasheet (``aperture_ps``, ``aperture_spread_ps``,
+``pedestal_mv``, ``offset_mv``, ``decision_ns`` at 2 mV, ``hold_delay_ns``, ``tap_error_mv``), the hold
+node (``hold_node_ff`` on VH, ``hold_rest_min_ff`` and ``hold_rest_max_ff`` on each slice), the checks of
+the mismatch draws (``draw_difference_v``, ``tap_difference_v``, ``delvto_slice8_v``) and ``cpu_s``.
+The converter finds all 15 transitions at once by bisection. Each step is one transient of a warm-up conversion at mid code 0 and
 one conversion in each bracket, rising from transition 1 to 15, and the code is read from B before the
 next hold instant. The converter returns the right code 0.3 LSB either side of every transition at every
 corner (row edge_codes), so each bracket starts 0.3 LSB either side of the ideal transition, and four
 steps leave it 0.0375 LSB wide. A transition whose steps all fall on one side fails the testbench. It
 writes ``params.txt``, ``decision.csv`` (overdrive_mv, decision_ns) and ``transitions.csv`` (k, model_v,
-transistor_v) in its run folder.
+transistor_v, ideal_v) in its run folder.
+
+``model_mismatch`` (tt) runs the same command under the kit's mismatch sections on two samples of fixed
+seeds (row ``model_agreement_mismatch``) and prints ``seed`` as well. Sign-off takes no row of fewer than
+two samples, and runs the two in parallel.
 
 ``model_sine`` (every corner) runs the block runs, then the model converts a full-scale sine of 511
 cycles in 4096 samples at 200 MS/s (24.95 MHz), writes ``sine_codes.csv`` (sample, code) and prints
@@ -203,7 +250,49 @@ k. Each attempt below is one run of that command unless stated.
 With its share alone the node moves about 15 times as far as with the whole node, as if all 15 slices
 kicked the shared node alike. The transistors instead turn within 1 mV of where each slice sees only its own kick on
 the whole node, so the kicks of the slices on either side of the input cancel on the shared node. The
-parameter runs therefore float each hold node on 670 fF.
+670 fF of these attempts was fitted, and the block runs now take the rest of the hold node from the
+netlist at each tap (650 fF to 720 fF at tt).
+
+Without mismatch the transistor transitions lie so close to their ideal places that an ideal converter
+agrees with them about as well as the model, so the row alone says little about the model. The model is
+therefore also compared with the transistors on mismatch samples, where every slice has an offset of its
+own and the block runs and the converter draw the same devices alike (Mismatch draws). Each figure below
+is one run, with the ideal converter's figure beside the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - transition_error_lsb
+     - ideal_error_lsb
+     - mean model less transistor
+     - draw_difference_v, tap_difference_v
+     - cpu_s
+   * - ``model``, no mismatch
+     - 0.033 LSB (transition 14)
+     - 0.019 LSB (transition 10)
+     - 0.003 LSB
+     - 0, 0.29 uV
+     - 780
+   * - ``model_mismatch``, sample 1 (seed 1, slice 8 input device shifted by +1.106 mV)
+     - 0.034 LSB (transition 15)
+     - 0.094 LSB (transition 8)
+     - 0.011 LSB
+     - 0, 0.50 uV
+     - 780
+   * - ``model_mismatch``, sample 2 (seed 2, slice 8 input device shifted by -1.053 mV)
+     - 0.033 LSB (transition 15)
+     - 0.094 LSB (transition 11)
+     - 0.015 LSB
+     - 0, 0.37 uV
+     - 765
+
+The first row is from ``signoff sim signoff/goda.toml model --corner tt`` and the mismatch samples are
+from ``signoff sim signoff/goda.toml model_mismatch --corner tt -j 2``, which ran both in parallel in
+13.2 minutes of wall time (25.7 minutes of CPU in all). The transistor transitions are known to
+0.019 LSB, half the last bisection bracket, so the ideal figure takes values on that grid. The ladder run of the
+first sample in the order that it had before the idle front end was added gave taps up to 0.47 mV away
+from those of the converter, against 0.5 uV in the order of goda.
 
 Results
 -------
@@ -219,7 +308,11 @@ schematic front end. No mismatch is drawn, so the offsets are systematic.
      - ss
      - ff
    * - transition_error_lsb (row model_agreement, at most 0.15 LSB)
-     - 0.029
+     - 0.033
+     -
+     -
+   * - ideal_error_lsb
+     - 0.019
      -
      -
    * - sndr_db (stretch row sndr, at least 25 dB), 24.95 MHz
@@ -227,11 +320,11 @@ schematic front end. No mismatch is drawn, so the offsets are systematic.
      - 25.64
      - 25.63
    * - aperture_ps, mean of six ramps
-     - 174.6
+     - 174.7
      - 178.3
      - 178.2
    * - aperture_spread_ps
-     - 96.3
+     - 96.7
      - 98.8
      - 93.6
    * - pedestal_mv, worst
@@ -243,21 +336,25 @@ schematic front end. No mismatch is drawn, so the offsets are systematic.
      - -0.39
      - -1.33
    * - decision_ns at 2 mV
-     - 0.617
+     - 0.616
      - 1.139
-     - 0.424
+     - 0.425
    * - hold_delay_ns, CLK fall to TRKH fall
      - 0.386
      - 0.556
      - 0.324
+   * - hold_node_ff, VH at the 15 taps, mean
+     - 738
+     - 766
+     - 720
    * - cpu_s of model_sine
-     - 120
-     - 114
-     - 127
+     - 126
+     - 96
+     - 110
 
-The transition error is from ``signoff sim signoff/goda.toml model --corner tt``, which took 740 s of CPU
-time (about 130 s of block runs and about 150 s for each of the four converter transients, against the
-15 minute budget of the plan), and every other figure from ``signoff sim signoff/goda.toml model_sine
---corner CORNER`` (ff through ``make model CORNER=ff``), against its 3 minute budget. The model testbench
+The first two rows are from ``signoff sim signoff/goda.toml model --corner tt``, which took 780 s of CPU
+time (134 s of block runs, of which 40 s measure the hold node, and 160 s to 176 s for each of the four
+converter transients, against the 15 minute budget of the plan). Every other figure is from ``signoff
+sim signoff/goda.toml model_sine --corner CORNER``, against its 3 minute budget. The model testbench
 prints the same block-run figures at tt. An ideal 4-bit quantiser gives 25.59 dB on the same record, from
 ``goda_sine`` without a parameter file. 1000 parameter sets of ``goda_transitions`` take 5.6 s.
