@@ -4,7 +4,7 @@ import pytest
 
 import datasheet
 
-EXTRACTED = "* The cells of bench {bench}\n* ladder, extracted by Magic\n.subckt ladder A B\n.ends\n* slice, extracted by Magic\n* bias\n"
+EXTRACTED = "* The cells of bench {bench}\n* ladder, extracted by Magic\n.subckt ladder A B\n.ends\n* slice, extracted by the project\n* slice\n* bias\n"
 SCHEMATIC = "* The cells of bench {bench}\n* sample_hold\n* level_shifter\n"
 
 # row: [(where, value)], as a sign-off run writes spec/values.csv

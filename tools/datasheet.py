@@ -14,7 +14,7 @@ CORNERS = ("tt", "ss", "ff")
 CORNER_WORDS = {"tt": "tt (1.2 V, 3.3 V, 27 C)", "ss": "ss (1.08 V, 3.0 V, -40 C, wcs passives)",
                 "ff": "ff (1.32 V, 3.6 V, 105 C, bcs passives)"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-CELL_LINE = re.compile(r"^\* (\S+)(, extracted by \S+)?$")
+CELL_LINE = re.compile(r"^\* (\S+)(, extracted by [\w ]+)?$")
 MODEL_BENCHES = {"model": "model", "model_mismatch": "model", "model_sine": "model", "yield": "model"}
 OWN_SOURCES = {"logic": "RTL in Icarus", "flow": "gate netlist, stock OpenROAD flow", "layout_rules": "drawn GDS"}
 DRAWN = ("ladder", "slice", "slice_pair")
@@ -193,11 +193,13 @@ class Run:
         if path is None or not path.is_file():
             self.lack(f"cells.spice of {bench} at {corner}, which says what was extracted")
             return "?"
+        # a netlist of the project's own comes as "* slice, extracted by the project" and then "* slice"
         cells = [match for match in map(CELL_LINE.match, path.read_text(errors="replace").splitlines()) if match]
         extracted = [match.group(1) for match in cells if match.group(2)]
         if not extracted:
             return "schematic"
-        return "extracted " + " and ".join(extracted) + (", rest schematic" if len(extracted) < len(cells) else "")
+        schematic = {match.group(1) for match in cells} - set(extracted)
+        return "extracted " + " and ".join(extracted) + (", rest schematic" if schematic else "")
 
     def area(self, cell):
         path = self.cells / cell / "report.json"
