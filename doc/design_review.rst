@@ -182,3 +182,120 @@ that reading and was fixed in the first cut.
        mean and 96.3 ps spread at tt, schematic front end).
      - The ``model`` and ``model_sine`` testbenches print ``aperture_ps`` and ``aperture_spread_ps``
        at their corners, stretch row ``sndr`` (model_sine), and the timing table of the datasheet.
+
+Review after the specification was built
+----------------------------------------
+
+With every binding row met, one reviewer with no part in the design read the built converter and ran
+short decks of a few blocks at ss, and a second read the plan's sections on start-up, power-down and the
+whole macro. Findings 19 and 20 were in the built design, 21 to 25 in the new plan and 26 to 31 lesser.
+Findings 22, 24 and 31 concern cells that are still schematics, and their runs are planned with the drawn
+front end, coder and macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The kit draws its 3 nm length and width errors once per device instance, and the extraction
+       listed each finger as a device, so the extracted slice averaged eight length draws per input
+       device. Its offset sigma (2.50 mV and 2.69 mV at ss) understated the schematic's 3.89 mV and
+       3.98 mV.
+     - serious
+     - ``make pex`` merges the fingers of each drawn PCell instance back into one device
+       (``layout/merge_fingers.py``), and sign-off simulates that netlist through the ``extracted`` key
+       of the slice and the ladder. The input pair was lengthened to 36u/0.5u to regain the margin.
+     - Rows ``offset`` and ``slice_sigma`` (slice_offset, ss, 30 samples, both temperatures), the
+       yield's fitted sigmas and ``make mc``, all on the merged netlist. doc/layout.rst gives both
+       figures.
+   * - 20
+     - VALID rose two conversions after RST_N while VB was still slewing on the 10 uA of IBIAS (99 %
+       of the preamplifier common mode after 1.65 us at ss, -40 C).
+     - serious
+     - goda_logic holds VALID low for ``SETTLE_CONVERSIONS`` captures after RST_N rises, and the bias
+       slews VB with a mirror of its own at 40 uA, so VB recovers in about 0.35 us. The datasheet
+       states that IBIAS must be applied no later than RST_N rises.
+     - Project rows ``vb_recovery``, ``vb_recovery_hot``, ``settle_count`` and ``settle_count_hot``
+       (recovery testbench, every corner, with the count simulated in Icarus), the logic testbench and
+       reset test, and ``make startup``, recorded in doc/power_down.rst.
+   * - 21
+     - A wake-up of 20 conversions could not hold, because VB slews about 8 pF on 10 uA.
+     - serious
+     - The same count after the clocks restart, and the faster bias of finding 20.
+     - Project row ``wake_up`` (at most 2 us at ss, -40 C, from the recovery testbench and the count)
+       and ``pd_wake_latency`` (pd_toggle).
+   * - 22
+     - Four ROM bit lines along the 600 um row couple 50 fF to 140 fF into their neighbour, so code 5
+       would read 7.
+     - serious
+     - The ROM is compact at the left end, and only the 15 static word lines run along the row.
+     - Planned with the drawn coder: the coder testbench on the extracted coder strip and ROM at every
+       corner, with codes 5, 10, 11 and 13 and their neighbours' word lines switching, and
+       ``coder_late_c8``.
+   * - 23
+     - The whole-converter wake-up takes hundreds of conversions, far beyond the CI time.
+     - serious
+     - The power-down rows run on short testbenches (recovery, pd_toggle, standby), and the
+       whole-converter start-up is a make target outside CI.
+     - doc/cpu_time.rst and the CI time on a clean clone; ``make startup``.
+   * - 24
+     - dummy_drive and coder_gate8 patch only a schematic, so once front_end and the coder are drawn
+       their testbenches would simulate the unchanged GDS.
+     - serious
+     - Every circuit fault on a drawn cell patches the schematic and the layout script alike, with
+       build "make netlist layout".
+     - Planned with the drawn front end and coder: both fault entries in CI, with a check that each
+       patched build changes the extracted netlist.
+   * - 25
+     - PD acting on the clocks without synchronisation would cut a LATB pulse during regeneration.
+     - serious
+     - PD is synchronised to CLK by kit flip-flops in clock_gen and gates CLK at its first stages, so the
+       clocks stop and restart only at a CLK rise. RCLK and EVAL are held by forces released at safe
+       instants.
+     - Project rows ``pd_rclk_runt``, ``pd_latb_runt``, ``pd_eval_runt``, ``pd_stop_state`` and
+       ``pds_timing`` (pd_toggle, every corner, PD toggled at eight phases of CLK), the planted fault
+       ``pd_unsynchronised``, and the logic reset test with PDS.
+   * - 26
+     - model_agreement barely tested the model, because the transistor transitions lie within 0.019 LSB
+       of ideal, and the block runs' hold node was fitted.
+     - minor
+     - The model is also compared on mismatch samples, whose block runs draw the same mismatch as the
+       whole converter, and an ideal converter's figure is printed beside each one. The hold node is
+       measured from the netlist.
+     - Project row ``model_agreement_mismatch`` (model_mismatch, tt, two samples) and the ``model``
+       testbench, which print ``ideal_error_lsb`` beside the model's figure.
+   * - 27
+     - After a full-scale step the ladder tap T8 was 5.4 mV to 5.7 mV off at LATB fall at ss, against
+       the 2.8 mV of the edge budget, and no testbench probed the taps.
+     - minor
+     - LADDER_FIX
+     - Project row ``ladder_step`` (ladder testbench, every corner, whole converter with full-scale
+       steps).
+   * - 28
+     - VH couples to VDDH inside the slices, while every testbench had ideal supplies.
+     - minor
+     - SUPPLY_FIX
+     - Project row ``hold_supply_step`` (track_hold at ss, a 50 mV VDDH step up and down during hold).
+   * - 29
+     - track_hold drove the level shifter from ideal TRK and TRKB pulses.
+     - minor
+     - track_hold drives CLK through clock_gen.
+     - Rows ``hold_settling``, ``hold_pedestal`` and ``hold_settling_fast_cold``.
+   * - 30
+     - Offsets were measured at the mid tap only, and the yield only at -40 C, where the sigma is lower.
+     - minor
+     - slice_offset bisects three slices at taps 1, 8 and 15 together, and the yield fits its mismatch at
+       -40 C and 105 C and reports the worse.
+     - Project rows ``offset_tap1`` and ``offset_tap15`` (slice_offset, ss, 30 samples), and row
+       ``yield``.
+   * - 31
+     - At 300 MS/s the converter registers nothing at ss, because B is precharged before RCLK captures it.
+     - minor
+     - A stretch row at 300 MS/s, with the EVAL and capture timing reworked to meet it at every corner.
+     - Planned with the drawn macro: the converter at 300 MS/s on the extracted macro at every corner
+       (stretch).

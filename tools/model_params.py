@@ -195,7 +195,8 @@ def slices_deck(corner, title, levels, steps, analysis, control, hold_node):
     through the rest of the hold node (hold_node[k] in F), whose other end sits on the source vstepK.
     """
     taps = " ".join(f"t{k}" for k in range(1, SLICES + 1))
-    lines = [f"model parameters: {title}", corner.includes(), ".options klu",
+    # rshunt lets the operating point settle the bias's power-down level shifter, a latch
+    lines = [f"model parameters: {title}", corner.includes(), ".options klu rshunt=1e12",
              "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "vvrefp vrefp 0 {vrefp}", "vvrefn vrefn 0 {vrefn}",
              "ibias ibias 0 10u", *IDLE_FRONT_END, "xbias ibias vb 0 vdd vddh 0 bias", f"xladder vrefp vrefn {taps} 0 ladder", ""]
     lines += [f"xslice{k} vh{k} t{k} vb latb c{k} cb{k} vddh vdd 0 slice" for k in range(1, SLICES + 1)]
@@ -249,7 +250,7 @@ def hold_node_deck(corner, taps, shared=True):
     tap_nodes = " ".join(f"t{k}" for k in range(1, SLICES + 1))
     omega = 2 * np.pi * PROBE_FREQUENCY
     lines = [f"model parameters: hold node, {'VH of 15 slices' if shared else 'each slice alone'}", corner.includes(),
-             ".options klu", "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "vvrefp vrefp 0 {vrefp}", "vvrefn vrefn 0 {vrefn}",
+             ".options klu rshunt=1e12", "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "vvrefp vrefp 0 {vrefp}", "vvrefn vrefn 0 {vrefn}",
              "ibias ibias 0 10u", "vlatb latb 0 {vdd}", "xbias ibias vb 0 vdd vddh 0 bias",
              f"xladder vrefp vrefn {tap_nodes} 0 ladder"]
     analysis = f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"
