@@ -4,7 +4,7 @@
 from pathlib import Path
 
 TAPS = 15
-SEGMENT = "w=4u l=2.6u"
+SEGMENT = "w=4.6u l=2.3u"
 DECAP = "w=10u l=10u"
 
 lines = [
@@ -14,7 +14,8 @@ lines = [
     "V {}",
     "S {}",
     "E {}",
-    "T {segment 4u x 2.6u: 187 ohm with contacts, 3 k in all, large area for matching} -400 -480 0 0 0.2 0.2 {}",
+    "T {segment 4.6u x 2.3u: 145 ohm with contacts, 2.3 k in all, large area for matching} -400 -480 0 0 0.2 0.2 {}",
+    "T {low resistance shortens the slowest ladder mode, which sets the tap error after a full-scale step} -400 -510 0 0 0.2 0.2 {}",
     "T {end dummies are shorted to their reference and carry no current} -400 -450 0 0 0.2 0.2 {}",
     "T {150 fF mim per tap, kick recovery has margin even at the 74 fF minimum} -400 -420 0 0 0.2 0.2 {}",
     "T {tap routes are taken from the extracted layout} -400 -390 0 0 0.2 0.2 {}",

@@ -467,8 +467,8 @@ def draw_slice_pair(layout, slice_cell):
 
 # ladder: one row of equal segments under the slices, taps fanned out to the slice pitch
 SEGMENTS = 16
-SEGMENT_W = 4.0
-SEGMENT_L = 2.6
+SEGMENT_W = 4.6
+SEGMENT_L = 2.3
 HEAD = 0.43
 GAP = 1.04
 DECAP = 10.0
@@ -478,7 +478,7 @@ REF_WIDTH = 2.0
 TRACK_Y = 10.0
 TRACK_PITCH = 4.0
 RING_BOTTOM = -4.0
-RING_TOP = 7.0
+RING_TOP = 7.6
 RING_MARGIN = 3.0
 DECAP_Y = 40.0
 EDGE_BOTTOM = -6.0
