@@ -19,10 +19,10 @@ the slice), so 15 slices and the ladder span 600 um.
 Ladder
 ------
 
-The 16 rppd segments (4 um wide, 2.6 um long, b = 0, as in the schematic) and a dummy of the same size
-at each end lie in one row 80 um long at the bottom of the cell. Each segment is turned so that its
+The 16 rppd segments (4.6 um wide, 2.3 um long, b = 0, as in the schematic) and a dummy of the same size
+at each end lie in one row 74.6 um long at the bottom of the cell. Each segment is turned so that its
 current runs along the row, and neighbours face each other with their contact heads. A Metal1 strap of
-1.64 um by 3.96 um joins each pair of heads and forms a junction: VREFN at the left end, the taps T1 to
+1.64 um by 4.56 um joins each pair of heads and forms a junction: VREFN at the left end, the taps T1 to
 T15, and VREFP at the right end. Each end dummy is shorted to its reference by a Metal1 loop below the
 row. A ring of substrate ties (ptap1, 1 um wide) surrounds the row 2 um to 3 um away and ties the rppd
 body to VSS.
@@ -33,7 +33,7 @@ the top edge. The outer taps take the lower tracks, so that no route crosses ano
 tap (cap_cmim, 10 um by 10 um) is placed beside the tap line just below the top edge, where the slice
 input is. Its top plate reaches the tap through a via stack to TopMetal1, and its bottom plate
 (Metal5) sits on a Metal3 VSS rail that runs under all 15 MIMs and joins the substrate ring at both
-ends of the row. The cell is 579 um wide and 58 um high.
+ends of the row. The tap fan-out and the MIMs set the size of the cell, 579 um by 58 um (33582 um2).
 
 .. list-table::
    :header-rows: 1
@@ -46,25 +46,61 @@ ends of the row. The cell is 579 um wide and 58 um high.
      - top edge (y = 52), x = 20 + 40 (k - 1)
    * - VREFN
      - Metal2, 2 um wide
-     - bottom edge (y = -6), x = 264
+     - bottom edge (y = -6), x = 266.4
    * - VREFP
      - Metal2, 2 um wide
-     - bottom edge (y = -6), x = 336
+     - bottom edge (y = -6), x = 333.6
    * - VSS
      - Metal3 rail, 2 um wide
      - y = 37 to 39, x = 17 to 596
 
-All 18 segments share one row, one orientation and one pitch (4.5 um), so a gradient along the row
+All 18 segments share one row, one orientation and one pitch (4.2 um), so a gradient along the row
 changes neighbouring segments alike. The dummies give R1 and R16 the same neighbours as the inner
 segments. Every segment is joined to the next by the same strap, and every tap and both references
 leave their strap at its centre through the same via array, so each segment carries the same contact
 and strap resistance in the current path. The row is centred so that the junction of T8 lies under
 tap 8.
 
+The PCell gives each segment 145 ohm at typical sheet resistance, contacts included. The segment is short
+and wide because the slowest mode of the loaded ladder sets the tap error after a full-scale step
+(failure note "Tap error after a full-scale step"). Its area of 10.6 um2 sets the segment mismatch, which
+the yield testbench fits at 0.46 % to 0.50 % over its two samples at ss (``signoff sim -j 2
+signoff/goda.toml yield --corner ss --samples 2``). The extracted figures are from the merged extracted
+ladder, which the ladder testbench simulates with the merged extracted slices and the schematics of the
+other blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Extracted
+     - Schematic
+     - Run
+   * - resistance between VREFP and VREFN (ladder_dc.ladder_kohm)
+     - tt, ss, ff
+     - 2.318, 2.519, 2.122 kOhm
+     -
+     - ``signoff run signoff/ladder.toml``
+   * - tap error at LATB fall after a full-scale step (ladder.step_error_mv)
+     - tt, ss, ff
+     - 1.69, 1.95, 1.14 mV
+     - 2.21, 2.59, 1.53 mV
+     - ``signoff sim signoff/goda.toml ladder --corner C`` at each corner, with ``--schematic``
+   * - tap recovery 0.3 ns after a kick on T8 (ladder.recovery_lsb)
+     - tt, ss, ff
+     - 0.0092, 0.0090, 0.0094 LSB
+     - 0.0095, 0.0093, 0.0098 LSB
+     - the same runs
+
+The ladder_resistance row allows 2 kOhm to 4 kOhm, so the ff corner (bcs resistors, 105 C) has 6 % margin
+at the lower edge. Note that the extraction holds capacitance only, so the resistance is that of the
+PCells.
+
 The tap routes carry no DC current, so their unequal lengths do not move the tap voltages. They add
 wiring capacitance to the MIM of each tap, and the routes are mirror images about tap 8, so T(k) and
-T(16 - k) see the same load. The extraction gives 7.8 fF to VSS on T8, rising to 27.2 fF on T1 and
-T15, and at most 3.0 fF between neighbouring taps, beside the 150 fF of each MIM.
+T(16 - k) see the same load. The extraction of ``make pex`` gives 7.9 fF to VSS on T8, rising to 27.4 fF on
+T1 and T15, and at most 3.1 fF between neighbouring taps, beside the 150 fF of each MIM.
 
 Slice
 -----
@@ -279,7 +315,8 @@ slice and 4132 um2 for the two-slice cell, so the ladder and 15 slices take abou
 the coder, clock and front end are placed. Every simulated figure below is from the extracted layout,
 merged as above, with the schematic figure of the same testbench beside it where one was recorded. The
 runs of ``signoff/slice.toml`` and ``signoff/slice_pair.toml`` simulate Magic's netlist, since those
-configurations have no ``extracted`` key. The bias cell stays a schematic in every testbench.
+configurations have no ``extracted`` key. The bias cell stays a schematic in every testbench. The
+resistance, step error and kick recovery of the ladder are given under Ladder.
 
 .. list-table::
    :header-rows: 1
@@ -321,19 +358,9 @@ configurations have no ``extracted`` key. The bias cell stays a schematic in eve
      - ``signoff sim benches/hold_node.toml hold_node --corner tt,ss,ff``
    * - dnl and inl, nominal devices, extracted ladder and slices
      - tt
-     - 1.1e-6 and 4.0e-6 LSB
-     - 1.1e-6 and 4.0e-6 LSB
+     - 1.0e-6 and 3.9e-6 LSB
+     - 1.0e-6 and 3.9e-6 LSB
      - ``signoff sim signoff/goda.toml transfer_dc --corner tt``
-   * - ladder resistance (ladder_dc.ladder_kohm)
-     - tt, ss, ff
-     - 2.976, 3.235, 2.724 kOhm
-     -
-     - ``signoff run signoff/ladder.toml`` (drawn at a 50 um pitch, the same row of segments)
-   * - tap recovery 0.3 ns after a kick on T8
-     - tt
-     - 0.0103 LSB
-     - 0.0105 LSB (10 fF estimate per tap)
-     - ``signoff sim signoff/goda.toml ladder --corner tt``
 
 The leaf schematics carry no wire loads, so the decisions on the schematic are faster than on the
 extraction, whose latch nodes and outputs carry their drawn wiring. The offsets of the schematic, with
@@ -390,8 +417,11 @@ cell, and the nearest remaining ties are the strip under the loads. On the patch
 gives a worst tie distance of 28.15 um (``python3 tools/layout_rules.py build/layout/ladder.gds
 build/layout/slice_pair.gds`` in a patched copy), so row latchup_ties fails.
 
-``ladder_segment`` lengthens R9, between T8 and T9, to 3.9 um in the schematic generator, in its
-generated schematic and in the layout script alike. Its build (``make netlist layout pex``) remakes the
-netlists, the GDS and the merged netlists, so the testbenches simulate the patched ladder, and LVS
-still matches. In a patched copy built that way, transfer_dc at tt gave a dnl of 0.407 LSB (merged
-extracted ladder and slices) against the 0.35 LSB row.
+``ladder_segment`` lengthens R9, between T8 and T9, to 3.45 um (1.5 times the 2.3 um of the others) in
+the schematic generator, in its generated schematic and in the layout script alike. Its build (``make
+netlist layout pex``) remakes the netlists, the GDS and the merged netlists, so the testbenches simulate
+the patched ladder, and LVS still matches (``signoff run signoff/ladder.toml``). In a patched copy built
+that way, ``signoff sim signoff/goda.toml transfer_dc --corner tt`` gave a dnl of 0.403 LSB against the
+0.35 LSB row, and ``signoff sim -j 2 signoff/goda.toml yield --corner ss --samples 2`` gave a mean error
+of 41.3 % on that segment, a largest absolute DNL of 0.67 LSB to 0.68 LSB and a yield of 88.4 % in both
+samples, so the dnl and yield rows fail (merged extracted ladder and slices).
