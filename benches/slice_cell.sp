@@ -21,7 +21,7 @@ vvh sh 0 pwl(0 {vrefn} 5n {vrefn} 5.05n {tap+over} 10n {tap+over} 10.05n {vrefp}
 rvh sh vh 350
 chold vh 0 0.6p
 vtap st 0 {tap}
-rtap st tap 750
+rtap st tap 580
 
 * the bias cell's vb diode and decoupling, written out so that the bench holds the drawn slice alone
 xdiode vb vb vddh vddh sg13_hv_pmos w=40u l=2u ng=8 m=1

@@ -21,15 +21,15 @@ vlatb latb 0 pulse({vdd} 0 2.925n 50p 50p 2.45n 5n)
 vvh1 sh1 0 pwl(0 {vrefn} 5n {vrefn} 5.05n {tap1+over} 10n {tap1+over} 10.05n {vrefp} 15n {vrefp} 15.05n {tap1-over} 20n {tap1-over} 20.05n {vrefn})
 vvh15 sh15 0 pwl(0 {vrefn} 5n {vrefn} 5.05n {tap15+over} 10n {tap15+over} 10.05n {vrefp} 15n {vrefp} 15.05n {tap15-over} 20n {tap15-over} 20.05n {vrefn})
 
-* switch and source resistance into the hold capacitor, end taps behind one segment
+* switch and source resistance into the hold capacitor, end taps behind the ladder at taps 1 and 15
 rvh1 sh1 vh1 350
 chold1 vh1 0 0.6p
 rvh15 sh15 vh15 350
 chold15 vh15 0 0.6p
 vtap1 st1 0 {tap1}
-rtap1 st1 t1 200
+rtap1 st1 t1 136
 vtap15 st15 0 {tap15}
-rtap15 st15 t15 200
+rtap15 st15 t15 136
 
 xbias ibias vb pd vdd vddh 0 bias
 xslice1 vh1 t1 vb latb c1 cb1 vddh vdd 0 slice

@@ -15,24 +15,24 @@ vddh vddh 0 {vddh}
 ibias ibias 0 10u
 vlatb latb 0 pulse({vdd} 0 0.3n 50p 50p 10n 20n)
 
-* each hold node behind the switch, each tap behind the ladder's resistance at that tap (187.5 ohm a segment)
+* each hold node behind the switch, each tap behind the ladder's resistance at that tap (145 ohm a segment at tt)
 vvh1 sh1 0 {vrefn+segment}
 rvh1 sh1 vh1 350
 chold1 vh1 0 0.6p
 vtap1 st1 0 {vrefn+segment}
-rtap1 st1 tap1 176
+rtap1 st1 tap1 136
 
 vvh8 sh8 0 {vrefn+8*segment}
 rvh8 sh8 vh8 350
 chold8 vh8 0 0.6p
 vtap8 st8 0 {vrefn+8*segment}
-rtap8 st8 tap8 750
+rtap8 st8 tap8 580
 
 vvh15 sh15 0 {vrefn+15*segment}
 rvh15 sh15 vh15 350
 chold15 vh15 0 0.6p
 vtap15 st15 0 {vrefn+15*segment}
-rtap15 st15 tap15 176
+rtap15 st15 tap15 136
 
 * one bias for the three slices, as for the 15 of the converter
 xbias ibias vb pd vdd vddh 0 bias

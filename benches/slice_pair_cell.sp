@@ -21,9 +21,9 @@ vvh sh 0 pwl(0 {vrefn} 5n {vrefn} 5.05n {tap7+over} 10n {tap7+over} 10.05n {tap8
 rvh sh vh 350
 chold vh 0 0.6p
 vtap7 st7 0 {tap7}
-rtap7 st7 t7 200
+rtap7 st7 t7 571
 vtap8 st8 0 {tap8}
-rtap8 st8 t8 200
+rtap8 st8 t8 580
 
 * the bias cell's vb diode and decoupling, written out so that the bench holds the drawn cell alone
 xdiode vb vb vddh vddh sg13_hv_pmos w=40u l=2u ng=8 m=1

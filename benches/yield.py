@@ -72,7 +72,7 @@ def deck(header, netlist, temperatures=(-40.0, HOT), slices=SLICES, ladders=LADD
             f"vvh{k} sh{k} 0 {TAP}",
             f"rvh{k} sh{k} vh{k} 350",
             f"chold{k} vh{k} 0 0.6p",
-            f"rtap{k} st tap{k} 750",
+            f"rtap{k} st tap{k} 580",
             f"xs{k} vh{k} tap{k} vb{bias} latb c{k} cb{k} vddh vdd 0 slice",
         ]
 
