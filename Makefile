@@ -112,7 +112,7 @@ model: pex
 
 # the whole converter from an IBIAS step and RST_N rising at ss, -40 C until about 20 conversions after VALID rises;
 # hundreds of conversions, so CI never runs it
-startup: netlist layout
+startup: pex
 	@rm -rf build/startup && mkdir -p build/startup
 	signoff sim benches/startup.toml startup --corner ss --out build/startup/runs > build/startup/sim.log 2>&1; \
 	status=$$?; cat build/startup/sim.log; exit $$status
