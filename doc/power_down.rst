@@ -332,8 +332,12 @@ go to ``build/startup/sim.log``.
 
 ``make startup`` in a scratch copy with ``SETTLE_CONVERSIONS`` at 8 and the stop time cut to 28 periods
 took 219 s of CPU at ss. VALID rose 38 ns after RST_N, long before VB had recovered, and 7 of the 21 codes
-read after it were wrong, so the run and its row work. At that rate the whole run takes about 16 CPU
-minutes.
+read after it were wrong, so the run and its row work.
+
+The full run, ``make startup`` on the design with ``SETTLE_CONVERSIONS`` at 106 (ss, -40 C, merged
+extracted ladder and slices, schematic front end, bias, clock_gen and output logic), took 13 minutes of
+wall time on one ngspice thread. VALID rose 0.528 us after RST_N, at the 106th capture and 0.20 ns after
+its DCLK rise, and all 21 codes read once VALID was high were right (``wrong_after_valid = 0``).
 
 Planted faults
 --------------
