@@ -21,7 +21,7 @@ GODA layout notes, Merged netlist, in which each drawn PCell instance draws its 
      - Circuit
      - Result
    * - slices
-     - 30 extracted slices behind 350 ohm and 0.6 pF, each on a 0.55 V tap through 750 ohm, two bias cells
+     - 30 extracted slices behind 350 ohm and 0.6 pF, each on a 0.55 V tap through 580 ohm (the ladder at tap 8), two bias cells
        of 15 slices each
      - the offset of each slice, by a bisection of all 30 hold nodes at once
    * - ladders
@@ -80,5 +80,5 @@ folder), against 139 s for one temperature on Magic's netlist with every finger 
 4 min budget of the plan. Each set of 1000 model instances takes 2.5 s of CPU in Icarus.
 
 With the planted ladder fault (segment 9 drawn 1.5 times long, in a patched copy built by ``make netlist
-layout pex``), the same command gives a mean error of 41.8 % on that segment, a largest |DNL| of 0.60 to
-0.63 LSB and a yield of 91.6 % and 94.3 %, so the row fails.
+layout pex``), the same command on the ladder of 4.6 um by 2.3 um segments gives a mean error of 41.3 % on
+that segment, a largest |DNL| of 0.67 to 0.68 LSB and a yield of 88.4 % in both samples, so the row fails.
