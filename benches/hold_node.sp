@@ -8,9 +8,11 @@ hold node capacitance in hold, with the switch open and 15 slices on the ladder
 .include ../build/netlist/bias.spice
 .include ../build/netlist/ladder.spice
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
-.options method=gear reltol=1e-4
+* rshunt lets the operating point settle the bias's power-down level shifter, a latch
+.options method=gear reltol=1e-4 rshunt=1e12
 
 vdd vdd 0 {vdd}
+vpd pd 0 0
 vddh vddh 0 {vddh}
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
@@ -24,7 +26,7 @@ vin vin 0 0.55
 vvh vh 0 dc 0.55 ac 1
 
 xhold vin vh trkh trkhb 0 sample_hold
-xbias ibias vb vddh 0 bias
+xbias ibias vb pd vdd vddh 0 bias
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 xs1 vh t1 vb latb c1 cb1 vddh vdd 0 slice
 xs2 vh t2 vb latb c2 cb2 vddh vdd 0 slice

@@ -83,3 +83,9 @@ times its ss, 105 C value, at most 0.28 V, so gain 3 needs gm/Id of 10.8, which 
 reached only by sizings 1 to 4, each of which breaks the hold node budget. The three project gain rows
 carry the three recorded attempts of this note as out of reach and stay on the pending list, printed
 with their figures. All figures in this section are from the schematic runs above and the fit to them.
+
+The input pair is now 36u/0.5u, chosen for the offset margin of the drawn slice (failure note "Slice
+offset on the merged netlist"). At the same current its longer channel lowers gm/Id, and the gain
+falls to 3.31 at ss, -40 C, 2.72 at ss, 105 C and 2.32 at ff, 105 C (preamp testbench, ``signoff sim
+signoff/goda.toml preamp`` at each column, schematic). The bound above is then further from the budget,
+and the three rows stay out of reach.
