@@ -9,13 +9,17 @@ held voltage with the taps of a 16-segment rppd ladder. Each slice is an hv PMOS
 loads, an lv StrongARM latch and a NAND SR latch. The thermometer code goes to 15 three-input boundary
 gates, each of which drives one row of a precharged 15-by-4 NOR ROM only when C(k-1) and C(k) are high and
 C(k+1) is low, so a single bubble next to the transition still selects one row. The output logic
-goda_logic, synthesised onto the PDK's standard cells, registers the code on RCLK and raises VALID at the
-second capture after reset.
+goda_logic, synthesised onto the PDK's standard cells, registers the code on RCLK and raises VALID 106
+captures after RST_N rises, once the preamplifier bias has recovered. IBIAS must be applied no later than
+RST_N rises. The PD pin (active high) stops the clocks at the start of a track phase, turns off the
+preamplifier tails and lowers VALID. After PD falls, VALID rises again 106 captures after the clocks restart.
+CLK must keep running for three periods after PD rises, so that the synchroniser in clock_gen takes it.
 
 ```
 VIN -50R-> sample_hold --VH--+--> slice 1 ... slice 15 --C,CB--> coder --B[3:0]--> goda_logic --> D[3:0] VALID
              ^ TRKH/TRKHB    |       ^ tap k (ladder)    ^ LATB       ^ EVAL           ^ RCLK
-     level_shifter <-TRK- clock_gen <- CLK               bias <- IBIAS   (VB to 15 tails)
+     level_shifter <-TRK- clock_gen <- CLK, PD           bias <- IBIAS   (VB to 15 tails)
+                              |  PDS (synchronised PD) to bias and goda_logic
 ```
 
 ## Results
