@@ -31,11 +31,25 @@ ROWS = {
     "flow_violations": [("tt", 0)],
     "setup_slack": [("tt", 1.234)],
     "hold_slack": [("tt", 0.087)],
+    "vb_recovery": [("tt", 0.347), ("ss", 0.336), ("ff", 0.362)],
+    "vb_recovery_hot": [("ss temp=105", 0.387)],
+    "settle_count": [("tt", 0.073), ("ss", 0.084), ("ff", 0.058)],
+    "settle_count_hot": [("ss temp=105", 0.033)],
+    "wake_up": [("ss", 0.544)],
+    "standby": [("tt", 0.147)],
+    "standby_hot": [("ff", 2.41)],
+    "power_down_tails": [("tt", 0.009), ("ss", 0.009), ("ff", 0.012)],
+    "pd_rclk_runt": [("tt", 0.9997), ("ss", 0.999), ("ff", 0.9999)],
+    "pd_latb_runt": [("tt", 0.9997), ("ss", 0.999), ("ff", 0.9996)],
+    "pd_eval_runt": [("tt", 0.9986), ("ss", 0.9955), ("ff", 0.9998)],
+    "pd_stop_state": [("tt", 0), ("ss", 0), ("ff", 0)],
+    "pds_timing": [("tt", 2.16), ("ss", 2.01), ("ff", 2.21)],
 }
 BENCHES = {
     "transfer_dc": ["tt", "ss", "ff"], "converter": ["tt", "ss", "ff"], "converter_sine": ["tt"],
     "slice_offset": ["ss_temp_-40_sample_1", "ss_temp_105_sample_1"], "slice_decision": ["tt", "ss", "ff"],
     "track_hold": ["ss"], "converter_fast": ["tt", "ss", "ff"], "noise": ["tt"],
+    "recovery": ["tt", "ss", "ff"], "standby": ["tt", "ff"], "pd_toggle": ["tt", "ss", "ff"],
 }
 PRINTED = {
     ("converter", "post.log"): {"tt": {"latency_ns": 5.43, "d_after_dclk_ns": 0.143, "d_after_dclk_min_ns": 0.113},
@@ -49,6 +63,7 @@ PRINTED = {
                                       "aperture_spread_ps": 31.0, "pedestal_mv": -1.2, "cpu_s": 610.0}},
     ("logic", "command.log"): {"tt": {"settle_conversions": 520, "bench_valid_after_reset_captures": 520,
                                       "bench_valid_after_restart_captures": 520, "failures": 0}},
+    ("standby", "run.log"): {"tt": {"running_ua": 14.86, "standby_ua": 0.147}, "ff": {"running_ua": 19.4, "standby_ua": 2.41}},
     ("yield", "command.log"): {"ss_sample_1": {"yield_pct": 99.7, "offset_sigma_mv": 2.61, "segment_sigma_pct": 0.48, "worst_dnl_lsb": 0.62},
                                "ss_sample_2": {"yield_pct": 99.9, "offset_sigma_mv": 2.55, "segment_sigma_pct": 0.49, "worst_dnl_lsb": 0.58}},
 }
@@ -110,10 +125,27 @@ def test_complete_run_gives_every_section(tmp_path, capsys):
     status, text, error = generate(tmp_path, build(tmp_path), capsys)
     assert status == 0, error
     for heading in ("Pins", "Characteristics", "Timing", "Model", "Power", "Noise", "Yield and mismatch", "Output logic",
-                    "Layout", "Stability and start-up", "Plots"):
+                    "Layout", "Stability and start-up", "Power-down", "Plots"):
         assert f"\n{heading}\n{'-' * len(heading)}\n" in text
     words = " ".join(text.split())
     assert "(signoff 1.6c, verdict OPEN)" in words
+
+
+def test_power_down_gives_standby_at_both_corners_and_with_the_clock_running(tmp_path, capsys):
+    _, text, _ = generate(tmp_path, build(tmp_path), capsys)
+    assert entries(text, "Standby current, CLK stopped")[1:4] == ["0.147", "", ""]
+    assert entries(text, "Standby current, CLK stopped, ff at 105 C")[1:4] == ["", "", "2.41"]
+    assert entries(text, "PD falling to VALID at 200 MS/s")[1:4] == ["", "0.544", ""]
+    words = " ".join(text.split())
+    assert "draw 14.9 uA at tt and 19.4 uA at ff, 105 C" in words
+
+
+def test_missing_standby_run_fails(tmp_path, capsys):
+    run = build(tmp_path)
+    (run / "spec" / "standby" / "ff" / "run.log").write_text("Note: No compatibility mode selected!\n")
+    status, _, error = generate(tmp_path, run, capsys)
+    assert status == 1
+    assert "standby.running_ua at ff" in error
 
 
 def test_rows_keep_their_corners_and_sources(tmp_path, capsys):

@@ -57,6 +57,21 @@ NOISE = [("slice_noise_uv", "Slice at the mid tap (preamplifier, loads, ladder t
 TIMING = [("latency_ns", "Hold instant to the last move of its code on D"),
           ("d_after_dclk_ns", "D after DCLK rises, latest"),
           ("d_after_dclk_min_ns", "D after DCLK rises, earliest")]
+POWER_DOWN = [
+    ("vb_recovery", "VB recovery after IBIAS or PD"),
+    ("vb_recovery_hot", "VB recovery, ss at 105 C"),
+    ("settle_count", "Start-up count at 250 MS/s less the recovery"),
+    ("settle_count_hot", "The same, ss at 105 C"),
+    ("wake_up", "PD falling to VALID at 200 MS/s"),
+    ("standby", "Standby current, CLK stopped"),
+    ("standby_hot", "Standby current, CLK stopped, ff at 105 C"),
+    ("power_down_tails", "Preamplifier common mode in power-down"),
+    ("pd_rclk_runt", "Shortest RCLK pulse over nominal, PD toggling"),
+    ("pd_latb_runt", "Shortest LATB low pulse over nominal"),
+    ("pd_eval_runt", "Shortest EVAL pulse over nominal"),
+    ("pd_stop_state", "Clock outputs in the wrong stopped state"),
+    ("pds_timing", "PDS edge to the nearest RCLK rise"),
+]
 YIELD = ["yield_pct", "offset_sigma_mv", "segment_sigma_pct", "worst_dnl_lsb"]
 PLOTS = [("transfer.png", "Transfer, DNL and INL of the extracted ladder and 15 slices on nominal devices "
                           "(transfer_dc at tt, with the row limit of 0.35 LSB)."),
@@ -311,7 +326,8 @@ def write(run, plots):
     add("::\n\n"
         "   VIN -50R-> sample_hold --VH--+--> slice 1 ... slice 15 --C,CB--> coder --B[3:0]--> goda_logic --> D[3:0] VALID\n"
         "                ^ TRKH/TRKHB    |       ^ tap k (ladder)    ^ LATB       ^ EVAL           ^ RCLK\n"
-        "        level_shifter <-TRK- clock_gen <- CLK               bias <- IBIAS   (VB to 15 tails)\n")
+        "        level_shifter <-TRK- clock_gen <- CLK, PD           bias <- IBIAS   (VB to 15 tails)\n"
+        "                                 |  PDS (synchronised PD) to bias and goda_logic\n")
 
     add("Pins\n----\n")
     add(table(["Pin", "Direction", "Range", "Function"], [
@@ -430,9 +446,23 @@ def write(run, plots):
     add("Stability and start-up\n----------------------\n")
     add(para("No block has feedback around an amplifier, and none biases itself. The preamplifier is open loop with "
         "resistor loads, and the bias mirror takes its current from IBIAS, so no stability row applies. VB still "
-        "slews for about a microsecond after IBIAS is applied, so VALID stays low for the start-up count of "
-        "captures after RST_N rises or the clocks restart (Timing). IBIAS must be applied no later than RST_N "
+        "takes about 0.4 us to recover after IBIAS is applied or PD falls, so VALID stays low for the start-up count "
+        "of captures after RST_N rises or the clocks restart (Timing). IBIAS must be applied no later than RST_N "
         "rises."))
+
+    add("Power-down\n----------\n")
+    add(para("With PD high the clocks stop at the start of a track phase with the hold switch open, RCLK and DCLK low, "
+        "LATB high and EVAL low, the preamplifier tails carry no current and VALID is low. PD is synchronised to CLK "
+        "by two flip-flops in clock_gen, so CLK must keep running for three periods after PD rises. The recovery "
+        "figures come from the bias with the 15 slices (``recovery``, " + run.source("recovery", "tt") + "), the "
+        "standby current from the whole converter after its clocks have stopped, with IBIAS and the references at "
+        "zero (``standby``, " + run.source("standby", "tt") + "), and the pulse figures from clock_gen with its "
+        "loads while PD toggles at eight phases of CLK (``pd_toggle``, " + run.source("pd_toggle", "tt") + ")."))
+    add(row_table(run, POWER_DOWN))
+    running = [run.figure("standby", "running_ua", corner) for corner in ("tt", "ff")]
+    if None not in running:
+        add(para(f"With PD high and CLK still running, the clock buffer and the synchroniser draw {number(running[0])} uA "
+                 f"at tt and {number(running[1])} uA at ff, 105 C from VDD and VDDH together (``standby``)."))
 
     add("Plots\n-----\n")
     for name, caption in PLOTS:
