@@ -61,6 +61,62 @@ signoff/goda.toml converter_fast --corner ss`` 152 s, and ``signoff sim benches/
 Icarus simulations in under a second. ``signoff sim signoff/goda.toml flow`` took 73 s of wall time and
 64 s of CPU for the whole stock flow on one core, against the 3 minute budget of the logic and flow.
 
+Power-down, merged netlists and the whole CI run
+------------------------------------------------
+
+The merged netlists hold 35 devices in each slice against 63 on Magic's netlist, so every testbench of
+the drawn slice runs faster: transfer_dc took 25 s of ngspice CPU at tt against 115 s (``signoff sim
+signoff/goda.toml transfer_dc --corner tt``), and the converter at ss 531 s. The new testbenches took, as
+user CPU time of one ngspice run on one thread:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corner
+     - CPU time
+     - Source of the figure
+   * - recovery
+     - ss
+     - 45 s
+     - ``signoff sim signoff/goda.toml recovery --corner ss``
+   * - pd_toggle
+     - ss
+     - 117 s
+     - ``signoff sim signoff/goda.toml pd_toggle --corner ss``
+   * - standby
+     - tt
+     - 220 s
+     - ``signoff sim signoff/goda.toml standby --corner tt``
+   * - ladder (whole converter with full-scale steps, and the kick test)
+     - tt, ss, ff
+     - 108 s, 106 s, 119 s
+     - ``/usr/bin/time`` around ``ngspice -b run.sp`` in copies of the run folders
+   * - track_hold (CLK through clock_gen, VDDH step)
+     - ss
+     - 130 s
+     - ``signoff sim signoff/goda.toml track_hold --corner ss``
+   * - slice_offset (three slices), one sample
+     - ss
+     - 3.6 s
+     - the same, 60 runs of 30 samples at two temperatures
+   * - yield, one sample at both temperatures
+     - ss
+     - 120 s
+     - ``/usr/bin/time`` around the deck that one sample writes
+   * - model and model_mismatch, one run each
+     - tt
+     - 598 s, and 593 s and 570 s for the two samples
+     - ``cpu_s`` printed by each command in the CI run below
+
+``make startup`` (126 conversions of the whole converter at ss, -40 C) took 13 minutes of wall time on one
+ngspice thread.
+
+The whole of ``bash .ci/run`` in a fresh clone with an empty HOME and CI=true, on 8 cores, with the
+power-down testbenches, the mismatch samples of the model and nine planted faults, took 24.6 minutes of wall
+time and 117.7 minutes of user CPU (``/usr/bin/time`` around the command). ``signoff run
+signoff/goda.toml`` spent 1192 s in the spec check and 245 s in the faults.
+
 First cut
 ---------
 

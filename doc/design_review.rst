@@ -273,13 +273,18 @@ front end, coder and macro.
      - After a full-scale step the ladder tap T8 was 5.4 mV to 5.7 mV off at LATB fall at ss, against
        the 2.8 mV of the edge budget, and no testbench probed the taps.
      - minor
-     - LADDER_FIX
+     - The ladder's segments are 4.6 um by 2.3 um (2.32 kOhm at tt against 2.98 kOhm), which shortens the
+       slowest mode of the loaded ladder. Larger tap MIMs slowed it and left more error (failure note "Tap
+       error after a full-scale step").
      - Project row ``ladder_step`` (ladder testbench, every corner, whole converter with full-scale
        steps).
    * - 28
      - VH couples to VDDH inside the slices, while every testbench had ideal supplies.
      - minor
-     - SUPPLY_FIX
+     - None adopted yet. The pair wells carry most of the coupling. Three recorded attempts were made on
+       the schematic, and the third (wells through a 33 kOhm rppd with 1.1 pF to VSS) meets the row but
+       needs a redrawn slice, so the row stays on the pending list at 20.7 mV (failure note "Held value
+       moved by a VDDH step").
      - Project row ``hold_supply_step`` (track_hold at ss, a 50 mV VDDH step up and down during hold).
    * - 29
      - track_hold drove the level shifter from ideal TRK and TRKB pulses.

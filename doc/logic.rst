@@ -64,15 +64,15 @@ Synthesis
 ---------
 
 ``make netlist`` synthesises the RTL with Yosys (read_slang) onto the PDK's standard cells, mapped with
-the typical Liberty (1.2 V, 25 C). With SETTLE_CONVERSIONS at 520 the result is 15 ``sg13g2_dfrbpq_1``
-flip-flops (D, VALID and a 10-bit count) and 36 gates, 1058 um2 in all. ``rtl/gen_spice.py`` writes the
+the typical Liberty (1.2 V, 25 C). With SETTLE_CONVERSIONS at 106 the result is 12 ``sg13g2_dfrbpq_1``
+flip-flops (D, VALID and a 7-bit count) and 28 gates, 827 um2 in all (Yosys ``stat`` with the same Liberty). ``rtl/gen_spice.py`` writes the
 gate netlist as ``build/netlist/goda_logic.spice``, a ``.subckt goda_logic`` with the ports RCLK RST_N PDS
 B0 to B3 D0 to D3 VALID VDD VSS, whose instances list their nets in the port order of each cell's
 subcircuit in the PDK's SPICE. Yosys also writes the gate-level Verilog (``build/netlist/goda_logic.v``)
 for the reset test.
 
-The top level ``design/goda.spice`` and the clock_gen testbench instantiate goda_logic, with PDS tied to
-VSS until clock_gen drives it. It is listed as a cell in ``benches/benches.toml``, so sign-off reads its
+The top level ``design/goda.spice`` and the clock_gen testbench instantiate goda_logic. In the top level
+PDS comes from the synchroniser in clock_gen. It is listed as a cell in ``benches/benches.toml``, so sign-off reads its
 netlist and takes the kit cells under it from the PDK. Every transistor run of the converter therefore
 simulates the synthesised cells. This netlist has no clock tree and no port buffers, which the flow adds.
 
@@ -159,25 +159,25 @@ and that a stopped model holds TRKH low, LATB high, EVAL low and RCLK low.
      - Failures
      - Unknown outputs
    * - reset test, RTL
-     - 3434
+     - 743
      - 0
      - 0
    * - reset test, gate netlist
-     - 3434
+     - 743
      - 0
      - 0
    * - self-checking testbench, model and RTL
-     - 12705
+     - 3045
      - 0
      -
 
-These are from ``signoff sim signoff/goda.toml logic`` with SETTLE_CONVERSIONS at 520. VALID rose at
-capture 520 after reset and after every restart (``bench_valid_after_reset_captures`` and
-``bench_valid_after_restart_captures``). The four simulations take about 1 s.
+These are from the ``logic`` testbench in the sign-off run of ``bash .ci/run`` (fresh clone), with
+SETTLE_CONVERSIONS at 106. VALID rose at capture 106 after reset and after every restart
+(``bench_valid_after_reset_captures`` and ``bench_valid_after_restart_captures``). The four simulations take about 1 s.
 
 The planted fault ``tests/faults/valid_early.patch`` compares the count with SETTLE_CONVERSIONS - 2, so
 VALID rises one capture early. With the patch applied in a copy of the project, ``signoff sim
-signoff/goda.toml logic`` printed ``failures = 12``: one at each of the six full counts of the
+signoff/goda.toml logic`` printed ``failures = 12`` with the count at 520: one at each of the six full counts of the
 self-checking testbench, and six from the reset test on the RTL. The fault has no build step, so the gate
 netlist keeps the unpatched count and its reset run passes.
 
@@ -208,14 +208,16 @@ The die is 100 um by 100 um with a 60 um core, because the platform's power grid
      - 0
      - 0
      - 0
-   * - setup_slack_ns (B to D, fast library)
-     - 0.399 ns
+   * - setup_slack_ns
+     - 0.386 ns
      - 0.339 ns
      - at least 0
-   * - hold_slack_ns (count to count, fast library)
-     - 0.202 ns
+   * - hold_slack_ns
+     - 0.205 ns
      - 0.118 ns (started to VALID)
      - at least 0
 
-These are from ``signoff sim signoff/goda.toml flow``, which took 74 s of wall time and 63 s of CPU on
-one core.
+These are from the ``flow`` testbench in the sign-off run of ``bash .ci/run`` (fresh clone), with
+SETTLE_CONVERSIONS at 106, whose flow took 62 s. With the count at 520, ``signoff sim signoff/goda.toml
+flow`` gave 0.399 ns of setup slack on the path from B to D and 0.202 ns of hold slack from the count to
+itself, both at the fast library, in 74 s of wall time and 63 s of CPU on one core.

@@ -294,6 +294,12 @@ from ``signoff sim signoff/goda.toml model_mismatch --corner tt -j 2``, which ra
 first sample in the order that it had before the idle front end was added gave taps up to 0.47 mV away
 from those of the converter, against 0.5 uV in the order of goda.
 
+The table was run before the bias gained its power-down switches and its own VB mirror. On the present
+design, the sign-off run of ``bash .ci/run`` in a fresh clone gave 0.033 LSB for the model against 0.019 LSB
+for an ideal converter without mismatch, and 0.031 and 0.024 LSB for the model against 0.131 and 0.094 LSB
+for an ideal converter on samples 1 and 2, in 598 s, 593 s and 570 s of CPU. The samples draw other values
+than in the table, because the bias now holds more devices ahead of the ladder and the slices.
+
 Results
 -------
 

@@ -1,7 +1,7 @@
 Yield
 =====
 
-The yield of GODA is the share of 1000 model instances whose largest |DNL| is at most 0.5 LSB, at ss
+The yield of GODA is the share of 1000 model instances whose largest abs(DNL) is at most 0.5 LSB, at ss
 (1.08 V, 3.0 V, wcs passives), at -40 C and at 105 C, whichever is lower. The instances carry the slice
 offsets and the ladder mismatch that one mismatch sample of the drawn cells gives, so a circuit fault in
 the ladder or the slice moves the yield.
@@ -44,16 +44,17 @@ each instance in the model. Pedestal and aperture delay keep the model's ideal v
 shift every transition alike to first order. The DNL of every instance comes from ``tools/adc.py``, where
 a missing code counts as DNL -1 and so as a failure.
 
-The testbench prints the fitted sigmas and the largest |DNL| at each temperature (``offset_sigma_cold_mv``,
+The testbench prints the fitted sigmas and the largest abs(DNL) at each temperature (``offset_sigma_cold_mv``,
 ``offset_sigma_hot_mv`` and the like), then ``yield_pct`` of the worse temperature, the one with the lower
-yield and, of equal yields, the larger |DNL|, with that temperature's fitted sigmas, largest mean segment
-error and largest |DNL| beside it, so two samples that both reach 100 % still differ.
+yield and, of equal yields, the larger abs(DNL), with that temperature's fitted sigmas, largest mean segment
+error and largest abs(DNL) beside it, so two samples that both reach 100 % still differ.
 
 Results
 -------
 
-``signoff sim -j 2 signoff/goda.toml yield --corner ss --samples 2``, merged extracted ladder and slices
-with the 36u/0.5u input pair, schematic bias:
+The yield testbench in the sign-off run of ``bash .ci/run`` (fresh clone, ss, two samples), merged extracted
+ladder (4.6 um by 2.3 um segments) and slices (36u/0.5u input pair), schematic bias with its power-down
+switches:
 
 .. list-table::
    :header-rows: 1
@@ -62,23 +63,29 @@ with the 36u/0.5u input pair, schematic bias:
      - -40 C, two samples
      - 105 C, two samples
    * - offset sigma (mV)
-     - 2.26 and 1.89
-     - 2.63 and 2.29
+     - 2.71 and 2.70
+     - 3.31 and 3.17
    * - segment sigma (%)
-     - 0.49 and 0.49
-     - 0.49 and 0.49
-   * - largest |DNL| of 1000 instances (LSB)
-     - 0.23 and 0.21
-     - 0.27 and 0.25
+     - 0.49 and 0.46
+     - 0.50 and 0.46
+   * - largest abs(DNL) of 1000 instances (LSB)
+     - 0.27 and 0.30
+     - 0.33 and 0.35
    * - yield (%)
      - 100 and 100
      - 100 and 100
 
-The row reports 105 C in both samples, where the larger offsets give the larger |DNL|. A sample takes
+Before the bias gained its power-down switches and its own VB mirror, the same command on the former
+ladder gave offset sigmas of 2.26 and 1.89 mV at -40 C and 2.63 and 2.29 mV at 105 C. The bias devices
+stand ahead of the slices in the deck, so every slice now takes other draws. The difference was not
+examined further. The offset row, whose 30 samples each run a deck of their own, gave 2.53 mV and 2.96 mV
+on the present design against 2.73 mV and 3.16 mV before.
+
+The row reports 105 C in both samples, where the larger offsets give the larger abs(DNL). A sample takes
 120 s of ngspice CPU for both temperatures (``/usr/bin/time`` around ``ngspice -b yield.sp`` in its run
 folder), against 139 s for one temperature on Magic's netlist with every finger a device, within the
 4 min budget of the plan. Each set of 1000 model instances takes 2.5 s of CPU in Icarus.
 
 With the planted ladder fault (segment 9 drawn 1.5 times long, in a patched copy built by ``make netlist
 layout pex``), the same command on the ladder of 4.6 um by 2.3 um segments gives a mean error of 41.3 % on
-that segment, a largest |DNL| of 0.67 to 0.68 LSB and a yield of 88.4 % in both samples, so the row fails.
+that segment, a largest abs(DNL) of 0.67 to 0.68 LSB and a yield of 88.4 % in both samples, so the row fails.

@@ -1,5 +1,5 @@
 No operating point for clock_gen at ss after the synchroniser was added
-=====================================================================
+=======================================================================
 
 Once the power-down synchroniser (three ``sg13g2_dfrbp_1`` flip-flops and two ``sg13g2_dllrq_1`` latches)
 was placed in clock_gen, the clock_gen testbench found no operating point at ss, -40 C. Dynamic and true

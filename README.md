@@ -24,69 +24,95 @@ VIN -50R-> sample_hold --VH--+--> slice 1 ... slice 15 --C,CB--> coder --B[3:0]-
 
 ## Results
 
-The ladder and the slices are drawn (`make layout`) and extracted with their wiring capacitance. Every
-testbench that holds them simulates the extraction for the ladder and all 15 slices, and every other block
-from its schematic (xschem leaves netlisted with the kit's junction areas and estimated wire loads). The
-Source column says which. Every figure below is from the run of `signoff run signoff/goda.toml` inside
+The ladder and the slices are drawn (`make layout`) and extracted with their wiring capacitance (`make pex`).
+The extraction lists every finger of a device as a device of its own, while the kit draws its length and
+width errors once for each device, so `make pex` also merges the fingers of each drawn PCell instance back
+into one device, keeping every extracted capacitance (`layout/merge_fingers.py`). Every testbench that holds
+the ladder or the slices simulates that merged extraction for the ladder and all 15 slices, and every other
+block from its schematic (xschem leaves netlisted with the kit's junction areas and estimated wire loads).
+The Source column says which. Every figure below is from the run of `signoff run signoff/goda.toml` inside
 `bash .ci/run` in a fresh clone, which leaves them in `build/signoff/goda/spec/values.csv`. The Run column
 names the testbench and the columns the corner. The real-number model and its runs are described in
-`doc/model.rst`. The corners are tt (1.2 V, 3.3 V, 27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives) and
-ff (1.32 V, 3.6 V, 105 C, bcs passives).
+`doc/model.rst`, and the power-down and start-up in `doc/power_down.rst`. The corners are tt (1.2 V, 3.3 V,
+27 C), ss (1.08 V, 3.0 V, -40 C, wcs passives) and ff (1.32 V, 3.6 V, 105 C, bcs passives).
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
 | function: wrong mid-level codes, 200 MS/s | 0 | 0 | 0 | 0 | extracted ladder and slices | converter |
 | edge_codes: wrong codes 0.3 LSB from a transition | 0 | 0 | 0 | 0 | extracted ladder and slices | converter |
 | function_typ: wrong codes of a 64-sample sine | 0 | 0 | | | extracted ladder and slices | converter_sine |
-| power at 200 MS/s, VDD, VDDH, VREFP and VREFN | at most 10 mW | 4.91 mW | | | extracted ladder and slices | converter_sine |
+| power at 200 MS/s, VDD, VDDH, VREFP and VREFN | at most 10 mW | 5.25 mW | | | extracted ladder and slices | converter_sine |
 | dnl and inl, no mismatch | at most 0.35 LSB | 0.00 | 0.00 | 0.00 | extracted ladder and slices | transfer_dc |
-| offset: slice sigma over 30 seeds | at most 5 mV | | 2.50 mV at -40 C, 2.69 mV at 105 C | | extracted slice | slice_offset |
-| decision_time at 2 mV overdrive | at most 2.5 ns | 0.66 ns | 1.23 ns | 0.46 ns | extracted slice | slice_decision |
+| offset: slice sigma over 30 seeds, mid tap | at most 5 mV | | 2.53 mV at -40 C, 2.96 mV at 105 C | | extracted slice | slice_offset |
+| offset at taps 1 and 15, 30 seeds (project rows) | at most 5 mV | | 2.41 and 2.89 mV at -40 C, 2.91 and 3.25 mV at 105 C | | extracted slice | slice_offset |
+| slice_sigma, mid tap (project row) | at most 3.5 mV | | 2.53 mV at -40 C, 2.96 mV at 105 C | | extracted slice | slice_offset |
+| decision_time at 2 mV overdrive | at most 2.5 ns | 0.68 ns | 1.24 ns | 0.48 ns | extracted slice | slice_decision |
 | decision_errors | 0 | 0 | 0 | 0 | extracted slice | slice_decision |
-| hold_settling after a full-scale step | at most 10 mV | | 1.03 mV | | schematic | track_hold |
-| hold_pedestal | at most 10 mV | | 1.33 mV | | schematic | track_hold |
+| hold_settling after a full-scale step | at most 10 mV | | 0.86 mV | | schematic front end, CLK through clock_gen | track_hold |
+| hold_pedestal | at most 10 mV | | 1.19 mV | | schematic front end, CLK through clock_gen | track_hold |
+| held error under a 50 mV VDDH step (project row, not met) | at most 6.4 mV | | 20.7 mV | | schematic front end | track_hold |
 | speed_250 (stretch): wrong codes at 250 MS/s | 0 | 0 | 0 | 0 | extracted ladder and slices | converter_fast |
-| hold margin of B at the register (project row) | at least 0.1 ns | 1.11 ns | 1.55 ns | 0.72 ns | extracted ladder and slices | converter |
-| setup margin of B at 250 MS/s (project row) | at least 0.3 ns | 0.84 ns | 0.40 ns | 1.04 ns | extracted ladder and slices | converter_fast |
+| hold margin of B at the register (project row) | at least 0.1 ns | 1.13 ns | 1.58 ns | 0.72 ns | extracted ladder and slices | converter |
+| setup margin of B at 250 MS/s (project row) | at least 0.3 ns | 0.84 ns | 0.38 ns | 1.04 ns | extracted ladder and slices | converter_fast |
+| ladder tap error at LATB fall after a full-scale step (project row) | at most 2.8 mV | 1.69 mV | 1.95 mV | 1.14 mV | extracted ladder and slices | ladder |
 | LU.b, worst N+ to tie distance (project row) | at most 20 um | 2.2 um | | | drawn GDS | layout_rules |
 | wide-line spacing, worst margin (project row) | at least 0 um | 0.01 um | | | drawn GDS | layout_rules |
-| input_noise, input-referred rms, .noise estimate (project row) | at most 5.6 mV | 0.354 mV | | | extracted ladder and slice, schematic sample_hold | noise (signoff sim) |
-| model_agreement: model against transistor transitions | at most 0.15 LSB | 0.029 LSB | | | model, and extracted ladder and slices | model |
+| input_noise, input-referred rms, .noise estimate (project row) | at most 5.6 mV | 0.403 mV | | | extracted ladder and slice, schematic sample_hold | noise |
+| model_agreement: model against transistor transitions | at most 0.15 LSB | 0.033 LSB (ideal converter 0.019) | | | model, and extracted ladder and slices | model |
+| model against transistors on two mismatch samples (project row) | at most 0.15 LSB | 0.031 and 0.024 LSB (ideal converter 0.131 and 0.094) | | | model, and extracted ladder and slices | model_mismatch |
 | yield: model instances with abs(DNL) at most 0.5 LSB | at least 99 % | | 100 % and 100 % (two samples) | | model, mismatch of the extracted slices and ladders | yield |
-| sndr (stretch): model, sine near fs/8 | at least 25 dB | 25.62 dB | 25.64 dB | 25.63 dB | model | model_sine |
-| logic_bench and logic_reset: failures, unknown outputs | 0 | 0 of 232 checks, 0 | | | model and RTL, and gate netlist for reset, in Icarus | logic |
-| flow: routed violations, setup and hold slack | 0, at least 0 ns | 0, 0.339 ns, 0.118 ns | | | gate netlist, stock OpenROAD flow | flow |
+| sndr (stretch): model, sine near fs/8 | at least 25 dB | 25.62 dB | 25.65 dB | 25.63 dB | model | model_sine |
+| logic_bench and logic_reset: failures, unknown outputs | 0 | 0 in 3045 testbench checks and 2 x 743 reset checks, 0 | | | model and RTL, and gate netlist for reset, in Icarus | logic |
+| flow: routed violations, setup and hold slack | 0, at least 0 ns | 0, 0.386 ns, 0.205 ns | | | gate netlist, stock OpenROAD flow | flow |
+| VB recovery after IBIAS or PD (project rows) | at most 0.5 us | 0.347 us | 0.336 us, 0.387 us at 105 C | 0.362 us | schematic bias, extracted slices | recovery |
+| start-up count at 250 MS/s less the recovery (project rows) | at least 0 us | 0.073 us | 0.084 us, 0.033 us at 105 C | 0.058 us | RTL in Icarus, schematic bias, extracted slices | recovery |
+| wake-up, PD falling to VALID at 200 MS/s (project row) | at most 2 us | | 0.54 us | | RTL in Icarus, schematic bias, extracted slices | recovery |
+| standby current, VDD and VDDH, CLK stopped (project rows) | at most 1 uA at tt, 20 uA at ff | 0.147 uA | | 2.41 uA | extracted ladder and slices | standby |
+| shortest RCLK, LATB and EVAL pulse over nominal with PD toggling (project rows) | at least 0.8 | 0.999 | 0.996 | 0.999 | schematic | pd_toggle |
 
-The power splits into 4.04 mW from VDDH, 0.60 mW from VDD, 0.30 mW from VREFP and -0.03 mW from VREFN,
-which absorbs the ladder current. The dnl and inl rows are run on nominal devices, so they show only the
-ladder's systematic error. The yield row takes the mismatch of 30 extracted slices and 30 extracted ladders in each sample, whose fitted offset sigmas are 2.39 mV and 2.77 mV and whose worst abs(DNL) over 1000 model instances is 0.24 and 0.31 LSB (`doc/yield.rst`). The
-extracted slice has a lower offset sigma than its schematic (3.89 mV and 3.98 mV), because the kit draws
-its mismatch once for each device and the extraction lists every finger as a device (see
-`doc/layout.rst`). The ladder, the slice and the two-slice cell each pass DRC and LVS in their own
+The power splits into 4.24 mW from VDDH, 0.66 mW from VDD, 0.39 mW from VREFP and -0.04 mW from VREFN,
+which absorbs the ladder current. It rose from 4.91 mW with the bias's own VB mirror (about 0.16 mW) and the
+lower-resistance ladder (about 0.09 mW). The dnl and inl rows are run on nominal devices, so they show only
+the ladder's systematic error. The yield row takes the mismatch of 30 extracted slices and 30 extracted
+ladders in each sample at -40 C and 105 C and reports the worse temperature, 105 C in both samples, whose
+fitted offset sigmas are 3.31 mV and 3.17 mV and whose worst abs(DNL) over 1000 model instances is 0.33 and
+0.35 LSB (`doc/yield.rst`). On Magic's extraction with every finger a device, the offset sigma was 2.50 mV
+and 2.69 mV for the former 40u/0.4u pair, against 3.63 mV and 3.73 mV on the merged netlist. The input pair
+is now 36u/0.5u, whose longer channel regains the margin (`doc/layout.rst`, failure note "Slice offset on
+the merged netlist"). The ladder, the slice and the two-slice cell each pass DRC and LVS in their own
 configurations (`signoff/ladder.toml`, `signoff/slice.toml`, `signoff/slice_pair.toml`).
+
+With PD high and CLK still running, the clock buffer and the synchroniser draw 14.9 uA at tt and 19.4 uA at
+ff from VDD and VDDH together (`standby`). The whole converter through its start-up at ss, -40 C (`make
+startup`, outside CI) raised VALID 0.528 us after RST_N and read every code right once VALID was high
+(`doc/power_down.rst`).
 
 The output logic, its reset test and testbench in Icarus, and its run through the stock OpenROAD flow are
 described in `doc/logic.rst` with the figures of each run. Every transistor run of the converter
 simulates its synthesised netlist of kit cells.
 
-`make corners` and `make mc SEED=7` on the drawn core read every code right at the three corners and in
-all eight mismatch instances (`doc/corners.rst`), and each block's shortest testbench runs at seven
-crossings of the corners (`make crossings`, `doc/crossings.rst`).
+`make corners` on the drawn core read every code right at the three corners in an earlier run, before the
+power-down, the merged netlists and the longer pair (`doc/corners.rst`), and it was not run again.
+MC_SENTENCE Each block's shortest testbench ran at seven crossings of the corners in an earlier run
+(`make crossings`, `doc/crossings.rst`), which was not repeated on this design.
 
 The noise row is an estimate from .noise at tt, because ngspice has no periodic noise analysis. Its figure
-is from `signoff sim signoff/goda.toml noise --corner tt`: 342 uV from the slice at the mid tap (preamplifier,
-loads and ladder tap, referred to the input by its gain of 3.15) and 92 uV from the hold node in track, whose
-0.75 pF alone would give a kT/C of 74 uV. At 200 MS/s and tt, D moves 0.11 ns to 0.14 ns after DCLK
-rises and VALID 0.14 ns after it, and the code of a sample is complete on D 5.45 ns after its hold instant
-(`signoff sim signoff/goda.toml converter --corner tt`, extracted ladder and slices). At 250 MS/s the pin
-delays are the same within 1 ps (`converter_fast`, tt). `make datasheet` writes `doc/datasheet.rst` and its plots from the last sign-off run, with the
-timing at every corner, the power by rail, the noise, the yield and the areas of the drawn cells.
+is from the CI run: 389 uV from the slice at the mid tap (preamplifier, loads and ladder tap, referred to
+the input by its gain of 2.80) and 106 uV from the hold node in track. At 200 MS/s and tt, D moves 0.09 ns
+to 0.11 ns after DCLK rises, VALID moves with it, and the code of a sample is complete on D 5.43 ns after
+its hold instant (`converter` at tt, extracted ladder and slices). `make datasheet` writes
+`doc/datasheet.rst` and its plots from the last sign-off run, with the timing at every corner, the power by
+rail, the noise, the yield, the power-down rows and the areas of the drawn cells.
 
 The rows that are not met are listed in `signoff/pending`, which CI prints. Every binding row of the
-specification is met. Two block budgets of the plan are missed after three recorded attempts each: the
-preamplifier gain at every corner (3.69 at ss, -40 C, against 4 to 8; `doc/failures/preamp_gain.rst`) and the
-level shifter delay at ss, 105 C (0.55 ns against 0.5 ns; `doc/failures/level_shifter_hot.rst`). The sign-off
-run ends SIGNOFF OPEN because of them, so GODA is not signed off.
+specification is met. Three project budgets are missed after three recorded attempts each: the
+preamplifier gain at every corner (3.30 at ss, -40 C, against 4 to 8, shown out of reach by the bound in
+the failure note "Preamplifier gain below budget"), the level shifter delay at ss, 105 C (0.55 ns against
+0.5 ns, failure note "Level shifter delay at ss, 105 C") and the held error under a VDDH step (20.7 mV against
+6.4 mV, failure note "Held value moved by a VDDH step", whose third attempt meets it on the schematic and
+needs a redrawn slice). The planted fault that sizes the start-up count at tt is not caught, because the
+count's margin covers the spread of this bias, and it stays listed. The sign-off run ends SIGNOFF OPEN
+because of them, so GODA is not signed off.
 
 ## Tools
 
@@ -112,20 +138,22 @@ make corners      # the whole converter at tt, ss and ff: codes and wrong codes 
 make mc SEED=7    # the whole converter with mismatch, eight instances drawn from SEED
 make crossings    # each block's shortest testbench at the crossings of the corners
 make model        # the model's parameters from the block runs of CORNER (default tt), its transitions and a sine
+make startup      # the whole converter from IBIAS and RST_N at ss, -40 C until after VALID rises, outside CI
 make test         # the tests of the measurement scripts
 make datasheet    # doc/datasheet.rst and doc/plots from the last sign-off run in build/signoff/goda
 ```
 
 `make layout` draws the ladder, the slice and the two-slice cell into `build/layout`, and `make pex`
-extracts the capacitance of the ladder and the slice into `build/extracted`. `make netlist` writes the leaf
+extracts the capacitance of the ladder and the slice into `build/extracted` and merges the fingers of each
+drawn instance into `build/merged`, which the testbenches simulate. `make netlist` writes the leaf
 netlists and the synthesised output logic into `build/netlist`, `bash flow/run.sh` takes the output logic
 through the stock OpenROAD flow in `build/flow`, `make sim DECK=benches/NAME.sp` runs one deck at tt by hand, and
 `make signoff` runs the whole sign-off. `make typ` and `make test` install NumPy and pytest when they are
 missing. `make typ` simulates the extracted ladder and slices and converts 136 samples on a ramp of 1/8 LSB
-a conversion, in eight pieces that run in parallel, so its transitions are known to 1/16 LSB. Its run at tt
-put every transition within 1/8 LSB of the ideal one, with |DNL| and |INL| at most one step of that grid,
+a conversion, in eight pieces that run in parallel, so its transitions are known to 1/16 LSB. Its run at tt,
+made before the power-down, the merged netlists and the longer pair and not repeated, put every transition within 1/8 LSB of the ideal one, with |DNL| and |INL| at most one step of that grid,
 and took 4.7 minutes of wall time on 8 cores (`doc/cpu_time.rst`). `.ci/run` installs what it uses, builds
-from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the
+from source (`make netlist layout pex`), runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints the
 pending list.
 
 ## Files
@@ -133,12 +161,12 @@ pending list.
 | Folder | Contents |
 |---|---|
 | design | xschem leaf cells, and the hand-written SPICE of slice, coder and the top level goda |
-| layout | the KLayout script that draws the ladder, the slice and the two-slice cell |
+| layout | the KLayout script that draws the ladder, the slice and the two-slice cell, and the script that merges the extracted fingers of each drawn instance |
 | model | the real-number SystemVerilog model of the converter and its Icarus testbenches |
 | benches | ngspice testbenches, the Icarus testbenches of the output logic, with the generators of the longer stimuli, and the configurations of the crossings and the mismatch set |
 | rtl | the output logic in SystemVerilog, and the script that writes its synthesised netlist as SPICE |
 | flow | the configuration, constraints and run script of the stock OpenROAD flow for the output logic |
-| tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, SNDR from a sine fit, wrong codes, pin timing, power, the summaries of run sets, the datasheet and its plots |
+| tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, SNDR from a sine fit, wrong codes, pin timing, power, the summaries of run sets, the VB recovery and start-up count, the power-down pulses, the start-up run, the datasheet and its plots |
 | tests | pytest tests of the measurements, their input cases, and the planted faults |
 | signoff | the sign-off configurations of the converter and of the drawn cells, the locked limits and the pending list |
 | doc | design review, layout notes, failure notes, CPU times, the records of the crossings, corner and mismatch runs, and the plots of the datasheet |
