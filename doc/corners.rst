@@ -148,6 +148,17 @@ Every instance returns the right code at every level, the 30 levels 0.3 LSB from
 so the row ``mismatch_function`` is met and every transition of every instance lies within 0.3 LSB of its
 ideal level.
 
+Merged netlists and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mc SEED=7`` was run again on the design with the merged netlists (each drawn PCell instance draws
+its mismatch once), the 36u/0.5u input pair, the ladder of 4.6 um by 2.3 um segments and the power-down
+bias and clock_gen, with eight runs at a time on 8 cores (``-j 8``), from 01:24 to 01:32 of wall time.
+The cells.spice of each run folder names the ladder and the slice as extracted by the project. All eight
+instances (seeds 70001 to 70008) read every code right: 0 of 32 mid levels and 0 of 30 levels 0.3 LSB from
+a transition wrong, with no transition shifted. B held 1.115 ns to 1.137 ns after RCLK and set up 1.308 ns
+to 1.335 ns before it, and each run took 425 s to 435 s of CPU. ``make corners`` was not run again.
+
 An earlier run of ``make mc SEED=7 JOBS=3`` on the schematic core, before the ladder and slices were
 drawn, read three of the 240 edge levels wrong: transition 9 of seed 70002, transition 8 of seed 70006
 and transition 11 of seed 70008 lay between 0.3 LSB and 0.5 LSB above their ideal levels, every other

@@ -93,7 +93,8 @@ simulates its synthesised netlist of kit cells.
 
 `make corners` on the drawn core read every code right at the three corners in an earlier run, before the
 power-down, the merged netlists and the longer pair (`doc/corners.rst`), and it was not run again.
-MC_SENTENCE Each block's shortest testbench ran at seven crossings of the corners in an earlier run
+`make mc SEED=7` on the merged netlists of this design read every code right in all eight mismatch
+instances, the levels 0.3 LSB from a transition included (`doc/corners.rst`). Each block's shortest testbench ran at seven crossings of the corners in an earlier run
 (`make crossings`, `doc/crossings.rst`), which was not repeated on this design.
 
 The noise row is an estimate from .noise at tt, because ngspice has no periodic noise analysis. Its figure
