@@ -115,7 +115,9 @@ ngspice thread.
 The whole of ``bash .ci/run`` in a fresh clone with an empty HOME and CI=true, on 8 cores, with the
 power-down testbenches, the mismatch samples of the model and nine planted faults, took 24.6 minutes of wall
 time and 117.7 minutes of user CPU (``/usr/bin/time`` around the command). ``signoff run
-signoff/goda.toml`` spent 1192 s in the spec check and 245 s in the faults.
+signoff/goda.toml`` spent 1192 s in the spec check and 245 s in the faults. The last run of the same kind,
+after the gain records, the datasheet tool and the notes had changed, took 27.0 minutes of wall time and
+127.8 minutes of user CPU (1318 s in the spec check, 265 s in the faults) and gave the same figures.
 
 First cut
 ---------
