@@ -1,5 +1,6 @@
 """Measurements of the GODA converter from ngspice waveforms and code records."""
 
+import argparse
 import csv
 import math
 from pathlib import Path
@@ -14,6 +15,22 @@ VREFP = 1.0
 
 class MeasurementError(Exception):
     pass
+
+
+def print_figures(description, measure, argv=None):
+    """Command line of a script that measures one run folder: measure(folder) gives the figures, which are
+    printed as name = number. Returns the exit status, 1 on a MeasurementError."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        found = measure(args.folder)
+    except MeasurementError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def lsb(vrefn=VREFN, vrefp=VREFP):

@@ -4,9 +4,7 @@ the state of the stopped clocks, the wake-up latency and the timing of PDS again
 Reads toggle.txt that the pd_toggle deck wrote in its run folder and prints figures as name = number.
 """
 
-import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -91,17 +89,8 @@ def toggle_figures(waves):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("folder", type=Path)
-    args = parser.parse_args(argv)
-    try:
-        found = toggle_figures(adc.read_waves(args.folder / "toggle.txt"))
-    except adc.MeasurementError as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return adc.print_figures(__doc__.split("\n")[0], lambda folder: toggle_figures(adc.read_waves(folder / "toggle.txt")),
+                             argv)
 
 
 if __name__ == "__main__":

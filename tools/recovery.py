@@ -5,7 +5,6 @@ of three preamplifiers), counts the captures of goda_logic until VALID in Icarus
 name = number.
 """
 
-import argparse
 import re
 import subprocess
 import sys
@@ -117,19 +116,13 @@ def held(found, captured):
             "valid_in_power_down": captured["valid_in_power_down"]}
 
 
+def measure(folder):
+    found = recovery(adc.read_waves(folder / "recovery.txt"))
+    return found | held(found, simulate_count(folder))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("folder", type=Path)
-    args = parser.parse_args(argv)
-    try:
-        found = recovery(adc.read_waves(args.folder / "recovery.txt"))
-        found |= held(found, simulate_count(args.folder))
-    except adc.MeasurementError as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return adc.print_figures(__doc__.split("\n")[0], measure, argv)
 
 
 if __name__ == "__main__":

@@ -4,9 +4,7 @@ Reads startup.txt that the startup deck wrote in its run folder and prints figur
 of the sample held at hold instant j is read from D at RCLK rise j + 1, 1 ns late, as in the converter runs.
 """
 
-import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -34,13 +32,8 @@ def startup_figures(waves):
     if not len(before):
         raise adc.MeasurementError("VALID rose before any DCLK rise")
 
-    records = [record for record in adc.sample_codes(waves, vdd, first=1)]
-    judged = []
-    for record in records:
-        hold = record["hold_ns"] * 1e-9
-        after = clocks[clocks > hold]
-        if after[1] + 1e-9 > valid_at:
-            judged.append(record)
+    # codes whose 1 ns strobe after their capture comes once VALID is high
+    judged = adc.sample_codes(waves, vdd, first=int(np.sum(clocks + 1e-9 <= valid_at)))
     if len(judged) < AFTER_VALID:
         raise adc.MeasurementError(f"the run judged {len(judged)} conversions after VALID rose, fewer than {AFTER_VALID}")
     wrong = [record for record in judged if record["code"] != record["expected"]]
@@ -52,17 +45,8 @@ def startup_figures(waves):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("folder", type=Path)
-    args = parser.parse_args(argv)
-    try:
-        found = startup_figures(adc.read_waves(args.folder / "startup.txt"))
-    except adc.MeasurementError as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return adc.print_figures(__doc__.split("\n")[0], lambda folder: startup_figures(adc.read_waves(folder / "startup.txt")),
+                             argv)
 
 
 if __name__ == "__main__":
