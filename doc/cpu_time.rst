@@ -117,7 +117,10 @@ power-down testbenches, the mismatch samples of the model and nine planted fault
 time and 117.7 minutes of user CPU (``/usr/bin/time`` around the command). ``signoff run
 signoff/goda.toml`` spent 1192 s in the spec check and 245 s in the faults. The last run of the same kind,
 after the gain records, the datasheet tool and the notes had changed, took 27.0 minutes of wall time and
-127.8 minutes of user CPU (1318 s in the spec check, 265 s in the faults) and gave the same figures.
+127.8 minutes of user CPU (1318 s in the spec check, 265 s in the faults) and gave the same figures. The
+run after the command line of the post scripts was shared took 25.1 minutes of wall time and 116.6 minutes
+of user CPU (1174 s in the spec check, 288 s in the faults), with the same figures and a datasheet equal to
+the committed one.
 
 First cut
 ---------
