@@ -63,17 +63,21 @@ layout: $(LAYOUTS)
 
 # the kit's PCell library writes and deletes its preprocessed modules in the temporary folder, so
 # builds that run together in other copies need folders of their own
-$(LAYOUTS) &: layout/draw.py
+$(LAYOUTS) &: $(wildcard layout/*.py)
 	@mkdir -p build/tmp
 	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
 
-# capacitance of the drawn ladder and slice into build/extracted, and the same netlists with the fingers of each
-# drawn PCell instance merged into build/merged, which the testbenches simulate
+# capacitance of the drawn cells into build/extracted, and the same netlists with the fingers of each drawn PCell
+# instance merged into build/merged, which the testbenches simulate
+EXTRACTED := ladder slice
+
 pex: layout netlist
-	signoff extract signoff/ladder.toml ladder
-	signoff extract signoff/slice.toml slice
-	$(PYTHON) layout/merge_fingers.py build/layout/ladder.gds ladder build/signoff/ladder.extract.ladder/cells/ladder build/extracted/ladder.spice build/merged/ladder.spice
-	$(PYTHON) layout/merge_fingers.py build/layout/slice.gds slice build/signoff/slice.extract.slice/cells/slice build/extracted/slice.spice build/merged/slice.spice
+	@for cell in $(EXTRACTED); do \
+	  echo "signoff extract signoff/$$cell.toml $$cell"; \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) layout/merge_fingers.py build/layout/$$cell.gds $$cell build/signoff/$$cell.extract.$$cell/cells/$$cell \
+	    build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # each block's shortest testbench at the crossings, one ngspice thread a run; the figures go to doc/crossings_table.rst
 crossings: pex

@@ -1,8 +1,9 @@
 Layout
 ======
 
-The core is drawn by one KLayout script, ``layout/draw.py``, from the PDK's PCells (library SG13_dev)
-at explicit coordinates. ``make layout`` writes three cells into ``build/layout``: the ladder, the slice
+The core is drawn by KLayout scripts from the PDK's PCells (library SG13_dev) at explicit coordinates,
+one file a cell (``layout/ladder.py``, ``layout/slice.py``) on the shapes and devices of
+``layout/geometry.py``. ``layout/draw.py`` runs them in one KLayout session. ``make layout`` writes three cells into ``build/layout``: the ladder, the slice
 and ``slice_pair``, two slices side by side at the slice pitch. ``make pex`` extracts the capacitance of
 the ladder and the slice with ``signoff extract`` into ``build/extracted`` and writes the same netlists
 with the fingers of each drawn PCell instance merged into ``build/merged`` (Merged netlist, below). Every

@@ -162,7 +162,7 @@ pending list.
 | Folder | Contents |
 |---|---|
 | design | xschem leaf cells, and the hand-written SPICE of slice, coder and the top level goda |
-| layout | the KLayout script that draws the ladder, the slice and the two-slice cell, and the script that merges the extracted fingers of each drawn instance |
+| layout | the KLayout scripts that draw the ladder, the slice and the two-slice cell, one file a cell, and the script that merges the extracted fingers of each drawn instance |
 | model | the real-number SystemVerilog model of the converter and its Icarus testbenches |
 | benches | ngspice testbenches, the Icarus testbenches of the output logic, with the generators of the longer stimuli, and the configurations of the crossings and the mismatch set |
 | rtl | the output logic in SystemVerilog, and the script that writes its synthesised netlist as SPICE |
