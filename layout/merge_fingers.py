@@ -2,9 +2,9 @@
 
 The kit draws its length and width errors once for each device instance, so an extracted netlist in which
 every finger is a device understates the mismatch of the layout. Each finger of the extraction is placed in
-the PCell instance of the GDS whose gate (GatPoly), resistor body (PolyRes) or MIM plate holds it, and the fingers of
-one instance become one device: w summed, ng counted, l kept, junction areas and perimeters summed. Every
-other line of the extraction, its capacitors among them, is kept as it is.
+the PCell instance of the GDS whose gate (GatPoly), resistor body (PolyRes) or MIM plate holds it, by the
+device's kind, and the fingers of one instance become one device: w summed, ng counted, l kept, junction areas
+and perimeters summed. Every other line of the extraction, its capacitors among them, is kept as it is.
 """
 
 import argparse
@@ -19,6 +19,9 @@ import klayout.db as db
 GATPOLY = (5, 0)
 POLYRES = (128, 0)
 MIM = (36, 0)
+
+# each kind of device is placed by its own layer only, because a MIM plate may lie over transistors
+KIND_LAYERS = {"mos": "GatPoly", "res": "PolyRes", "cap": "MIM"}
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
@@ -213,27 +216,27 @@ def instance_regions(gds, cell_name):
         cell = layout.cell(iterator.inst_cell().cell_index())
         if cell.child_cells() == 0:
             transform = iterator.trans() * iterator.inst_trans()
-            region = db.Region()
-            for key in ("GatPoly", "PolyRes", "MIM"):
+            shapes = {}
+            for kind, key in KIND_LAYERS.items():
                 if layers[key] is not None:
-                    region += db.Region(cell.begin_shapes_rec(layers[key]))
-            if not region.is_empty():
+                    shapes[kind] = db.Region(cell.begin_shapes_rec(layers[key])).transformed(transform).merged()
+            if any(not region.is_empty() for region in shapes.values()):
                 origin = transform * db.Point(0, 0)
                 name = f"{cell.name} at ({origin.x * layout.dbu:g}, {origin.y * layout.dbu:g})"
-                regions.append((name, region.transformed(transform).merged(), layout.dbu))
+                regions.append((name, shapes, layout.dbu))
         iterator.next()
     if not regions:
         raise MergeError(f"cell {cell_name} in {gds} holds no drawn device instance")
     return regions
 
 
-def owner(regions, point):
+def owner(regions, point, kind):
     x, y = point
     found = []
-    for number_, (name, region, dbu) in enumerate(regions):
+    for number_, (name, shapes, dbu) in enumerate(regions):
         probe = db.Region(db.Box(int(round(x / dbu)) - 1, int(round(y / dbu)) - 1,
                                  int(round(x / dbu)) + 1, int(round(y / dbu)) + 1))
-        if not (probe & region).is_empty():
+        if kind in shapes and not (probe & shapes[kind]).is_empty():
             found.append(number_)
     if len(found) != 1:
         raise MergeError(f"the device at ({x:g}, {y:g}) um lies in {len(found)} drawn instances, not one")
@@ -246,7 +249,7 @@ def group_devices(ext_devices, flat_devices, regions):
     """Indices of the netlist's devices, grouped by the drawn instance that holds each."""
     # Magic gives the junction area of a node to one device where the .ext file gives none, so a finger
     # whose areas differ is matched on its nodes and size alone, after every exact match is taken
-    owners = [owner(regions, point) for point, _, _ in ext_devices]
+    owners = [owner(regions, point, coarse[0]) for point, coarse, _ in ext_devices]
     free = set(range(len(ext_devices)))
     found = {}
     for level in (2, 1):
@@ -269,6 +272,15 @@ def group_devices(ext_devices, flat_devices, regions):
     return sorted(sorted(members) for members in groups.values())
 
 
+def drawn_size(device, key):
+    """The size that Magic's own netlist gives a device of the extracted one."""
+    if key != "l" or device.model not in RESISTOR_MODELS:
+        return device.value(key)
+    # sign-off writes a bent resistor as b bends of l, Magic as one length that crosses each bend once
+    bends = device.value("b", 0.0)
+    return (bends + 1) * device.value("l") + bends * (2 * device.value("w") + device.value("ps", 0.0))
+
+
 def check_order(flat_devices, devices):
     """Sign-off's netlist keeps the order of Magic's own and renames its nets; map each net across."""
     if len(flat_devices) != len(devices):
@@ -278,7 +290,7 @@ def check_order(flat_devices, devices):
         if flat.model != device.model or len(flat.nodes) != len(device.nodes):
             raise MergeError(f"device {device.name} of the extracted netlist is not {flat.name} of Magic's")
         for key in ("w", "l"):
-            if abs(flat.value(key) - device.value(key)) > 1e-12:
+            if abs(flat.value(key) - drawn_size(device, key)) > 1e-12:
                 raise MergeError(f"device {device.name} differs in {key} from {flat.name} of Magic's netlist")
         for raw, named in zip(flat.nodes, device.nodes):
             if names.setdefault(raw, named) != named:

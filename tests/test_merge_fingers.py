@@ -48,7 +48,7 @@ Cw0 OUTA TAIL 1e-15
 """
 
 
-def write_gds(path, second_x=10.0):
+def write_gds(path, second_x=10.0, plate=False):
     layout = db.Layout()
     layout.dbu = 0.001
     gate = layout.layer(5, 0)
@@ -62,6 +62,10 @@ def write_gds(path, second_x=10.0):
     for x in (0.0, second_x):
         top.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(db.DVector(x, 0))))
     top.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(db.DVector(0, 10.0))))
+    if plate:
+        mim = layout.create_cell("cmim")
+        mim.shapes(layout.layer(36, 0)).insert(db.DBox(0, -1.0, 20.0, 6.0))
+        top.insert(db.DCellInstArray(mim.cell_index(), db.DTrans()))
     layout.write(str(path))
     return path
 
@@ -154,3 +158,22 @@ def test_fingers_of_one_instance_on_other_nets_fail(tmp_path):
 def test_garbled_number_fails(tmp_path):
     with pytest.raises(merge_fingers.MergeError, match="not a SPICE number"):
         run(tmp_path, extracted=EXTRACTED.replace("w=5u l=1u pre_layout=0\nX1", "w=5u l=1x0 pre_layout=0\nX1"))
+
+
+def test_bent_resistor_matches_its_length_across_the_bend(tmp_path):
+    # Magic gives one length of 10 um, sign-off two strips of 3.91 um joined by a bend of 2 w plus ps
+    bent = EXTRACTED.replace("X2 VSS OUTA VSS rppd l=10u w=1u b=0", "X2 VSS OUTA VSS rppd l=3.91u w=1u b=1 ps=0.18u")
+    text, _, _ = run(tmp_path, extracted=bent)
+    assert devices(text)[2] == "X2 VSS OUTA VSS rppd l=3.91u w=1u b=1 ps=0.18u"
+
+
+def test_bent_resistor_of_another_length_fails(tmp_path):
+    bent = EXTRACTED.replace("X2 VSS OUTA VSS rppd l=10u w=1u b=0", "X2 VSS OUTA VSS rppd l=4u w=1u b=1 ps=0.18u")
+    with pytest.raises(merge_fingers.MergeError, match="differs in l"):
+        run(tmp_path, extracted=bent)
+
+
+def test_mim_plate_over_the_fingers_leaves_them_to_their_gates(tmp_path):
+    gds = write_gds(tmp_path / "pair.gds", plate=True)
+    text, fingers, instances = merge_fingers.merge(gds, "pair", EXT, FLAT, EXTRACTED)
+    assert (fingers, instances) == (5, 3)
