@@ -1,11 +1,11 @@
 import pya
 
-from geometry import CENTER, PITCH, Device, box, label, ntap, pcell, ptap, via, wire
+from geometry import CENTER, PITCH, Device, box, label, ntap, pcell, ptap, via, via_stack, wire
 
 HEIGHT = 51.65
 
 # Metal4 lines across the pitch, and where the ports leave at the edges
-RAILS = {"VDDH": [(0.8, 1.8), (18.3, 19.2)], "VB": [(8.1, 8.7)], "VH": [(16.45, 17.15)],
+RAILS = {"VDDH": [(0.8, 1.8)], "VB": [(8.1, 8.7)], "VH": [(16.45, 17.15)],
          "VSS": [(26.0, 27.0), (49.75, 50.75)], "VDD": [(39.7, 41.5)], "LATB": [(43.5, 46.05)]}
 LINES = {name: (spans[0][0] + spans[0][1]) / 2 for name, spans in RAILS.items()}
 C_X = 16.945
@@ -13,37 +13,59 @@ CB_X = 22.255
 OUTN_X = 34.8
 OUTP_X = 35.6
 
+# pair well line above VH, which stops 1 um short of each edge because every slice has a well net of its own
+WELL_LINE = (1.0, 18.3, PITCH - 1.0, 19.2)
+WELL_Y = 18.75
+
 # preamplifier input pair: each device in two common-centroid halves of PAIR_FINGERS / 2 fingers
 PAIR_W = 36.0
 PAIR_L = 0.5
 PAIR_FINGERS = 8
+PAIR_Y = 10.72
+PAIR_FINGER = PAIR_W / PAIR_FINGERS
 GATE_TRACKS = {"M2": 16.1, "M1": 16.8}
+TAIL_Y = 2.4
+
+# well filter: rppd between the tail and pair wells with its heads at the left, MIM over the latch rows
+FILTER_X = 5.0
+FILTER_Y = 9.65
+FILTER_RISER = 4.72
+MIM_X = 2.0
+MIM_Y = 32.5
+MIM_W = 36.0
+MIM_L = 18.5
+PLATE_X = 3.18
 
 
 # slice: preamplifier
 
 def draw_preamp(cell):
-    # hv well on VDDH with ties along both long sides
-    box(cell, "NWell", 2.0, 0.1, PITCH - 2.0, 19.3)
-    box(cell, "ThickGateOx", 2.0, 0.1, PITCH - 2.0, 19.3)
+    # tail well on VDDH with its tie row below, pair well on the filtered well net with the tie row above
+    # The two wells lie 2.08 um apart, beyond the 1.8 um of NW.b1, and the filter rppd runs between them.
+    tail_well = (2.0, 0.1, PITCH - 2.0, TAIL_Y + 5.62)
+    pair_well = (8.36, PAIR_Y - 0.62, PITCH - 8.36, 19.3)
+    for x1, y1, x2, y2 in (tail_well, pair_well):
+        box(cell, "NWell", x1, y1, x2, y2)
+        box(cell, "ThickGateOx", x1, y1, x2, y2)
     ntap(cell, 3.0, 0.8, PITCH - 3.0, 1.8)
-    ntap(cell, 3.0, 17.6, PITCH - 3.0, 18.6)
+    ntap(cell, 8.98, 17.6, PITCH - 8.98, 18.6)
 
     # tail: 14 fingers of 5 um, sources on VDDH below, drains to a Metal2 track, gate bar VB above
-    tail = Device(cell, "pmosHV", 70, 2, 14, CENTER - (14 * 2.38 + 0.3) / 2, 3.0)
+    tail = Device(cell, "pmosHV", 70, 2, 14, CENTER - (14 * 2.38 + 0.3) / 2, TAIL_Y)
+    drain_y = TAIL_Y + 2.5
     for i in range(0, 15, 2):
         tail.extend(i, 1.7)
     for i in range(1, 15, 2):
-        via(cell, tail.strip(i), 5.5, 1, 2)
-    wire(cell, "Metal2", tail.strip(1), 5.5, tail.strip(13), 5.5, 0.6)
+        via(cell, tail.strip(i), drain_y, 1, 2)
+    wire(cell, "Metal2", tail.strip(1), drain_y, tail.strip(13), drain_y, 0.6)
     yb = tail.gate_bar(range(0, 14, 2))
     wire(cell, "Metal1", tail.gate(0), yb, tail.gate(13), yb, 0.3)
 
     # input pair: dummy, M1, M2, M2, M1, dummy; M1 reads VH and drives outn, M2 reads TAP and drives outp
-    y = 10.0
+    y = PAIR_Y
     gap = 0.88
     half = PAIR_FINGERS // 2
-    finger = PAIR_W / PAIR_FINGERS
+    finger = PAIR_FINGER
     pitch = PAIR_L + 0.38
     widths = {"dummy": 0.3 + pitch, "M1": 0.3 + half * pitch, "M2": 0.3 + half * pitch}
     names = ("dummy", "M1", "M2", "M2", "M1", "dummy")
@@ -60,11 +82,12 @@ def draw_preamp(cell):
     # sources to the tail bar below the row, drains to one Metal2 track each
     sources = range(0, half + 1, 2)
     drains = range(1, half, 2)
+    source_y = y - 0.7
     tracks = {"M1": y + 0.25 * finger, "M2": y + 0.75 * finger}
     for device in pair:
         for i in sources:
-            device.extend(i, 9.3)
-    wire(cell, "Metal1", pair[0].strip(0), 9.3, pair[-1].strip(half), 9.3, 0.4)
+            device.extend(i, source_y)
+    wire(cell, "Metal1", pair[0].strip(0), source_y, pair[-1].strip(half), source_y, 0.4)
     for name, device in row:
         if name == "dummy":
             continue
@@ -75,8 +98,8 @@ def draw_preamp(cell):
 
     # tail drains up to the pair's source bar
     for x in (tail.strip(5), tail.strip(9)):
-        wire(cell, "Metal2", x, 5.5, x, 9.3, 0.4)
-        via(cell, x, 9.3, 1, 2)
+        wire(cell, "Metal2", x, drain_y, x, source_y, 0.4)
+        via(cell, x, source_y, 1, 2)
 
     # gates: TAP on a short track over the middle, VH on a track over the whole row, which rises to the
     # Metal4 line above the centre of each M1 half
@@ -96,12 +119,36 @@ def draw_preamp(cell):
     for xg in centres["M1"]:
         via(cell, xg, GATE_TRACKS["M1"], 2, 4)
 
-    # dummies: every terminal to the VDDH tie row above
+    # dummies: every terminal to the well tie row above
     for name, device in row:
         if name != "dummy":
             continue
         box(cell, "Metal1", device.strip(0) - 0.08, device.top, device.strip(1) + 0.08, device.gate_y() + 0.15)
         wire(cell, "Metal1", device.gate(0), device.gate_y(), device.gate(0), 17.7, 0.3)
+
+
+def draw_well_filter(cell):
+    # rppd of 2 x 29 um turned to run along x, VDDH head below and well head above
+    pcell(cell, "rppd", {"w": "0.5u", "l": "29u", "b": "1"}, FILTER_X, FILTER_Y, rotation=3)
+    supply_y = FILTER_Y - 0.93
+    well_y = FILTER_Y - 0.25
+    via(cell, FILTER_RISER, supply_y, 1, 2)
+    wire(cell, "Metal2", FILTER_RISER, supply_y, FILTER_RISER, 1.3, 0.4)
+    via(cell, FILTER_RISER, 1.3, 1, 2)
+    via(cell, FILTER_RISER, well_y, 1, 3)
+    wire(cell, "Metal3", FILTER_RISER, well_y, FILTER_RISER, WELL_Y, 0.4)
+    via(cell, FILTER_RISER, WELL_Y, 3, 4)
+
+    # MIM over the latch rows, its Metal5 plate on the VSS line through a tab at each side
+    pcell(cell, "cmim", {"w": f"{MIM_W}u", "l": f"{MIM_L}u"}, MIM_X, MIM_Y)
+    vss_y = sum(RAILS["VSS"][1]) / 2
+    for x1, x2, x in ((0.4, MIM_X - 0.5, 0.9), (MIM_X + MIM_W + 0.5, PITCH - 0.4, PITCH - 0.9)):
+        box(cell, "Metal5", x1, vss_y - 0.6, x2, vss_y + 0.6)
+        via(cell, x, vss_y, 4, 5)
+
+    # top plate down to the well line on TopMetal1, left of the load and latch outputs
+    box(cell, "TopMetal1", PLATE_X - 0.82, WELL_Y, PLATE_X + 0.82, MIM_Y + 1.5)
+    via_stack(cell, "Metal4", "TopMetal1", PLATE_X, WELL_Y)
 
 
 def draw_loads(cell):
@@ -149,11 +196,12 @@ def draw_latch(cell):
     via(cell, 30.83, 33.6, 1, 2)
     wire(cell, "Metal2", 30.83, 33.6, 35.6, 33.6, 0.4)
     via(cell, 35.6, 33.6, 2, 3)
-    finger = PAIR_W / PAIR_FINGERS
-    wire(cell, "Metal3", OUTN_X, 10.0 + 0.25 * finger, OUTN_X, 32.6, 0.4)
-    wire(cell, "Metal3", OUTP_X, 10.0 + 0.75 * finger, OUTP_X, 33.6, 0.4)
-    via(cell, OUTN_X, 10.0 + 0.25 * finger, 2, 3)
-    via(cell, OUTP_X, 10.0 + 0.75 * finger, 2, 3)
+    outn_y = PAIR_Y + 0.25 * PAIR_FINGER
+    outp_y = PAIR_Y + 0.75 * PAIR_FINGER
+    wire(cell, "Metal3", OUTN_X, outn_y, OUTN_X, 32.6, 0.4)
+    wire(cell, "Metal3", OUTP_X, outp_y, OUTP_X, 33.6, 0.4)
+    via(cell, OUTN_X, outn_y, 2, 3)
+    via(cell, OUTP_X, outp_y, 2, 3)
 
     # xn and xp run up on Metal1 into the cross-coupled PMOS and on Metal3 to the resets
     for strip, riser in ((28.17, 28.6), (30.83, 30.4)):
@@ -294,19 +342,22 @@ def draw_lines(cell):
             box(cell, "Metal4", 0, y1, PITCH, y2)
         label(cell, "Metal4", name, 0.5, LINES[name])
 
-    # second VDDH and VSS lines strapped on Metal3 at the left edge
-    for y1, y2 in ((1.3, 18.75), (26.5, 50.25)):
-        wire(cell, "Metal3", 1.0, y1, 1.0, y2, 0.4)
-        via(cell, 1.0, y1, 3, 4)
-        via(cell, 1.0, y2, 3, 4)
+    box(cell, "Metal4", *WELL_LINE)
 
-    # preamplifier stacks: VDDH ties, VB, VH, TAP
-    for x in (5.0, 12.0, 28.0, 35.0):
+    # second VSS line strapped on Metal3 at the left edge
+    wire(cell, "Metal3", 1.0, 26.5, 1.0, 50.25, 0.4)
+    via(cell, 1.0, 26.5, 3, 4)
+    via(cell, 1.0, 50.25, 3, 4)
+
+    # preamplifier stacks: VDDH ties, well ties, VB from the tail gate bar, TAP
+    for x in (9.0, 16.0, 24.0, 31.0):
         via(cell, x, 1.3, 1, 4)
-    for x in (5.0, 12.0, 28.0, 36.5):
+    for x in (10.0, 16.0, 24.0, 30.0):
         via(cell, x, 18.4, 1, 4)
+    gate_y = TAIL_Y + 5.4
     for x in (6.0, 34.0):
-        via(cell, x, 8.4, 1, 4)
+        via(cell, x, gate_y, 1, 4)
+        box(cell, "Metal4", x - 0.2, gate_y, x + 0.2, LINES["VB"])
     box(cell, "Metal3", CENTER - 0.2, 0, CENTER + 0.2, 16.1)
     via(cell, CENTER, 16.1, 2, 3)
     label(cell, "Metal3", "TAP", CENTER, 0.3)
@@ -319,6 +370,7 @@ def draw_lines(cell):
 def draw_slice(layout):
     cell = layout.create_cell("slice")
     draw_preamp(cell)
+    draw_well_filter(cell)
     draw_loads(cell)
     draw_latch(cell)
     draw_lines(cell)
