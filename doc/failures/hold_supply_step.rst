@@ -228,9 +228,95 @@ rppd and the well net were reported as differences, so LVS does not appear to co
 budget, the slice offset, decision_time, DRC and LVS of the slice and the two-slice cell, and the
 latch-up rules must be run again on the redrawn slice.
 
+Drawn slice
+-----------
+
+The third attempt is adopted in the preamplifier schematic and in the drawn slice, with one change. The
+28 fF junction is left out of the schematic, because sign-off's LVS refuses an ideal element in a drawn
+cell (``signoff run signoff/slice.toml``: "the schematic holds ideal elements, which can't be drawn:
+xpreamp/XC2"), and Magic does not extract the junction between a well and the substrate either. Its
+effect is small. A scratch copy of the track_hold testbench whose 15 schematic preamplifiers carry the
+28 fF gives 2.25 mV under the step at ss, against 2.27 mV without it (ngspice at ss, schematic front end).
+
+The slice keeps its 40 um pitch, its 51.65 um height and every port place. The preamplifier NWell is
+split into a tail well on VDDH (y = 0.1 um to 8.02 um) and a pair well on the well net (x = 8.36 um to
+31.64 um, y = 10.1 um to 19.3 um), 2.08 um apart. The tail moved down by 0.6 um and the pair up by
+0.72 um. The filter rppd runs along x over the substrate between the two wells instead of in a sixth row
+beside the loads, which would have cost about 2 um of height. Its VDDH head drops on Metal2 to the lower
+tie row, and its well head rises on Metal3 to the Metal4 line at y = 18.3 um to 19.2 um, which now
+carries the well net, stops 1 um short of each cell edge and is no longer strapped to the lower VDDH
+line. The MIM lies over the latch rows (y = 32.5 um to 51 um). Its Metal5 plate is on VSS through tabs
+at both cell edges onto the upper VSS line, and its top plate reaches the well line through a TopMetal1
+strap at x = 3.18 um, left of the outputs.
+
+In the merged extraction (``make pex``) no capacitance is left between VH and VDDH, against 6.57 fF
+before. VH holds 5.92 fF to the well net instead, and its wiring totals 10.85 fF a slice, against 10.9 fF.
+The well net holds 9.21 fF of wiring to VSS, 3.04 fF to TAP, 1.83 fF to the tail node and 0.16 fF to
+VDDH, beside its 1.1 pF MIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Settling (mV)
+     - Pedestal (mV)
+     - VDDH step (mV)
+   * - ``signoff sim signoff/goda.toml track_hold --corner ss``, schematic front end
+     - 0.98
+     - 1.21
+     - 2.27
+   * - the same with ``--corner ff --at temp=-40``
+     - 0.53
+     - 2.54
+     - 2.80
+   * - scratch copy with the 15 merged extracted slices, ss
+     - 0.61
+     - 1.01
+     - 2.68
+
+The scratch copy takes track_hold as it is, with the 15 preamplifiers, their 4 fF output loads and the
+150 fF LATB load replaced by 15 slices through ``design/slice.spice``, so that the merged extraction is
+simulated and LATB comes from clock_gen. The ROM's share of the LATB load is left out of it. The
+configuration that ran it includes ``benches/benches.toml`` and names the scratch deck as a bench, and
+it was run through ``signoff sim`` at ss.
+
+The start-up of the well was checked on one merged extracted slice with the schematic bias, VH at
+1.0 V, TAP at 0.944 V, LATB on VDD and both supplies ramped from zero while IBIAS is applied (scratch
+deck through ``signoff sim``, 3 us transient).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and ramp
+     - Largest lag of the well behind VDDH
+     - Largest forward bias of the tail junction
+     - Well below VDDH after 3 us
+   * - ss, -40 C, 1 us
+     - 0.12 V
+     - 0.15 V
+     - 2.9 uV
+   * - ss, -40 C, 100 ns
+     - 1.06 V
+     - 0.28 V
+     - 2.9 uV
+   * - ff, 105 C, 1 us
+     - 0.10 V
+     - 0.15 V
+     - 7.6 uV
+   * - ff, 105 C, 100 ns
+     - 0.94 V
+     - 0.25 V
+     - 7.6 uV
+
+The tail junction is biased forward by up to 0.28 V during a fast ramp, well below the level at which it
+conducts. The kit's latch-up rules (LU.a to LU.d1) give no error on the slice and the two-slice cell.
+The other slice rows of the drawn slice are given in the layout notes (Layout, sections Slice and
+Results). The preamplifier rows are unchanged at tt, ss, ff and ss, 105 C (``signoff sim
+signoff/goda.toml preamp --corner tt,ss,ff`` and ``--corner ss --at temp=105``, schematic).
+
 Status
 ------
 
-The design is not changed. The third attempt meets the row on the schematic front end and keeps the
-other rows, but it goes into the preamplifier schematic only together with the redrawn slice. Until
-then the row stays missed at 20.9 mV at ss.
+The third attempt is adopted. The row is met on the schematic front end with 2.27 mV at ss and 2.80 mV
+at ff, -40 C, and the drawn slices give 2.68 mV at ss in the scratch copy above. The row is no longer
+pending.
