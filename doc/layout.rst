@@ -115,9 +115,14 @@ coder. The regions, from the bottom edge up, are:
 
    * - Height (um)
      - Contents
-   * - 0.1 to 19.3
-     - preamplifier in one NWell on VDDH under ThickGateOx: ntap row, tail M3 (14 fingers of
-       5 um by 2 um), input pair row (fingers of 4.5 um by 0.5 um), ntap row
+   * - 0.1 to 8.02
+     - tail well on VDDH under ThickGateOx: ntap row, tail M3 (14 fingers of 5 um by 2 um) with its
+       gate bar
+   * - 8.27 to 9.85
+     - well filter rppd (0.5 um by 2 times 29 um) laid along x over the substrate, heads at the left
+   * - 10.1 to 19.3
+     - pair well on the well net under ThickGateOx (x = 8.36 to 31.64): input pair row (fingers of
+       4.5 um by 0.5 um), ntap row
    * - 20.2 to 31.2
      - ptap strip, then the five rppd of the loads (32 um by 1 um) laid along x
    * - 33.6 to 36.5
@@ -129,11 +134,18 @@ coder. The regions, from the bottom edge up, are:
    * - 47.65 to 50.65
      - NMOS row of the StrongARM and SR latch, VSS rail on Metal1 with the ptap strip under it
 
-The StrongARM is mirror-symmetric about x = 29.5 um and the SR latch stands to its left. The shared
-lines run on Metal4 across the whole pitch, so neighbouring slices join by abutment. Vertical runs
-are on Metal3. The second VDDH and VSS lines are strapped to the first ones on Metal3 at x = 1 um. The
-upper VDDH line lies 1.15 um above the VH line and not beside it, because its coupling made most of the
-wiring on the hold node (failure note "Hold node above its budget with the drawn slices").
+The StrongARM is mirror-symmetric about x = 29.5 um and the SR latch stands to its left. The MIM of the
+well filter (36 um by 18.5 um) lies over the latch rows, from y = 32.5 um to 51 um, with its Metal5
+plate on VSS. The shared lines run on Metal4 across the whole pitch, so neighbouring slices join by
+abutment. Vertical runs are on Metal3. The second VSS line is strapped to the first on Metal3 at
+x = 1 um.
+
+The Metal4 line at y = 18.3 um to 19.2 um carries the well net. It lies 1.15 um above the VH line and
+not beside it (failure note "Hold node above its budget with the drawn slices"), and it stops 1 um short
+of each cell edge, because every slice has a well net of its own. It is joined to the ntap row of the
+pair well, to the well head of the rppd by a Metal3 riser at x = 4.72 um and to the MIM's top plate by a
+TopMetal1 strap at x = 3.18 um. The VDDH head of the rppd drops on Metal2 at x = 4.72 um to the lower
+ntap row. The MIM's Metal5 plate reaches the upper VSS line through Via4 on a tab at each cell edge.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +164,7 @@ wiring on the hold node (failure note "Hold node above its budget with the drawn
      - x = 22.255 at the top edge
    * - VDDH
      - Metal4
-     - y = 0.8 to 1.8 and 18.3 to 19.2
+     - y = 0.8 to 1.8
    * - VB
      - Metal4
      - y = 8.1 to 8.7
@@ -177,11 +189,12 @@ Matching
 
 Each input device (36 um by 0.5 um, ng=8) is split into two halves of four fingers, placed as
 dummy, M1, M2, M2, M1, dummy in one row centred on the slice, so both devices share one centroid.
-The dummies are single 4.5 um fingers of the same length with gate, source, drain and well on VDDH,
-and LVS drops them. The length of 0.5 um was chosen against the kit's per-device length error, within
-the hold node budget (failure note "Slice offset on the merged netlist").
-The drains of each device collect on one Metal2 track that runs the whole row. The pair wells stay on
-VDDH, as the failure note "Preamplifier pair wells on the common source" explains.
+The dummies are single 4.5 um fingers of the same length with gate, source, drain and well on the
+well net, and LVS drops them. The length of 0.5 um was chosen against the kit's per-device length
+error, within the hold node budget (failure note "Slice offset on the merged netlist"). The drains of each device collect on one Metal2 track that runs the whole row. The pair wells are fed
+from VDDH through the rppd and held to VSS by the MIM, so that they follow neither a VDDH step nor the
+tail node (failure notes "Held value moved by a VDDH step" and "Preamplifier pair wells on the common
+source").
 
 The loads are laid out as dummy, R1, dummy, R2, dummy, with every resistor in the same direction
 and its VSS end on the left. Both ends of each dummy resistor are on VSS.
@@ -193,11 +206,14 @@ track beside only one of them gave the slice a systematic offset of several mill
 Wells and substrate ties
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The NWells on VDDH, on the latch tail and on VDD are apart by 14.3 um and 3.6 um, beyond the 1.8 um
-that the kit asks between wells on different nets. The only N+ diffusion outside a well is in the NMOS
-row of the latch, and the ptap strip under its VSS rail lies within 2.2 um of all of it. The ptap
-strip under the loads ties the substrate under the resistors. The kit deck's LU.b rule (every part of
-an N+ area within 20 um of a substrate tie) is clean on both cells.
+The tail well on VDDH and the pair well lie 2.08 um apart, and the pair well, the NWell on the latch
+tail and the NWell on VDD are apart by 14.3 um and 3.6 um, all beyond the 1.8 um that the kit asks
+between wells on different nets (NW.b1). The pair wells of neighbouring slices are 16.7 um apart. The
+pair well is tied only through the rppd, at about 33 kOhm, and its ntap row lies within 7 um of every
+P+ area in it. The only N+ diffusion outside a well is in the NMOS row of the latch, and the ptap strip
+under its VSS rail lies within 2.2 um of all of it. The ptap strip under the loads ties the substrate
+under the resistors. The kit's latch-up rules (LU.a to LU.d1, among them LU.b, every part of an N+ area
+within 20 um of a substrate tie) report no error on either cell.
 
 Two-slice cell
 --------------
@@ -232,8 +248,11 @@ merges the parallel fingers of each drawn PCell instance back into one device, w
 the number of fingers, l kept, and the junction areas and perimeters of each side summed. Every other
 line of the extraction is kept, its wiring capacitors among them. Each device of Magic's ``.ext`` file
 (``build/signoff/CELL.extract.CELL/cells/CELL/flat.ext``) is placed in the PCell instance of the GDS
-whose gate (GatPoly), resistor body (PolyRes) or MIM plate holds its coordinates, and is matched to
-its line in Magic's netlist by kind, nodes and size. Resistors and MIM capacitors follow the same rule.
+whose gate (GatPoly), resistor body (PolyRes) or MIM plate holds its coordinates, each kind by its own
+layer only, because the MIM of the slice lies over latch transistors. It is matched to its line in
+Magic's netlist by kind, nodes and size. Resistors and MIM capacitors follow the same rule. Magic gives a
+bent resistor one length across its bends, and sign-off b bends of l, so the bent rppd of the slice
+(l = 29 um, b = 1) is compared by its length of 2 l plus 2 w and ps across the bend (59.18 um).
 The script fails on a device that lies in no instance or in two, on fingers of one instance that are
 not parallel, on a device that it cannot match, and on a missing or unreadable input.
 
@@ -244,8 +263,8 @@ not parallel, on a device that it cannot match, and on a missing or unreadable i
      - Devices extracted
      - Devices merged
    * - slice
-     - 63
-     - 35 (two per input device, one tail, one of each other drawn instance)
+     - 65
+     - 37 (two per input device, one tail, one of each other drawn instance)
    * - ladder
      - 33
      - 33, since every segment and MIM is one instance
@@ -263,18 +282,19 @@ is:
      - Tap 1
      - Tap 15
    * - merged, each drawn instance one device
-     - 2.73, 3.16 mV
-     - 2.71, 3.05 mV
-     - 2.50, 2.94 mV
+     - 2.48, 3.00 mV
+     - 2.48, 2.80 mV
+     - 2.82, 3.40 mV
    * - Magic's, each finger one device
-     - 2.05, 2.33 mV
-     - 1.85, 2.19 mV
-     - 1.82, 1.97 mV
+     - 3.01, 3.31 mV
+     - 1.92, 2.16 mV
+     - 2.32, 2.57 mV
 
-Both rows are from ``signoff sim -j 2 signoff/goda.toml slice_offset --corner ss``, the second on a copy
-of the configuration without the ``extracted`` key. The per-finger figures are lower because eight
-fingers average eight length draws where the drawn layout has two PCell instances, so the rows of the
-specification and of the plan judge the merged figures.
+Both rows are from ``signoff sim -j 1 signoff/goda.toml slice_offset --corner ss --samples 30``, the
+second on a copy of the configuration without the ``extracted`` key. At taps 1 and 15 the per-finger
+figures are lower, because eight fingers average eight length draws where the drawn layout has two PCell
+instances. At the mid tap one per-finger sample lies at -9.1 mV at -40 C (sample 30) and raises its
+sigma above the merged one. The rows of the specification and of the plan judge the merged figures.
 
 Hold node
 ---------
@@ -292,19 +312,21 @@ pedestal. With the 8.8 um hold MIM it spans:
      - Least
      - Greatest
    * - tt
-     - 0.623 pF
-     - 0.723 pF
+     - 0.613 pF
+     - 0.715 pF
    * - ss
-     - 0.636 pF
-     - 0.737 pF
+     - 0.625 pF
+     - 0.728 pF
    * - ff
-     - 0.611 pF
-     - 0.714 pF
+     - 0.602 pF
+     - 0.706 pF
 
-These are from ``signoff sim benches/hold_node.toml hold_node --corner tt,ss,ff`` (schematic
+These are from ``signoff sim -j 2 benches/hold_node.toml hold_node --corner tt,ss,ff`` (schematic
 sample-and-hold and bias, merged extracted slices and ladder). At each corner the capacitance is
 highest with VH between 0.55 V and 0.775 V, about 0.1 pF above its value at 0.1 V, because the load
-of each pair on VH changes with its state. The extracted VH wiring is 10.9 fF in each slice.
+of each pair on VH changes with its state. The least value, at ff and 0.1 V, lies 2 fF above the
+0.6 pF floor. The extracted VH wiring is 10.85 fF in each slice, of which 5.92 fF lie on the well net,
+which the MIM holds at AC ground, and none on VDDH.
 
 Results
 -------
@@ -329,34 +351,35 @@ resistance, step error and kick recovery of the ladder are given under Ladder.
      - Run
    * - decision at 10 mV after a full-scale sample, slice alone
      - tt, ss, ff
-     - 0.56, 0.98, 0.39 ns
+     - 0.58, 1.00, 0.40 ns
      -
      - ``signoff run signoff/slice.toml``
    * - decisions of two slices on taps 7 and 8
      - tt, ss, ff
-     - 0.49, 0.85, 0.34 ns, no error
+     - 0.50, 0.87, 0.35 ns, no error
      -
      - ``signoff run signoff/slice_pair.toml``
    * - decision_time at 2 mV
      - tt, ss, ff
-     - 0.67, 1.24, 0.47 ns
-     - 0.49, 0.93, 0.36 ns
+     - 0.68, 1.26, 0.48 ns
+     - 0.50, 0.94, 0.35 ns
      - ``signoff sim signoff/goda.toml slice_decision --corner tt,ss,ff``, with ``--schematic``
    * - slice offset sigma at the mid tap, 30 samples
      - ss, -40 C and 105 C
-     - 2.73, 3.16 mV
-     - 2.65, 3.02 mV
-     - ``signoff sim -j 2 signoff/goda.toml slice_offset --corner ss``, with ``--schematic``
+     - 2.48, 3.00 mV
+     - 2.97, 3.53 mV
+     - ``signoff sim -j 1 signoff/goda.toml slice_offset --corner ss --samples 30``, with
+       ``--schematic``
    * - slice offset sigma at taps 1 and 15
      - ss, -40 C and 105 C
-     - 2.71, 3.05 mV and 2.50, 2.94 mV
-     - 2.56, 2.87 mV and 2.48, 3.00 mV
+     - 2.48, 2.80 mV and 2.82, 3.40 mV
+     - 3.51, 3.97 mV and 2.52, 3.11 mV
      - the same runs
    * - hold node over VH and the corners
      - tt, ss, ff
-     - 0.611 to 0.737 pF
+     - 0.602 to 0.728 pF
      -
-     - ``signoff sim benches/hold_node.toml hold_node --corner tt,ss,ff``
+     - ``signoff sim -j 2 benches/hold_node.toml hold_node --corner tt,ss,ff``
    * - dnl and inl, nominal devices, extracted ladder and slices
      - tt
      - 1.0e-6 and 3.9e-6 LSB
@@ -364,21 +387,25 @@ resistance, step error and kick recovery of the ladder are given under Ladder.
      - ``signoff sim signoff/goda.toml transfer_dc --corner tt``
 
 The leaf schematics carry no wire loads, so the decisions on the schematic are faster than on the
-extraction, whose latch nodes and outputs carry their drawn wiring. The offsets of the schematic, with
-one device a side, and of the merged extraction, with two instances a side, agree within the spread of
-30 samples.
+extraction, whose latch nodes and outputs carry their drawn wiring. The schematic has one device a side,
+which draws the length error once, and the merged extraction two instances a side. Their offset sigmas
+differ by up to 1.2 mV, the schematic higher at the mid tap and tap 1 and lower at tap 15. The schematic
+gives 3.53 mV at the mid tap at 105 C, above the 3.5 mV of the slice_sigma row, which judges the merged
+extraction.
 
 slice_offset holds three slices on one bias, at taps 1, 8 and 15, each behind the resistance of the
 ladder at its tap and bisected in the same transients. It prints offset_mv for the mid tap, which the
 offset row reads, and offset_tap1_mv and offset_tap15_mv for the ends, which the rows offset_tap1 and
-offset_tap15 hold to the same 5 mV. A run takes 3.6 s of ngspice CPU at ss, where the former deck with
-one slice took 1.3 s on the 40u/0.4u pair.
+offset_tap15 hold to the same 5 mV. A run at ss takes 5.0 s of ngspice CPU at -40 C and 4.3 s at
+105 C on the merged slices, the mean of the 30 samples, against 4.2 s and 3.9 s before the well filter
+was drawn.
 
 transfer_dc instantiates the 15 slices with LATB held high and probes ``xsK.outp`` and ``xsK.outn``.
-One ngspice run of it at tt takes 25 s of CPU time on the merged slices, against 115 s on Magic's
-netlist with every finger a device, within the 1 min budget of the plan. The slice_cell and
-slice_pair_cell testbenches take 2.3 s and 3.6 s at tt on Magic's netlist. Each CPU time is the user
-time of ngspice in the run folder that ``signoff sim`` wrote.
+One ngspice run of it at tt takes 35.5 s of CPU time on the merged slices, against 27.6 s before the
+well filter was drawn, within the 1 min budget of the plan. The slice_cell and slice_pair_cell
+testbenches take 2.8 s and 4.2 s at tt on Magic's netlist (``signoff sim signoff/slice.toml slice_cell
+--corner tt`` and the same for slice_pair). Each CPU time is that of the ngspice process of one run,
+sampled by ``tools/cputime.py`` in the folder that ``signoff sim`` wrote.
 
 Rule script
 -----------
