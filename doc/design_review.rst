@@ -281,9 +281,9 @@ front end, coder and macro.
    * - 28
      - VH couples to VDDH inside the slices, while every testbench had ideal supplies.
      - minor
-     - None adopted yet. The pair wells carry most of the coupling. Three recorded attempts were made on
-       the schematic, and the third (wells through a 33 kOhm rppd with 1.1 pF to VSS) meets the row but
-       needs a redrawn slice, so the row stays on the pending list at 20.7 mV (failure note "Held value
+     - The pair wells carry most of the coupling. Of three recorded attempts, the third is adopted: the
+       pair wells are fed from VDDH through a 33 kOhm rppd with 1.1 pF to VSS, and the slice is drawn
+       with a split NWell and the upper Metal4 line on the well net, off VDDH (failure note "Held value
        moved by a VDDH step").
      - Project row ``hold_supply_step`` (track_hold at ss, a 50 mV VDDH step up and down during hold).
    * - 29
@@ -304,3 +304,75 @@ front end, coder and macro.
      - A stretch row at 300 MS/s, with the EVAL and capture timing reworked to meet it at every corner.
      - Planned with the drawn macro: the converter at 300 MS/s on the extracted macro at every corner
        (stretch).
+
+Review of the power-down design and of the plan for the drawn macro
+--------------------------------------------------------------------
+
+A second review read the converter after the power-down, the start-up count and the merged netlists, and
+the plan for drawing the rest of the macro. It changed no requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A flat extraction of the whole macro would give the model's block runs neither the converter's
+       order of mismatch draws nor their probe paths, so model and model_mismatch would stop. The finger
+       merge takes a kit standard cell as one drawn instance and refuses its series devices, so clock_gen's
+       flip-flops and the placed goda_logic would stop ``make pex``.
+     - serious
+     - The macro's netlist stays hierarchical, each instance its cell's own merged extraction, and the
+       merge passes kit standard cells through unchanged.
+     - Planned with the drawn clock_gen: merge tests with a NAND2 and a flip-flop leaf. Planned with the
+       macro: model, model_mismatch and ``make mc SEED=7`` on its hierarchical extraction.
+   * - 33
+     - With IBIAS applied and PD high the bias drew 19.9 uA from VDDH, about 10 uA of it in the mirror
+       branch whose gate PD held at VSS, while the standby row was taken with IBIAS at zero.
+     - serious
+     - PD opens the mirror branch as well, and the standby rows are taken with IBIAS applied and the pin's
+       own current excluded, with the figure at IBIAS zero printed beside them.
+     - Project rows ``standby`` (tt) and ``standby_hot`` (ff), standby testbench on the extracted bias.
+   * - 34
+     - The start-up count's margin counted (captures - 1) periods, although D at capture n holds the sample
+       of hold instant n-1, and the recovery testbench held LATB high and VH still.
+     - moderate
+     - The margin counts (captures - 2) periods. The recovery testbench clocks LATB at 250 MHz with VH
+       alternating full scale, and the count is sized again from it. ``make startup`` also runs at ss,
+       105 C, at 250 MS/s from a PD release.
+     - Project rows ``settle_count`` and ``settle_count_hot`` (recovery, every corner and ss at 105 C), and
+       the two ``make startup`` records in the power-down notes.
+   * - 35
+     - The coder testbench loads each word line with 5 fF, while the drawn word lines will run up to
+       600 um to the ROM, so ``coder_late_c8`` never sees a late decision on a long line.
+     - moderate
+     - The word lines belong to the drawn coder strip, so its extraction carries them into the coder
+       testbench.
+     - Planned with the drawn coder: ``coder`` and ``coder_late_c8`` on the extracted strip and ROM at every
+       corner.
+   * - 36
+     - ``make corners`` and ``make crossings`` last ran before the power-down bias, the PD clock gating and
+       the longer pair.
+     - moderate
+     - Both run again once every leaf is drawn, and are recorded with their failures.
+     - Planned with the drawn clock_gen and coder: ``make corners``, ``make crossings`` and ``make mc
+       SEED=7`` records.
+   * - 37
+     - At 300 MS/s the B setup margin at ss loses 0.33 ns, and shortening EVAL alone wins about 0.08 ns,
+       because the EVAL gap is already short at ff, -40 C.
+     - minor
+     - The 300 MS/s rework moves the capture relative to EVAL, not EVAL alone.
+     - Planned with the macro: the converter at 300 MS/s on the extracted macro at every corner (stretch
+       row).
+   * - 38
+     - The model and its two mismatch samples take about 600 s of CPU each on the drawn core, and a fault
+       built with layout and extraction would redraw the whole macro.
+     - minor
+     - The CPU of each drawn cell is recorded as it lands, faults rebuild only the cells that they patch,
+       and the longest decks split into parallel runs before any record is shortened.
+     - CI time on a clean clone and the effect of each drawn cell in the CPU notes. Planned with the
+       macro: the first converter run on it, recorded before any testbench is added.
