@@ -9,7 +9,7 @@ SYNTH := read_liberty -lib $(LIBERTY); read_slang rtl/goda_logic.sv; synth -top 
 SYNTH += dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY);
 SYNTH += hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; check -assert;
 SYNTH += write_verilog -noattr build/netlist/goda_logic.v; write_json build/netlist/goda_logic.json
-LAYOUTS := $(addprefix build/layout/,ladder.gds slice.gds slice_pair.gds)
+LAYOUTS := $(addprefix build/layout/,ladder.gds slice.gds slice_pair.gds bias.gds)
 RUN := build/run
 JOBS ?= $(shell nproc)
 SPICE := PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b
@@ -69,7 +69,7 @@ $(LAYOUTS) &: $(wildcard layout/*.py)
 
 # capacitance of the drawn cells into build/extracted, and the same netlists with the fingers of each drawn PCell
 # instance merged into build/merged, which the testbenches simulate
-EXTRACTED := ladder slice
+EXTRACTED := ladder slice bias
 
 pex: layout netlist
 	@for cell in $(EXTRACTED); do \
@@ -114,12 +114,13 @@ model: pex
 	cd build/model/runs/spec/model_sine/$(CORNER) && cp params.txt model_transitions.csv decision.csv sine_codes.csv $(CURDIR)/build/model/
 	@echo "parameters and transitions of $(CORNER) in build/model"
 
-# the whole converter from an IBIAS step and RST_N rising at ss, -40 C until about 20 conversions after VALID rises;
-# hundreds of conversions, so CI never runs it
+# the whole converter from an IBIAS step and RST_N rising at ss, -40 C, 200 MS/s, and from a PD release at ss, 105 C,
+# 250 MS/s, until about 20 conversions after VALID rises; hundreds of conversions each, so CI never runs them
 startup: pex
 	@rm -rf build/startup && mkdir -p build/startup
-	signoff sim benches/startup.toml startup --corner ss --out build/startup/runs > build/startup/sim.log 2>&1; \
-	status=$$?; cat build/startup/sim.log; exit $$status
+	signoff sim benches/startup.toml startup --corner ss --out build/startup/runs > build/startup/sim.log 2>&1 & cold=$$!; \
+	signoff sim benches/startup.toml startup_wake --corner ss_hot --out build/startup/wake > build/startup/wake.log 2>&1; \
+	status=$$?; wait $$cold || status=1; cat build/startup/sim.log build/startup/wake.log; exit $$status
 
 clean:
 	rm -rf build
