@@ -64,8 +64,9 @@ Synthesis
 ---------
 
 ``make netlist`` synthesises the RTL with Yosys (read_slang) onto the PDK's standard cells, mapped with
-the typical Liberty (1.2 V, 25 C). With SETTLE_CONVERSIONS at 106 the result is 12 ``sg13g2_dfrbpq_1``
-flip-flops (D, VALID and a 7-bit count) and 28 gates, 827 um2 in all (Yosys ``stat`` with the same Liberty). ``rtl/gen_spice.py`` writes the
+the typical Liberty (1.2 V, 25 C). With SETTLE_CONVERSIONS at 109 the result is 12 ``sg13g2_dfrbpq_1``
+flip-flops (D, VALID and a 7-bit count) and 27 gates, 826 um2 in all (Yosys ``stat`` with the same Liberty
+on ``build/netlist/goda_logic.v``). ``rtl/gen_spice.py`` writes the
 gate netlist as ``build/netlist/goda_logic.spice``, a ``.subckt goda_logic`` with the ports RCLK RST_N PDS
 B0 to B3 D0 to D3 VALID VDD VSS, whose instances list their nets in the port order of each cell's
 subcircuit in the PDK's SPICE. Yosys also writes the gate-level Verilog (``build/netlist/goda_logic.v``)
@@ -159,20 +160,20 @@ and that a stopped model holds TRKH low, LATB high, EVAL low and RCLK low.
      - Failures
      - Unknown outputs
    * - reset test, RTL
-     - 743
+     - 762
      - 0
      - 0
    * - reset test, gate netlist
-     - 743
+     - 762
      - 0
      - 0
    * - self-checking testbench, model and RTL
-     - 3045
+     - 3113
      - 0
      -
 
-These are from the ``logic`` testbench in the sign-off run of ``bash .ci/run`` (fresh clone), with
-SETTLE_CONVERSIONS at 106. VALID rose at capture 106 after reset and after every restart
+These are from ``signoff sim signoff/goda.toml logic``, with SETTLE_CONVERSIONS at 109. VALID rose at
+capture 109 after reset and after every restart
 (``bench_valid_after_reset_captures`` and ``bench_valid_after_restart_captures``). The four simulations take about 1 s.
 
 The planted fault ``tests/faults/valid_early.patch`` compares the count with SETTLE_CONVERSIONS - 2, so
@@ -209,15 +210,15 @@ The die is 100 um by 100 um with a 60 um core, because the platform's power grid
      - 0
      - 0
    * - setup_slack_ns
-     - 0.386 ns
+     - 0.383 ns
      - 0.339 ns
      - at least 0
    * - hold_slack_ns
-     - 0.205 ns
+     - 0.199 ns
      - 0.118 ns (started to VALID)
      - at least 0
 
-These are from the ``flow`` testbench in the sign-off run of ``bash .ci/run`` (fresh clone), with
-SETTLE_CONVERSIONS at 106, whose flow took 62 s. With the count at 520, ``signoff sim signoff/goda.toml
+These are from ``signoff sim signoff/goda.toml flow`` with SETTLE_CONVERSIONS at 109, whose flow took
+68 s. With the count at 520, ``signoff sim signoff/goda.toml
 flow`` gave 0.399 ns of setup slack on the path from B to D and 0.202 ns of hold slack from the count to
 itself, both at the fast library, in 74 s of wall time and 63 s of CPU on one core.

@@ -1,8 +1,9 @@
 module goda_logic #(
     // captures that VALID waits after RST_N rises or the clocks restart, so that VB has recovered.
-    // 105 captures of 4 ns at 250 MS/s cover the 0.335 us recovery at ss, -40 C with 25 % margin, which
-    // also covers the slowest corner, ss at 105 C (0.386 us); VALID rises at the capture after them
-    parameter int unsigned SETTLE_CONVERSIONS = 106
+    // The first capture may follow the event at once and D at capture n holds the sample of hold instant
+    // n - 1, so 107 periods of 4 ns at 250 MS/s cover the 0.342 us recovery at ss, -40 C with 25 % margin.
+    // That also covers the slowest corner, ss at 105 C (0.396 us)
+    parameter int unsigned SETTLE_CONVERSIONS = 109
 ) (
     input  logic       RCLK,
     input  logic       RST_N,
