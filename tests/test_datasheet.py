@@ -63,7 +63,8 @@ PRINTED = {
                                       "aperture_spread_ps": 31.0, "pedestal_mv": -1.2, "cpu_s": 610.0}},
     ("logic", "command.log"): {"tt": {"settle_conversions": 520, "bench_valid_after_reset_captures": 520,
                                       "bench_valid_after_restart_captures": 520, "failures": 0}},
-    ("standby", "run.log"): {"tt": {"running_ua": 14.86, "standby_ua": 0.147}, "ff": {"running_ua": 19.4, "standby_ua": 2.41}},
+    ("standby", "run.log"): {"tt": {"running_ua": 14.86, "standby_ua": 0.147, "standby_zero_ibias_ua": 0.139},
+                             "ff": {"running_ua": 19.4, "standby_ua": 2.41, "standby_zero_ibias_ua": 2.37}},
     ("yield", "command.log"): {"ss_sample_1": {"yield_pct": 99.7, "offset_sigma_mv": 2.61, "segment_sigma_pct": 0.48, "worst_dnl_lsb": 0.62},
                                "ss_sample_2": {"yield_pct": 99.9, "offset_sigma_mv": 2.55, "segment_sigma_pct": 0.49, "worst_dnl_lsb": 0.58}},
 }
@@ -133,11 +134,12 @@ def test_complete_run_gives_every_section(tmp_path, capsys):
 
 def test_power_down_gives_standby_at_both_corners_and_with_the_clock_running(tmp_path, capsys):
     _, text, _ = generate(tmp_path, build(tmp_path), capsys)
-    assert entries(text, "Standby current, CLK stopped")[1:4] == ["0.147", "", ""]
-    assert entries(text, "Standby current, CLK stopped, ff at 105 C")[1:4] == ["", "", "2.41"]
+    assert entries(text, "Standby current, CLK stopped, IBIAS applied")[1:4] == ["0.147", "", ""]
+    assert entries(text, "The same, ff at 105 C")[1:4] == ["", "", "2.41"]
     assert entries(text, "PD falling to VALID at 200 MS/s")[1:4] == ["", "0.544", ""]
     words = " ".join(text.split())
     assert "draw 14.9 uA at tt and 19.4 uA at ff, 105 C" in words
+    assert "With IBIAS at zero as well the standby current is 0.139 uA at tt and 2.37 uA at ff, 105 C" in words
 
 
 def test_missing_standby_run_fails(tmp_path, capsys):

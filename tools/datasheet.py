@@ -63,8 +63,8 @@ POWER_DOWN = [
     ("settle_count", "Start-up count at 250 MS/s less the recovery"),
     ("settle_count_hot", "The same, ss at 105 C"),
     ("wake_up", "PD falling to VALID at 200 MS/s"),
-    ("standby", "Standby current, CLK stopped"),
-    ("standby_hot", "Standby current, CLK stopped, ff at 105 C"),
+    ("standby", "Standby current, CLK stopped, IBIAS applied"),
+    ("standby_hot", "The same, ff at 105 C"),
     ("power_down_tails", "Preamplifier common mode in power-down"),
     ("pd_rclk_runt", "Shortest RCLK pulse over nominal, PD toggling"),
     ("pd_latb_runt", "Shortest LATB low pulse over nominal"),
@@ -72,6 +72,8 @@ POWER_DOWN = [
     ("pd_stop_state", "Clock outputs in the wrong stopped state"),
     ("pds_timing", "PDS edge to the nearest RCLK rise"),
 ]
+# the by-hand run of benches/ibias_return.toml, which CI does not make
+IBIAS_RETURN = ("IBIAS_RETURN_TEXT")
 YIELD = ["yield_pct", "offset_sigma_mv", "segment_sigma_pct", "worst_dnl_lsb"]
 PLOTS = [("transfer.png", "Transfer, DNL and INL of the extracted ladder and 15 slices on nominal devices "
                           "(transfer_dc at tt, with the row limit of 0.35 LSB)."),
@@ -455,14 +457,23 @@ def write(run, plots):
         "LATB high and EVAL low, the preamplifier tails carry no current and VALID is low. PD is synchronised to CLK "
         "by two flip-flops in clock_gen, so CLK must keep running for three periods after PD rises. The recovery "
         "figures come from the bias with the 15 slices (``recovery``, " + run.source("recovery", "tt") + "), the "
-        "standby current from the whole converter after its clocks have stopped, with IBIAS and the references at "
-        "zero (``standby``, " + run.source("standby", "tt") + "), and the pulse figures from clock_gen with its "
-        "loads while PD toggles at eight phases of CLK (``pd_toggle``, " + run.source("pd_toggle", "tt") + ")."))
+        "standby current from the whole converter after its clocks have stopped, with IBIAS applied but its own pin "
+        "current left out and the references at zero (``standby``, " + run.source("standby", "tt") + "), and the "
+        "pulse figures from clock_gen with its loads while PD toggles at eight phases of CLK (``pd_toggle``, "
+        + run.source("pd_toggle", "tt") + ")."))
     add(row_table(run, POWER_DOWN))
     running = [run.figure("standby", "running_ua", corner) for corner in ("tt", "ff")]
     if None not in running:
         add(para(f"With PD high and CLK still running, the clock buffer and the synchroniser draw {number(running[0])} uA "
                  f"at tt and {number(running[1])} uA at ff, 105 C from VDD and VDDH together (``standby``)."))
+    without = [run.figure("standby", "standby_zero_ibias_ua", corner) for corner in ("tt", "ff")]
+    if None not in without:
+        add(para(f"IBIAS may stay applied in standby. The bias then passes the pin current from VDDH through the IBIAS "
+                 f"diode and draws nothing else, so the standby figures above hold. With IBIAS at zero as well the "
+                 f"standby current is {number(without[0])} uA at tt and {number(without[1])} uA at ff, 105 C "
+                 f"(``standby``). IBIAS may also be removed while PD is high, but it must be back at its full value no "
+                 f"later than PD falls, because the start-up count is sized on a recovery that starts with IBIAS "
+                 f"applied. {IBIAS_RETURN}"))
 
     add("Plots\n-----\n")
     for name, caption in PLOTS:
