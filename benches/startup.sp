@@ -4,8 +4,8 @@ goda start-up at ss: ibias switched on as rst_n rises, then every conversion jud
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
-* the stop time leaves about 20 conversions after the count of goda_logic (106 captures) has run out
-.param period=5n start=2n stop={start + 126 * period + 1n}
+* the stop time leaves about 20 conversions after the count of goda_logic (109 captures) has run out
+.param period=5n start=2n stop={start + 129 * period + 1n}
 .include ../design/goda.spice
 .options method=gear reltol=1e-3 rshunt=1e12 klu
 

@@ -62,3 +62,18 @@ def test_too_few_conversions_after_valid_fail():
 def test_valid_that_falls_again_fails():
     with pytest.raises(adc.MeasurementError, match="fell again"):
         startup.startup_figures(startup_waves(valid_falls=True))
+
+
+def test_a_run_with_pd_is_timed_from_its_release():
+    waves = startup_waves()
+    waves["v(pd)"] = pulse(waves["time"], 0, 20e-9, 1.2)
+    found = startup.startup_figures(waves)
+    assert found["valid_rise_us"] == pytest.approx((12 * PERIOD + 3.3e-9 + 0.15e-9 - 20e-9) * 1e6, abs=1e-5)
+    assert found["captures_to_valid"] == 9
+
+
+def test_pd_must_fall_once_after_reset():
+    waves = startup_waves()
+    waves["v(pd)"] = np.zeros_like(waves["time"])
+    with pytest.raises(adc.MeasurementError, match="PD fell 0 times"):
+        startup.startup_figures(waves)
