@@ -2,14 +2,15 @@ Layout
 ======
 
 The core is drawn by KLayout scripts from the PDK's PCells (library SG13_dev) at explicit coordinates,
-one file a cell (``layout/ladder.py``, ``layout/slice.py``) on the shapes and devices of
-``layout/geometry.py``. ``layout/draw.py`` runs them in one KLayout session. ``make layout`` writes three cells into ``build/layout``: the ladder, the slice
-and ``slice_pair``, two slices side by side at the slice pitch. ``make pex`` extracts the capacitance of
-the ladder and the slice with ``signoff extract`` into ``build/extracted`` and writes the same netlists
-with the fingers of each drawn PCell instance merged into ``build/merged`` (Merged netlist, below). Every
-testbench that includes the ladder or ``design/slice.spice`` simulates the merged netlists, for all 15
-slices, because ``benches/benches.toml`` lists both cells with their layout, ``parasitics = "c"`` and
-the ``extracted`` key. ``make pex`` must therefore run before any simulation or sign-off of the drawn
+one file a cell (``layout/ladder.py``, ``layout/slice.py``, ``layout/bias.py``) on the shapes and devices of
+``layout/geometry.py``. ``layout/draw.py`` runs them in one KLayout session. ``make layout`` writes four
+cells into ``build/layout``: the ladder, the slice, ``slice_pair`` (two slices side by side at the slice
+pitch) and the bias. ``make pex`` extracts the capacitance of the ladder, the slice and the bias with
+``signoff extract`` into ``build/extracted`` and writes the same netlists with the fingers of each drawn
+PCell instance merged into ``build/merged`` (Merged netlist, below). Every testbench that includes the
+ladder, ``design/slice.spice`` or the bias simulates the merged netlists, for all 15 slices, because
+``benches/benches.toml`` lists the three cells with their layout, ``parasitics = "c"`` and the
+``extracted`` key. ``make pex`` must therefore run before any simulation or sign-off of the drawn
 cells. The preamplifier, StrongARM and SR latch stay listed as schematic cells for their own
 testbenches, which now carry the estimated wire loads that the leaf schematics held before. ``slice_pair`` is not simulated in the
 converter. It serves DRC, LVS, the rule script and the planted layout fault.
@@ -223,6 +224,99 @@ includes the leaf netlists, so no device of a leaf is written twice.
      - Metal4
      - as in the slice, across both slices
 
+Bias
+----
+
+The bias is 102.1 um wide and 32.1 um high (cell coordinates x = -12.0 to 90.1 um, y = -7.5 to 24.6 um).
+The hv devices stand in two rows under one ThickGateOx region, and the VB filter MIM (cap_cmim, 26 um
+by 26 um, about 1 pF) fills the right end. The lv inverter that drives the PD level shifter stands at the
+left end, 5.5 um from the thick oxide, and every port but VB leaves at the left edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region (um)
+     - Contents
+   * - y = -7.5 to 5.6
+     - NWell on VDDH: ntap row under the VDDH rail, six Metal2 drain tracks, and the hv PMOS row with its
+       diffusion from y = 0: dummy, M1 (IBIAS diode), M2, dummy, M5 (VB diode), M6, M14, M10, M11
+   * - y = 6.2 to 11.0
+     - channel of seven Metal2 gate tracks, which both rows reach on Metal1
+   * - y = 11.6 to 20.9
+     - hv NMOS row with its gates facing down: dummy, M3, M4, dummy, M7, M12, M13, then four Metal2 drain
+       tracks and the ptap row under the VSS rail
+   * - x = -11.0 to -5.2
+     - lv inverter: M8 in its own NWell on VDD with an ntap, M9 beside its own ptap
+   * - x = 54.5 to 60.5
+     - six Metal3 columns that join the tracks of one net across the rows
+   * - x = 63.5 to 90.1
+     - VB filter MIM with its bottom plate (Metal5) on VB and its top plate (TopMetal1) taken down to the
+       VDDH rail through a via stack below it
+
+The mirror pairs stand side by side in one orientation. M1 (10 um by 2 um, two fingers) and M2 (9.8 um by
+2 um, two fingers) share one row with a one-finger dummy of the same length outside each, and M3 (4 um by
+4 um) and M4 (16 um by 4 um, four fingers) likewise. The dummies have gate, source and drain on their rail
+(VDDH or VSS), and LVS drops them. The drawn instances keep the ng of the schematic, so the junction areas of
+the schematic and the extraction agree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Position (um)
+   * - IBIAS
+     - Metal2 track
+     - left edge, y = 6.2
+   * - PD
+     - Metal2 track
+     - left edge, y = 10.2
+   * - VDD
+     - Metal1
+     - left edge, y = 0.5
+   * - VDDH
+     - Metal1 rail
+     - left edge, y = -6.3
+   * - VSS
+     - Metal1 rail
+     - left edge, y = 20.4
+   * - VB
+     - Metal5, bottom plate of the MIM
+     - right edge, y = 11.0
+
+The row of ``signoff/bias.toml`` holds one 70u/2u replica tail on VB, drain at 1.5 V, to 70 uA within 10 %
+at IBIAS 10 uA. Its testbench (``benches/bias_cell.sp``) also prints the current of the bias itself with
+PD low, and the current with PD high less the pin's own current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - replica tail current (tail_ua), row 63 uA to 77 uA
+     - 70.00 uA
+     - 69.53 uA
+     - 70.44 uA
+   * - VB (vb_v)
+     - 2.280 V
+     - 1.897 V
+     - 2.678 V
+   * - bias current from VDDH with PD low, tail excluded (bias_ua)
+     - 59.7 uA
+     - 59.5 uA
+     - 59.9 uA
+   * - current with PD high, pin current excluded (pd_ua)
+     - 0.33 nA
+     - 0.30 nA
+     - 0.89 nA
+
+These are from ``signoff run signoff/bias.toml`` on the merged extraction, which holds 132.8 fF of
+wiring capacitance (``bias.wiring_fF``). The largest wiring loads are 16.2 fF from VB to VDDH, 14.3 fF from
+VB to VSS and 17.1 fF from the mirror gate to VSS, beside the 1 pF of the MIM. The schematic carried an
+estimated 30 fF on VB, which the drawn cell no longer has.
+
 Merged netlist
 --------------
 
@@ -249,6 +343,9 @@ not parallel, on a device that it cannot match, and on a missing or unreadable i
    * - ladder
      - 33
      - 33, since every segment and MIM is one instance
+   * - bias
+     - 31
+     - 19, one for each drawn instance, the four dummies among them
 
 Sign-off takes the merged netlists only if they match the schematic and hold at least half of the
 wiring capacitance that Magic finds, which they do in full. The merged netlist changes the mismatch
@@ -309,15 +406,15 @@ of each pair on VH changes with its state. The extracted VH wiring is 10.9 fF in
 Results
 -------
 
-``signoff run signoff/ladder.toml``, ``signoff run signoff/slice.toml`` and ``signoff run
-signoff/slice_pair.toml`` each end in SIGNOFF PASS, with no DRC violation in the kit's KLayout decks
-and an LVS match from Magic and netgen. The drawn areas are 33582 um2 for the ladder, 2066 um2 for the
-slice and 4132 um2 for the two-slice cell, so the ladder and 15 slices take about 64600 um2 before
-the coder, clock and front end are placed. Every simulated figure below is from the extracted layout,
+``signoff run signoff/ladder.toml``, ``signoff run signoff/slice.toml``, ``signoff run
+signoff/slice_pair.toml`` and ``signoff run signoff/bias.toml`` each end in SIGNOFF PASS, with no DRC
+violation in the kit's KLayout decks and an LVS match from Magic and netgen. The drawn areas are 33582 um2
+for the ladder, 2066 um2 for the slice, 4132 um2 for the two-slice cell and 3279 um2 for the bias, so the
+ladder, 15 slices and the bias take about 67900 um2 before the coder, clock and front end are placed. Every simulated figure below is from the extracted layout,
 merged as above, with the schematic figure of the same testbench beside it where one was recorded. The
 runs of ``signoff/slice.toml`` and ``signoff/slice_pair.toml`` simulate Magic's netlist, since those
-configurations have no ``extracted`` key. The bias cell stays a schematic in every testbench. The
-resistance, step error and kick recovery of the ladder are given under Ladder.
+configurations have no ``extracted`` key. The resistance, step error and kick recovery of the ladder are
+given under Ladder, and the figures of the bias under Bias.
 
 .. list-table::
    :header-rows: 1
@@ -390,8 +487,8 @@ wider than 0.39 um over a parallel run above 1 um, 0.6 um where width and run bo
 5 um on TopMetal2 wider than 5 um over a run above 50 um). It prints the worst tie distance and the
 worst spacing margin with the place of each. Note that the kit's DRC deck checks the wide-line rules
 with shielding, so it reports nothing between two separate lines, and only the rule script measures
-them. The layout_rules testbench runs the script on the ladder and the two-slice cell, and the project
-rows latchup_ties (at most 20 um) and wide_spacing (at least 0 um) judge its figures.
+them. The layout_rules testbench runs the script on the ladder, the two-slice cell and the bias, and the
+project rows latchup_ties (at most 20 um) and wide_spacing (at least 0 um) judge its figures.
 
 .. list-table::
    :header-rows: 1
@@ -400,14 +497,16 @@ rows latchup_ties (at most 20 um) and wide_spacing (at least 0 um) judge its fig
      - Value
      - Place
    * - worst N+ to tie distance (lub_um)
-     - 2.2 um
-     - NMOS row of the latch in slice_pair; the ladder has no N+ area
+     - 7.9 um
+     - lower edge of the hv NMOS row of the bias, below its ptap row; 2.2 um in slice_pair, and the ladder
+       has no N+ area
    * - worst wide-line margin (spacing_margin_um)
      - 0.01 um
-     - Mn.e on Metal2 in the latch channel of slice_pair
+     - Mn.e on Metal2 in the latch channel of slice_pair; 0.05 um in the bias (M1.e beside the VSS line of
+       the PD inverter)
 
 Both figures are from ``signoff sim signoff/goda.toml layout_rules`` on the GDS that ``make layout``
-wrote.
+wrote, and the figures of the bias alone from ``python3 tools/layout_rules.py build/layout/bias.gds``.
 
 Planted faults
 --------------
@@ -415,8 +514,8 @@ Planted faults
 ``substrate_ties`` leaves out the ptap strip under the VSS rail of the latch, a slip that keeps the
 Metal1 rail and so still matches in LVS. Both slices of the pair lose the strip, because they are one
 cell, and the nearest remaining ties are the strip under the loads. On the patched GDS the rule script
-gives a worst tie distance of 28.15 um (``python3 tools/layout_rules.py build/layout/ladder.gds
-build/layout/slice_pair.gds`` in a patched copy), so row latchup_ties fails.
+gives a worst tie distance of 28.15 um (``signoff sim signoff/goda.toml layout_rules`` in a patched copy
+built with ``make layout``, which reads the bias as well), so row latchup_ties fails.
 
 ``ladder_segment`` lengthens R9, between T8 and T9, to 3.45 um (1.5 times the 2.3 um of the others) in
 the schematic generator, in its generated schematic and in the layout script alike. Its build (``make

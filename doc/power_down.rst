@@ -1,12 +1,15 @@
 Power-down and start-up
 =======================
 
-The PD pin (VDD domain, active high) stops the converter's clocks and turns off the preamplifier tails.
+The PD pin (VDD domain, active high) stops the converter's clocks and turns off the preamplifier tails and
+the bias mirror.
 clock_gen synchronises PD to CLK with kit flip-flops and gates CLK in its first stages, ahead of the level
 shifter, so the internal clocks stop and restart only at a CLK rise, the start of a track phase. The
 synchronised signal PDS turns off the bias and clears VALID in goda_logic. After RST_N rises, and after
 the clocks restart, goda_logic holds VALID low for ``SETTLE_CONVERSIONS`` captures, so that VALID rises
-only once VB has recovered. IBIAS must be applied no later than RST_N rises.
+only once VB has recovered. IBIAS must be applied no later than RST_N rises. In standby it may stay
+applied or be removed, but it must be back at its full value no later than PD falls (Power-down
+testbenches).
 
 With PD high the blocks hold these states:
 
@@ -18,7 +21,8 @@ With PD high the blocks hold these states:
    * - clock_gen
      - TRK and TRKH low (switch open), RCLK and DCLK low, LATB high, EVAL low
    * - bias
-     - VB at VDDH and its sink off, so the tails carry no current. The IBIAS diode keeps its current
+     - VB at VDDH, its sink off and the mirror branch open, so the tails carry no current. The IBIAS diode
+       keeps the pin's own current
    * - slices
      - preamplifier outputs at VSS through their loads, StrongARMs reset, SR latches holding
    * - coder
@@ -181,23 +185,41 @@ former bias, and the preamplifier common mode is within 0.8 % of its former valu
 temperature of the preamp testbench.
 
 For PD, an lv inverter and an hv cross-coupled level shifter turn PDS into a VDDH-level signal, which
-switches on a PMOS from VDDH to VB and an NMOS that pulls the mirror gate to VSS. The IBIAS diode keeps its
-current in power-down, so the IBIAS pin voltage does not move and the mirror restarts at once.
+switches on a PMOS from VDDH to VB (M6), an NMOS that pulls the mirror gate to VSS (M7), and opens an hv
+PMOS switch (M14, 2u/0.5u) between M2 and the NMOS mirror. The IBIAS diode keeps the pin's current in
+power-down, so the IBIAS pin voltage does not move. With the switch open, M2 carries no current, and the
+bias draws nothing from VDDH beyond the pin's own current (failure note "Standby current in the bias mirror
+branch"). On waking, M2 charges the mirror gate through the closed switch before the sink starts, which
+the recovery figures below include.
 
-The bias draws 59.8 uA from VDDH at tt against 10 uA before, 0.16 mW more (operating point of the bias
-alone at tt, schematic). With IBIAS applied and PD high it draws 19.9 uA, which goes to the IBIAS diode and
-the grounded mirror.
+With PD low the bias draws 59.7 uA from VDDH at tt besides the tails, against 10 uA before the power-down
+bias, 0.16 mW more. The replica tail of ``benches/bias_cell.sp`` carries 70.00 uA at tt, 69.53 uA at ss
+and 70.44 uA at ff, and with PD high the bias draws 0.33 nA, 0.30 nA and 0.89 nA beyond the pin's current
+(``signoff run signoff/bias.toml``, merged extracted bias). The drawn bias is described in the layout notes
+(Layout, Bias). With the switch and the drawn bias the preamp testbench gives a gain of 3.30 at ss, -40 C,
+2.71 at ss, 105 C and 2.32 at ff, against 3.31, 2.72 and 2.32 before, a common mode of 0.321 V at ss,
+105 C and 0.267 V at ff, and time constants of 200 ps and 207 ps at ss, -40 C and 105 C (``signoff sim
+signoff/goda.toml preamp --corner tt,ss,ff``, schematic preamplifier on the merged extracted bias).
 
 VB recovery and the start-up count
 ----------------------------------
 
-The recovery testbench (``benches/recovery.sp``) holds the bias and the 15 slices, which sign-off replaces
-by their extraction, with their inputs balanced at 0.55 V and LATB held high. IBIAS rises from 0 to 10 uA
-in 10 ns, with VB starting at VDDH, and 3 us later PD is high for 0.5 us with IBIAS applied. The recovery is
-the time after the IBIAS step, or after PD falls, until the preamplifier common mode of slices 1, 8 and 15
-stays within 1 % of its value just before the power-down. ``tools/recovery.py`` measures it and runs
-``benches/settle_count.sv`` in Icarus on the RTL, which counts the captures of goda_logic at 250 MS/s from
-RST_N rising, from PDS falling, and from a reset pulse inside the count, until VALID is high.
+The recovery testbench (``benches/recovery.sp``) holds the bias and the 15 slices on the ladder, with
+VREFP and VREFN from the testbench. IBIAS rises from 0 to 10 uA in 10 ns at 10 ns, with VB starting at
+VDDH. 0.648 us later PD is high for 0.104 us with IBIAS applied, and the run stops 0.548 us after PD falls.
+LATB is clocked at 250 MHz through 50 ohm with 50 ps edges, low in the second half of each 4 ns period, and
+held high while PD is high, as clock_gen holds it. VH alternates between 0.1 V and 1.0 V through 50 ohm,
+one level a period, and moves 0.1 ns after LATB rises, so the tail drains of all 15 preamplifiers move as
+they do while converting.
+
+The preamplifier common mode of slices 1, 8 and 15 is sampled 0.1 ns before each LATB fall, where the
+latches take the preamplifier outputs and the kick of the last reset has died away. The samples with VH
+high and those with VH low settle apart, each against its own last sample before PD rises, because the
+common mode differs between the two levels. The recovery is the time after the IBIAS step, or after PD
+falls, until every series stays within 1 % of its final value, interpolated between samples of the same
+series (8 ns apart). ``tools/recovery.py`` measures it and runs ``benches/settle_count.sv`` in Icarus on
+the RTL, which counts the captures of goda_logic at 250 MS/s from RST_N rising, from PDS falling, and
+from a reset pulse inside the count, until VALID is high.
 
 .. list-table::
    :header-rows: 1
@@ -206,40 +228,51 @@ RST_N rising, from PDS falling, and from a reset pulse inside the count, until V
      - After the IBIAS step
      - After PD falls
      - Count margin at 250 MS/s
+     - VB ripple
    * - tt
-     - 0.346 us
-     - 0.334 us
+     - 0.354 us
+     - 0.338 us
      - 0.074 us
+     - 7.3 mV
    * - ss, -40 C
-     - 0.335 us
-     - 0.323 us
-     - 0.085 us
+     - 0.342 us
+     - 0.328 us
+     - 0.086 us
+     - 7.0 mV
    * - ss, 105 C
-     - 0.386 us
-     - 0.374 us
-     - 0.034 us
+     - 0.396 us
+     - 0.378 us
+     - 0.032 us
+     - 7.0 mV
    * - ff
-     - 0.362 us
-     - 0.350 us
-     - 0.058 us
+     - 0.371 us
+     - 0.352 us
+     - 0.057 us
+     - 7.8 mV
 
-The figures are from ``signoff sim signoff/goda.toml recovery`` at each corner (``--corner ss --at temp=105``
-for the hot row), with the schematic bias and the extracted slices. The former bias, which had no PD
-input, took 1.64 us after the IBIAS step at ss, -40 C in the same testbench. VB now recovers slowest
-hot, where the larger overdrive of the VB diode lengthens its settling, and the plan's slowest corner,
-ss at -40 C, is the fastest of the four. The settle_count rows therefore run at the three corners and at
-ss, 105 C.
+The recovery figures are from ``signoff sim signoff/goda.toml recovery`` at each corner (``--corner tt
+--at temp=27``, ``--corner ss``, which also runs ss at 105 C, and ``--corner ff --at temp=105``), on the
+merged extracted bias, slices and ladder. The count margins are from ``tools/recovery.py`` run again on
+the same run folders with SETTLE_CONVERSIONS at 109. The VB ripple is the peak-to-peak VB over the ten
+periods before PD rises. The former testbench, with LATB held high and VH at 0.55 V, gave 0.335 us,
+0.346 us, 0.386 us and 0.362 us at ss, -40 C, tt, ss, 105 C and ff on the schematic bias without the
+mirror switch. The clocked testbench, run the same way at ss before the bias was listed as a drawn cell,
+gave 0.337 us at ss, -40 C and 0.389 us at ss, 105 C on the schematic bias with the switch, so the
+clocking and the switch add 2 ns to 3 ns and the drawn wiring about 5 ns.
+VB recovers slowest hot, and the plan's slowest corner, ss at -40 C, is the fastest of the four.
 
-``SETTLE_CONVERSIONS`` is 106. The first capture may follow the event at once, so 105 captures of 4 ns
-(0.42 us) must cover the recovery. They are sized from the 0.335 us at ss, -40 C with a margin of 25 %. The
-recovery at ss grows by 15 % from -40 C to 105 C, which the sizing corner does not see, and the remaining
-10 % covers what the testbench leaves out, such as slower IBIAS edges and the mismatch of the mirror that
-sets the 40 uA. The count margin is the time of 105 captures less the longer of the two recoveries. Icarus
-gives 106 captures from RST_N rising, from PDS falling and after a reset pulse inside the count alike.
+``SETTLE_CONVERSIONS`` is 109. D at capture n holds the sample of hold instant n - 1, and the first
+capture may follow the event at once, so the first code that VALID marks was decided 107 periods after the
+event. At 250 MS/s that is 0.428 us, which must cover the recovery. The count is sized from the 0.342 us at
+ss, -40 C with a margin of 25 %. The recovery at ss grows by 16 % from -40 C to 105 C, which the sizing
+corner does not see, and the rest covers what the testbench leaves out, such as slower IBIAS edges and
+the mismatch of the mirror that sets the 40 uA. The count margin is the time of 107 periods less the
+longer of the two recoveries. Icarus gives 109 captures from RST_N rising, from PDS falling and after a
+reset pulse inside the count alike.
 
-The wake-up, from PD falling until VALID rises at 200 MS/s, is 3.5 periods of the synchroniser, 105 more
-captures and 1 ns, 0.54 us against the 2 us budget of the wake_up row. The start-up with IBIAS applied as
-RST_N rises takes 105 periods after the first capture, 0.53 us at 200 MS/s.
+The wake-up, from PD falling until VALID rises at 200 MS/s, is 3.5 periods of the synchroniser, 108 more
+captures and 1 ns, 0.559 us against the 2 us budget of the wake_up row. The start-up with IBIAS applied as
+RST_N rises takes 108 periods after the first capture, 0.54 us at 200 MS/s.
 
 Power-down testbenches
 ----------------------
@@ -296,48 +329,105 @@ decision of the latches and the 1.0 ns discharge of the ROM at 250 MS/s. The fig
 signoff/goda.toml pd_toggle --corner tt,ss,ff``, on the schematic.
 
 ``benches/standby.sp`` runs the whole converter from ``design/goda.spice`` with a rig of its own: six
-conversions, PD high with CLK running, IBIAS and both references ramped to zero from 60 ns to 70 ns, and CLK
-held low after 20 periods. The standby current is the mean of the VDD and VDDH currents from 200 ns to 300
-ns, and the current with CLK running is the mean from 80 ns to 100 ns, with PD high.
+conversions, PD high with CLK running, both references ramped to zero from 60 ns to 70 ns, and CLK held low
+after 20 periods. IBIAS stays applied through the standby figure and is ramped to zero from 400 ns to 410
+ns. The IBIAS pin's own current is measured by a 0 V source in series with the testbench's current sink and
+taken off the sum of the VDD and VDDH currents. The standby current is the mean of that difference from 200
+ns to 300 ns, the current with CLK running the mean from 80 ns to 100 ns with PD high, and the figure at
+IBIAS zero the mean from 500 ns to 600 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - CLK stopped
+     - CLK stopped, IBIAS applied
+     - CLK stopped, IBIAS at zero
      - CLK running, PD high
      - Row
    * - tt
-     - 0.158 uA
-     - 14.9 uA
+     - 0.128 uA
+     - 0.063 uA
+     - 14.5 uA
      - at most 1 uA
    * - ff, 105 C
-     - 2.42 uA
-     - 19.4 uA
+     - 2.36 uA
+     - 2.31 uA
+     - 18.9 uA
      - at most 20 uA
 
 The figures are from ``signoff sim signoff/goda.toml standby --corner tt`` and ``--corner ff``, with the
-extracted ladder and slices.
+merged extracted bias, ladder and slices. The pin current was 10.0 uA in both runs. Before the mirror
+switch, the rows were taken with IBIAS at zero (0.158 uA at tt and 2.42 uA at ff), and with IBIAS applied
+the bias alone drew about 9.9 uA more.
 
-Start-up run
-------------
+IBIAS may stay applied in standby, or it may be removed while PD is high. It must be back at its full value
+no later than PD falls, since the start-up count runs from the restart of the clocks.
+``benches/ibias_return.sp`` is the recovery testbench with IBIAS ramped to zero 20 ns after PD rises, PD
+held high for 1.1 us, and IBIAS back in full in the 10 ns before PD falls. At ss, 105 C VB recovered
+0.382 us after PD fell, against 0.378 us with IBIAS kept, and both lie within the 0.396 us after an IBIAS
+step that the count covers (``signoff sim benches/ibias_return.toml ibias_return --corner ss --at
+temp=105``, merged extracted bias, slices and ladder). CI does not run this testbench.
 
-``make startup`` runs ``benches/startup.sp`` through ``benches/startup.toml`` at ss, -40 C: the whole
-converter, with the extracted ladder and slices, from IBIAS switched on as RST_N rises until about 20
-conversions after VALID rises, 126 conversions in all. The input visits the 16 mid-code levels in full-scale
-steps, one level a conversion. ``tools/startup.py`` prints when VALID rises after RST_N and how long after
-a DCLK rise, the captures until then, and the wrong codes among the conversions read once VALID is high,
-with the time of the first of them. The startup_codes row asks for none. CI never runs it, and its figures
-go to ``build/startup/sim.log``.
+Start-up runs
+-------------
+
+``make startup`` runs two testbenches of the whole converter through ``benches/startup.toml``, on the
+merged extracted bias, ladder and slices and the schematics of the other blocks. The input visits the 16
+mid-code levels in full-scale steps, one level a conversion. ``tools/startup.py`` prints when VALID rises
+after the event and how long after a DCLK rise, the captures until then, and the wrong codes among the
+conversions read once VALID is high, with the time of the first of them. The startup_codes and wake_codes
+rows ask for none. CI never runs them, and their figures go to ``build/startup/sim.log`` and
+``build/startup/wake.log``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - startup (``benches/startup.sp``)
+     - startup_wake (``benches/startup_wake.sp``)
+   * - Corner
+     - ss, -40 C
+     - ss, 105 C
+   * - Rate
+     - 200 MS/s
+     - 250 MS/s
+   * - Event
+     - IBIAS switched on as RST_N rises
+     - PD falls with IBIAS applied, after PD was high from the start of the run
+   * - Conversions
+     - 129
+     - 140
+   * - VALID after the event
+     - 0.543 us, at the 109th capture, 0.20 ns after its DCLK rise
+     - 0.447 us, at the 109th capture, 0.20 ns after its DCLK rise
+   * - Codes read once VALID was high
+     - 21
+     - 24
+   * - Wrong codes, first of them
+     - none
+     - 8, the first code judged (hold instant at 0.465 us)
+   * - Wall time, one ngspice thread
+     - 12.5 min
+     - 10.5 min
+
+The runs are ``signoff sim benches/startup.toml startup --corner ss`` and ``signoff sim
+benches/startup.toml startup_wake --corner ss_hot``, which ``make startup`` makes side by side.
+
+The wrong codes of the wake-up run come from the converter at 250 MS/s and ss, 105 C, not from the
+recovery. They are codes 15, 14, 13 and 11, read as 0, and code 7, read as 1, and the same five are wrong
+in both passes of the 16 levels after VALID, 64 ns apart. The
+converter_fast testbench without any power-down reads the same five codes wrong at ss, 105 C, with 0.145 ns
+of B setup margin against the 0.3 ns of the b_setup_fast row (``signoff sim signoff/goda.toml
+converter_fast --corner ss --at temp=105``). The speed_250 and b_setup_fast rows are judged at ss, -40 C
+only, so this crossing is not in the rows. The wake-up at 250 MS/s therefore cannot show a clean code after
+VALID at ss, 105 C until the converter itself converts there (failure note "Wrong codes at 250 MS/s and
+ss, 105 C").
 
 ``make startup`` in a scratch copy with ``SETTLE_CONVERSIONS`` at 8 and the stop time cut to 28 periods
-took 219 s of CPU at ss. VALID rose 38 ns after RST_N, long before VB had recovered, and 7 of the 21 codes
-read after it were wrong, so the run and its row work.
-
-The full run, ``make startup`` on the design with ``SETTLE_CONVERSIONS`` at 106 (ss, -40 C, merged
-extracted ladder and slices, schematic front end, bias, clock_gen and output logic), took 13 minutes of
-wall time on one ngspice thread. VALID rose 0.528 us after RST_N, at the 106th capture and 0.20 ns after
-its DCLK rise, and all 21 codes read once VALID was high were right (``wrong_after_valid = 0``).
+took 219 s of CPU at ss on the former bias. VALID rose 38 ns after RST_N, long before VB had recovered, and
+7 of the 21 codes read after it were wrong, so the run and its row work. The start-up run before the
+mirror switch and the drawn bias, with ``SETTLE_CONVERSIONS`` at 106, raised VALID 0.528 us after RST_N and
+read all 21 codes right.
 
 Planted faults
 --------------
@@ -347,14 +437,23 @@ shortest LATB low pulse then falls to 0.18, 0.22 and 0.17 of its nominal width a
 pd_latb_runt row fails (``signoff sim signoff/goda.toml pd_toggle --corner tt,ss,ff`` on the patched copy,
 schematic). The RCLK and EVAL pulses fall as far.
 
-``settle_cold`` sizes the count from the recovery at ss, -40 C alone, without the margin, to 85 captures.
-At ss, 105 C the count margin is then -0.050 us and the settle_count_hot row fails (``signoff sim
-signoff/goda.toml recovery --corner ss --at temp=105`` on the patched copy). A count sized at tt with the
-same 25 % margin gives 110 captures, more than the count sized at ss, -40 C, and passes at every corner,
-since VB recovers a little slower at tt than at ss, -40 C.
+``settle_cold`` sizes the count from the recovery at ss, -40 C alone, without the margin, to 88 captures.
+At ss, 105 C the count margin is then -0.052 us and the settle_count_hot row fails, so the fault is
+caught (``signoff sim signoff/goda.toml recovery --corner ss --at temp=105`` in a copy of the tree with the
+patch applied and ``make netlist`` run).
+
+``settle_tt`` sizes the count at tt with the same 25 % margin, to 113 captures. That is more than the count
+sized at ss, -40 C, because VB recovers a little slower at tt (0.354 us) than at ss, -40 C (0.342 us), so
+every count row holds and the fault is not caught. It stays on the pending list as a listed miss. In a
+patched copy, ``signoff sim signoff/goda.toml recovery --corner ff --at temp=105`` gave a count margin of
+0.073 us at ff, and ``tools/recovery.py`` of the patched copy on the run folders of the table above
+gave 0.090 us at tt and 0.102 us at ss, -40 C.
 
 CPU time
 --------
+
+Each figure is the user CPU time of the ``signoff sim`` command named above with its children (ngspice,
+the measurement script and Icarus), from ``/usr/bin/time``.
 
 .. list-table::
    :header-rows: 1
@@ -363,14 +462,32 @@ CPU time
      - Corner
      - User CPU
    * - recovery
-     - ss
-     - 45 s
+     - tt, ff
+     - 441 s, 449 s
+   * - recovery
+     - ss at -40 C and 105 C together
+     - 909 s
+   * - recovery, settle_cold and settle_tt copies
+     - ss, 105 C and ff
+     - 467 s, 431 s
+   * - standby
+     - tt, ff
+     - 236 s, 224 s
+   * - startup
+     - ss, -40 C
+     - 752 s
+   * - startup_wake
+     - ss, 105 C
+     - 627 s
+   * - ibias_return
+     - ss, 105 C
+     - 684 s
    * - pd_toggle
      - ss
      - 117 s
-   * - standby
-     - tt
-     - 220 s
    * - clock_gen
      - ss
      - 52 s
+
+The clocked recovery testbench costs about ten times the 45 s of the former one at ss, and it runs at four
+corners and in the settle faults.

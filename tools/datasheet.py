@@ -73,7 +73,10 @@ POWER_DOWN = [
     ("pds_timing", "PDS edge to the nearest RCLK rise"),
 ]
 # the by-hand run of benches/ibias_return.toml, which CI does not make
-IBIAS_RETURN = ("IBIAS_RETURN_TEXT")
+IBIAS_RETURN = ("With IBIAS removed through 1.1 us of power-down and back in full as PD falls, VB recovered 0.382 us "
+                "after PD fell at ss, 105 C, against 0.378 us with IBIAS kept and the 0.396 us after an IBIAS step that "
+                "the start-up count covers (``signoff sim benches/ibias_return.toml ibias_return --corner ss --at "
+                "temp=105``, merged extracted bias, slices and ladder).")
 YIELD = ["yield_pct", "offset_sigma_mv", "segment_sigma_pct", "worst_dnl_lsb"]
 PLOTS = [("transfer.png", "Transfer, DNL and INL of the extracted ladder and 15 slices on nominal devices "
                           "(transfer_dc at tt, with the row limit of 0.35 LSB)."),
@@ -472,8 +475,7 @@ def write(run, plots):
                  f"diode and draws nothing else, so the standby figures above hold. With IBIAS at zero as well the "
                  f"standby current is {number(without[0])} uA at tt and {number(without[1])} uA at ff, 105 C "
                  f"(``standby``). IBIAS may also be removed while PD is high, but it must be back at its full value no "
-                 f"later than PD falls, because the start-up count is sized on a recovery that starts with IBIAS "
-                 f"applied. {IBIAS_RETURN}"))
+                 f"later than PD falls, since the start-up count runs from the restart of the clocks. {IBIAS_RETURN}"))
 
     add("Plots\n-----\n")
     for name, caption in PLOTS:

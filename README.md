@@ -9,11 +9,13 @@ held voltage with the taps of a 16-segment rppd ladder. Each slice is an hv PMOS
 loads, an lv StrongARM latch and a NAND SR latch. The thermometer code goes to 15 three-input boundary
 gates, each of which drives one row of a precharged 15-by-4 NOR ROM only when C(k-1) and C(k) are high and
 C(k+1) is low, so a single bubble next to the transition still selects one row. The output logic
-goda_logic, synthesised onto the PDK's standard cells, registers the code on RCLK and raises VALID 106
+goda_logic, synthesised onto the PDK's standard cells, registers the code on RCLK and raises VALID 109
 captures after RST_N rises, once the preamplifier bias has recovered. IBIAS must be applied no later than
 RST_N rises. The PD pin (active high) stops the clocks at the start of a track phase, turns off the
-preamplifier tails and lowers VALID. After PD falls, VALID rises again 106 captures after the clocks restart.
-CLK must keep running for three periods after PD rises, so that the synchroniser in clock_gen takes it.
+preamplifier tails and the bias mirror, and lowers VALID. After PD falls, VALID rises again 109 captures
+after the clocks restart. CLK must keep running for three periods after PD rises, so that the synchroniser
+in clock_gen takes it. IBIAS may stay applied in standby, where the bias draws only the pin's own current, or
+it may be removed while PD is high, but it must be back at its full value no later than PD falls.
 
 ```
 VIN -50R-> sample_hold --VH--+--> slice 1 ... slice 15 --C,CB--> coder --B[3:0]--> goda_logic --> D[3:0] VALID
@@ -79,13 +81,18 @@ fitted offset sigmas are 3.31 mV and 3.17 mV and whose worst abs(DNL) over 1000 
 0.35 LSB (`doc/yield.rst`). On Magic's extraction with every finger a device, the offset sigma was 2.50 mV
 and 2.69 mV for the former 40u/0.4u pair, against 3.63 mV and 3.73 mV on the merged netlist. The input pair
 is now 36u/0.5u, whose longer channel regains the margin (`doc/layout.rst`, failure note "Slice offset on
-the merged netlist"). The ladder, the slice and the two-slice cell each pass DRC and LVS in their own
-configurations (`signoff/ladder.toml`, `signoff/slice.toml`, `signoff/slice_pair.toml`).
+the merged netlist"). The ladder, the slice, the two-slice cell and the bias each pass DRC and LVS in their
+own configurations (`signoff/ladder.toml`, `signoff/slice.toml`, `signoff/slice_pair.toml`,
+`signoff/bias.toml`), and every testbench that holds the bias simulates its merged extraction.
 
-With PD high and CLK still running, the clock buffer and the synchroniser draw 14.9 uA at tt and 19.4 uA at
-ff from VDD and VDDH together (`standby`). The whole converter through its start-up at ss, -40 C (`make
-startup`, outside CI) raised VALID 0.528 us after RST_N and read every code right once VALID was high
-(`doc/power_down.rst`).
+The standby rows are taken with IBIAS applied and its own pin current left out. With IBIAS at zero as well,
+the converter draws 0.063 uA at tt and 2.31 uA at ff, against 0.128 uA and 2.36 uA with IBIAS applied, from VDD and VDDH together in standby, and with PD high and CLK still
+running it draws 14.5 uA at tt and 18.9 uA at ff (`signoff sim signoff/goda.toml standby`, merged
+extracted bias, ladder and slices). The whole converter through its start-up at ss, -40 C and 200 MS/s
+(`make startup`, outside CI) raised VALID 0.543 us after RST_N and read all 21 codes right once VALID was high. Its wake-up from a PD release at ss, 105 C and 250 MS/s raised
+VALID 0.447 us after PD fell, but read 8 of 24 codes wrong after it, the same five codes that the
+converter reads wrong at 250 MS/s and ss, 105 C without any power-down (`doc/power_down.rst`, failure note
+"Wrong codes at 250 MS/s and ss, 105 C").
 
 The output logic, its reset test and testbench in Icarus, and its run through the stock OpenROAD flow are
 described in `doc/logic.rst` with the figures of each run. Every transistor run of the converter
@@ -139,13 +146,13 @@ make corners      # the whole converter at tt, ss and ff: codes and wrong codes 
 make mc SEED=7    # the whole converter with mismatch, eight instances drawn from SEED
 make crossings    # each block's shortest testbench at the crossings of the corners
 make model        # the model's parameters from the block runs of CORNER (default tt), its transitions and a sine
-make startup      # the whole converter from IBIAS and RST_N at ss, -40 C until after VALID rises, outside CI
+make startup      # the whole converter from RST_N at ss, -40 C and from PD at ss, 105 C until after VALID, outside CI
 make test         # the tests of the measurement scripts
 make datasheet    # doc/datasheet.rst and doc/plots from the last sign-off run in build/signoff/goda
 ```
 
-`make layout` draws the ladder, the slice and the two-slice cell into `build/layout`, and `make pex`
-extracts the capacitance of the ladder and the slice into `build/extracted` and merges the fingers of each
+`make layout` draws the ladder, the slice, the two-slice cell and the bias into `build/layout`, and `make pex`
+extracts the capacitance of the ladder, the slice and the bias into `build/extracted` and merges the fingers of each
 drawn instance into `build/merged`, which the testbenches simulate. `make netlist` writes the leaf
 netlists and the synthesised output logic into `build/netlist`, `bash flow/run.sh` takes the output logic
 through the stock OpenROAD flow in `build/flow`, `make sim DECK=benches/NAME.sp` runs one deck at tt by hand, and
