@@ -13,6 +13,7 @@ CHANNEL_TRACKS = ["IBIAS", "VB", "pd_high_n", "pd_high", "mirror", "PD", "pd_n"]
 HIGH_TRACKS = ["mirror", "VB", "pd_high_n", "pd_high"]
 
 MIM_SIDE = 26.0
+LEFT_EDGE = -12.0
 
 
 class Rows:
@@ -172,9 +173,6 @@ def draw_bias(layout):
 
     rows.draw()
     return cell
-
-
-LEFT_EDGE = -12.0
 
 
 def draw_inverter(cell, rows, rail_high):
