@@ -227,7 +227,8 @@ includes the leaf netlists, so no device of a leaf is written twice.
 Bias
 ----
 
-The bias is 102.1 um wide and 32.1 um high (cell coordinates x = -12.0 to 90.1 um, y = -7.5 to 24.6 um).
+The bias is 102.1 um wide and 32.1 um high, 3279 um2 (cell coordinates x = -12.0 to 90.1 um, y = -7.5 to
+24.6 um).
 The hv devices stand in two rows under one ThickGateOx region, and the VB filter MIM (cap_cmim, 26 um
 by 26 um, about 1 pF) fills the right end. The lv inverter that drives the PD level shifter stands at the
 left end, 5.5 um from the thick oxide, and every port but VB leaves at the left edge.
