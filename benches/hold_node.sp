@@ -3,7 +3,7 @@ hold node capacitance in hold, with the switch open and 15 slices on the ladder
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../build/netlist/sample_hold.spice
+.include ../design/front_end.spice
 .include ../design/slice.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/ladder.spice
@@ -19,13 +19,13 @@ vrefn vrefn 0 {vrefn}
 ibias ibias 0 10u
 
 * hold: switch off, dummies on, latches in reset
-vtrkh trkh 0 0
-vtrkhb trkhb 0 {vddh}
+vtrk trk 0 0
+vtrkb trkb 0 {vdd}
 vlatb latb 0 {vdd}
 vin vin 0 0.55
 vvh vh 0 dc 0.55 ac 1
 
-xhold vin vh trkh trkhb 0 sample_hold
+xfront vin vh trk trkb trkh trkhb vddh 0 front_end
 xbias ibias vb pd vdd vddh 0 bias
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 xs1 vh t1 vb latb c1 cb1 vddh vdd 0 slice

@@ -3,8 +3,7 @@ level shifter driving the switch and dummy gates
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../build/netlist/level_shifter.spice
-.include ../build/netlist/sample_hold.spice
+.include ../design/front_end.spice
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
 .options method=gear reltol=1e-4
 
@@ -17,11 +16,9 @@ vtrkb trkb_source 0 pulse({vdd} 0 0.475n 50p 50p 2.45n 5n)
 rtrk trk_source trk 100
 rtrkb trkb_source trkb 100
 
-xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
-
 * both switch terminals on one bench source, because a floating hold node stops the operating point
 vin vin 0 0.55
-xhold vin vin trkh trkhb 0 sample_hold
+xfront vin vin trk trkb trkh trkhb vddh 0 front_end
 
 * gate of the clock generator readback
 xreadback trkh 0 cparasitic C=5f

@@ -5,7 +5,7 @@ goda input-referred noise, a slice at the mid tap and the track switch on the ho
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/ladder.spice
 .include ../build/netlist/bias.spice
-.include ../build/netlist/sample_hold.spice
+.include ../design/front_end.spice
 .include ../design/slice.spice
 .param vdd=1.2 vddh=3.3 vrefp=1.0 vrefn=0.1
 * ngspice has no periodic noise analysis, so these figures are an estimate from .noise with the latches in
@@ -43,11 +43,11 @@ xs14 vh t14 vb latb c14 cb14 vddh vdd 0 slice
 xs15 vh t15 vb latb c15 cb15 vddh vdd 0 slice
 
 * hold node in track: switch on, 50 ohm source, 15 slices of its own as load
-vtrkh trkh 0 {vddh}
-vtrkhb trkhb 0 0
+vtrk trk 0 {vdd}
+vtrkb trkb 0 0
 vvin vin_source 0 dc {(vrefp + vrefn) / 2} ac 1
 rvin vin_source vin 50
-xhold vin hvh trkh trkhb 0 sample_hold
+xfront vin hvh trk trkb trkh trkhb vddh 0 front_end
 * rleak holds the DC level of the hold node while the switch is open for the capacitance run; in track the
 * switch shunts it, so its noise stays below 0.1 uV
 rleak hvh vin_source 1g
@@ -91,9 +91,9 @@ echo "hold_noise_uv = $&hold_noise_uv"
 
 * capacitance of the hold node with the switch open, and its kT/C at 27 C
 op
-let high = v(vddh)
-alter vtrkh dc = 0
-alter vtrkhb dc = $&high
+let high = v(vdd)
+alter vtrk dc = 0
+alter vtrkb dc = $&high
 alter vvin ac = 0
 alter iprobe ac = 1
 ac lin 1 20meg 20meg

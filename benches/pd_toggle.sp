@@ -5,8 +5,7 @@ clock generator under power-down: PD toggled at eight phases of the clock, then 
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../build/netlist/clock_gen.spice
-.include ../build/netlist/level_shifter.spice
-.include ../build/netlist/sample_hold.spice
+.include ../design/front_end.spice
 .include ../build/netlist/strongarm.spice
 .include ../build/netlist/rom.spice
 .include ../build/netlist/goda_logic.spice
@@ -33,12 +32,10 @@ vpd pd 0 pwl(
 + )
 
 xclock clk pd trkh trk trkb rclk latb eval dclk pds vdd 0 clock_gen
-xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
 
-* switch and dummy gates on trkh and trkhb. both switch terminals sit on one bench source,
-* because a floating hold node stops the operating point
+* both switch terminals sit on one bench source, because a floating hold node stops the operating point
 vin vin 0 0.55
-xhold vin vin trkh trkhb 0 sample_hold
+xfront vin vin trk trkb trkh trkhb vddh 0 front_end
 
 * output logic on rclk, with the rom outputs on its b inputs
 xlogic rclk vdd pds b0 b1 b2 b3 q0 q1 q2 q3 valid vdd 0 goda_logic

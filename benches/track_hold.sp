@@ -52,8 +52,13 @@ vin vin_source 0 pwl(0 0.1
 + 60.475n 0.775 60.525n 0.55)
 rin vin_source vin 50
 
-xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
+xshift trk trkb trkh trkhb vddh 0 level_shifter
 xhold vin vh trkh trkhb 0 sample_hold
+
+* estimated wire loads of the schematic front end, which its drawn cell replaces by its extraction
+xwire_trkh trkh 0 cparasitic C=10f
+xwire_trkhb trkhb 0 cparasitic C=10f
+xwire_vh vh 0 cparasitic C=30f
 xbias ibias vb pds vdd vddh 0 bias
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 xpre1 vh t1 outp1 outn1 vb vddh 0 preamp

@@ -1,10 +1,9 @@
 * goda: 4-bit flash converter, top level
 .include ../build/netlist/ladder.spice
-.include ../build/netlist/sample_hold.spice
-.include ../build/netlist/level_shifter.spice
 .include ../build/netlist/clock_gen.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/goda_logic.spice
+.include front_end.spice
 .include slice.spice
 .include coder.spice
 .include sg13g2_stdcell.spice
@@ -12,8 +11,7 @@
 .subckt goda VIN VREFP VREFN IBIAS CLK RST_N PD D0 D1 D2 D3 VALID DCLK VDD VDDH VSS
 
 * front end
-xsh VIN vh trkh trkhb VSS sample_hold
-xshift trk trkb trkh trkhb VDD VDDH VSS level_shifter
+xfront VIN vh trk trkb trkh trkhb VDDH VSS front_end
 xclock CLK PD trkh trk trkb rclk latb eval DCLK pds VDD VSS clock_gen
 xbias IBIAS vb pds VDD VDDH VSS bias
 xladder VREFP VREFN t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 VSS ladder

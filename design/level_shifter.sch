@@ -12,9 +12,8 @@ C {ipin.sym} -600 -520 0 0 {name=p1 lab=TRK}
 C {ipin.sym} -600 -500 0 0 {name=p2 lab=TRKB}
 C {opin.sym} -560 -520 0 0 {name=p3 lab=TRKH}
 C {opin.sym} -560 -500 0 0 {name=p4 lab=TRKHB}
-C {iopin.sym} -520 -520 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -520 -500 0 0 {name=p6 lab=VDDH}
-C {iopin.sym} -520 -480 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -520 -520 0 0 {name=p6 lab=VDDH}
+C {iopin.sym} -520 -500 0 0 {name=p7 lab=VSS}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 200 0 0 {name=M1 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 0 {name=l1 lab=track_input}
@@ -41,12 +40,12 @@ C {lab_pin.sym} -140 -80 0 0 {name=l17 lab=VDDH}
 C {lab_pin.sym} -180 -50 0 0 {name=l18 lab=track_mirror}
 C {lab_pin.sym} -140 -20 0 0 {name=l19 lab=track_drive}
 C {lab_pin.sym} -140 -50 0 0 {name=l20 lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} -160 100 0 0 {name=M6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 100 0 0 {name=M6 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 70 0 0 {name=l21 lab=track_drive}
 C {lab_pin.sym} -180 100 0 0 {name=l22 lab=TRKB}
 C {lab_pin.sym} -140 130 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} -140 100 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -40 100 0 0 {name=M7 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -40 100 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 70 0 0 {name=l25 lab=TRKHB}
 C {lab_pin.sym} -60 100 0 0 {name=l26 lab=track_drive}
 C {lab_pin.sym} -20 130 0 0 {name=l27 lab=VSS}
@@ -67,7 +66,7 @@ C {lab_pin.sym} 120 -80 0 0 {name=l37 lab=VDDH}
 C {lab_pin.sym} 80 -50 0 0 {name=l38 lab=hold_mirror}
 C {lab_pin.sym} 120 -20 0 0 {name=l39 lab=hold_mirror}
 C {lab_pin.sym} 120 -50 0 0 {name=l40 lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 -50 0 0 {name=M11 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -50 0 0 {name=M11 l=0.4u w=2.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -80 0 0 {name=l41 lab=VDDH}
 C {lab_pin.sym} 200 -50 0 0 {name=l42 lab=hold_mirror}
 C {lab_pin.sym} 240 -20 0 0 {name=l43 lab=TRKHB}
@@ -109,10 +108,3 @@ C {lab_pin.sym} 700 -50 0 0 {name=l70 lab=TRKH}
 C {lab_pin.sym} 740 -20 0 0 {name=l71 lab=TRKHB}
 C {lab_pin.sym} 740 -50 0 0 {name=l72 lab=VDDH}
 
-
-C {sg13g2_pr/cap_cpara.sym} 840 -50 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 -80 0 0 {name=l73 lab=TRKH}
-C {lab_pin.sym} 840 -20 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 920 -50 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 920 -80 0 0 {name=l75 lab=TRKHB}
-C {lab_pin.sym} 920 -20 0 0 {name=l76 lab=VSS}

@@ -5,6 +5,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from front_end import draw_front_end  # noqa: E402
 from ladder import draw_ladder  # noqa: E402
 from slice import draw_slice, draw_slice_pair  # noqa: E402
 
@@ -27,6 +28,7 @@ def main():
     write(layout, draw_ladder(layout), "ladder")
     write(layout, slice_cell, "slice")
     write(layout, pair, "slice_pair")
+    write(layout, draw_front_end(layout), "front_end")
 
 
 main()

@@ -518,10 +518,10 @@ def test_hold_node_deck_probes_each_tap_level():
     assert deck.count("alter vlevel dc = ") == 15
     assert f"alter vlevel dc = {IDEAL[7]:.7f}" in deck
     assert sum(line.startswith("xslice") and line.split()[1] == "vh" for line in deck.splitlines()) == 15
-    assert "xsh vin vh trkh trkhb 0 sample_hold" in deck
+    assert "xfront vin vh trk trkb trkh trkhb vddh 0 front_end" in deck
     alone = model_params.hold_node_deck(corner(includes=lambda stdcells=False: ""), IDEAL, shared=False)
     assert f"vlevel8 level8 0 dc {IDEAL[7]:.7f}" in alone and "iprobe8 0 vs8 dc 0 ac 1" in alone
-    assert alone.count("ac lin 1 ") == 1 and "sample_hold" not in alone
+    assert alone.count("ac lin 1 ") == 1 and "front_end" not in alone
 
 
 def test_hold_node_is_the_shared_node_less_the_slice_itself(tmp_path, monkeypatch):
@@ -539,5 +539,5 @@ def test_hold_node_is_the_shared_node_less_the_slice_itself(tmp_path, monkeypatc
 def test_slice_decks_keep_the_converters_order_ahead_of_the_slices():
     deck = model_params.offset_deck(corner(includes=lambda stdcells=False: ""), IDEAL, np.full(15, 0.7e-12))
     order = [line.split()[-1] for line in deck.splitlines() if line.startswith("x")][:20]
-    assert order == ["sample_hold", "level_shifter", "clock_gen", "bias", "ladder"] + ["slice"] * 15
+    assert order == ["front_end", "clock_gen", "bias", "ladder"] + ["slice"] * 15
     assert "chold8 vh8 st8 7.00000e-13" in deck

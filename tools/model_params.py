@@ -1,7 +1,7 @@
 """Block runs that give the real-number model its parameters at one corner.
 
-Each run is an ngspice deck that includes the sign-off header and netlist of the corner, so the ladder and
-the slices are simulated as extracted and the front end from its schematic.
+Each run is an ngspice deck that includes the sign-off header and netlist of the corner, so the ladder, the
+slices and the front end are simulated as extracted.
 """
 
 import csv
@@ -86,8 +86,7 @@ def run(corner, name, deck):
 # draws of the whole converter only if it instantiates the same cells in the same order as goda. These
 # idle copies of the blocks that goda instantiates ahead of the bias and the ladder keep that order.
 IDLE_FRONT_END = ["* idle front end, in the order of goda, so that the cells below draw the converter's mismatch",
-                  "xsh_idle 0 0 0 0 0 sample_hold",
-                  "xshift_idle 0 vdd idle_trkh idle_trkhb vdd vddh 0 level_shifter",
+                  "xfront_idle 0 0 0 vdd idle_trkh idle_trkhb vddh 0 front_end",
                   "xclock_idle 0 0 0 idle_trk idle_trkb idle_rclk idle_latb idle_eval idle_dclk idle_pds vdd 0 clock_gen"]
 
 
@@ -243,7 +242,7 @@ def measure_thresholds(corner, taps, hold_node, probes=None):
     return 0.5 * (low + high), draws
 
 
-# hold node: the sample_hold with its switch open and the 15 slices on one VH, as in goda, probed at each tap
+# hold node: the front end with its switch open and the 15 slices on one VH, as in goda, probed at each tap
 # level, and the 15 slices each alone on a node at its own tap, for the input of the slice itself
 
 def hold_node_deck(corner, taps, shared=True):
@@ -255,8 +254,8 @@ def hold_node_deck(corner, taps, shared=True):
              f"xladder vrefp vrefn {tap_nodes} 0 ladder"]
     analysis = f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"
     if shared:
-        lines += [f"vlevel level 0 dc {taps[0]:.7f}", "vtrkh trkh 0 0", "vtrkhb trkhb 0 {vddh}", "rvin level vin 50",
-                  "xsh vin vh trkh trkhb 0 sample_hold", "rleak vh level 1g", "iprobe 0 vh dc 0 ac 1"]
+        lines += [f"vlevel level 0 dc {taps[0]:.7f}", "vtrk trk 0 0", "vtrkb trkb 0 {vdd}", "rvin level vin 50",
+                  "xfront vin vh trk trkb trkh trkhb vddh 0 front_end", "rleak vh level 1g", "iprobe 0 vh dc 0 ac 1"]
         lines += [f"xslice{k} vh t{k} vb latb c{k} cb{k} vddh vdd 0 slice" for k in range(1, SLICES + 1)]
         control = []
         for k in range(1, SLICES + 1):
@@ -382,8 +381,7 @@ vvin vsrc 0 pwl({pwl})
 rvin vsrc vin 50
 
 * the blocks in the order of goda, so that they draw the converter's mismatch
-xhold vin vh trkh trkhb 0 sample_hold
-xshift trk trkb trkh trkhb vdd vddh 0 level_shifter
+xfront vin vh trk trkb trkh trkhb vddh 0 front_end
 xclock clk 0 trkh trk trkb rclk latb eval dclk pds vdd 0 clock_gen
 xbias ibias vb pds vdd vddh 0 bias
 xladder vrefp vrefn {taps} 0 ladder

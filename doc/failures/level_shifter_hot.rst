@@ -39,16 +39,16 @@ TRKH or TRKHB.
      - 1/0.4
      - diodes of track_mirror and hold_mirror
    * - M4, M11
-     - 6/0.4, 4/0.4
+     - 6/0.4, 2.75/0.4
      - pull-ups of TRKH and TRKHB
    * - M5, M12
      - 2/0.4
      - pull-ups of track_drive and hold_drive
    * - M6, M13
-     - 4/0.45, 6/0.45
+     - 6/0.45
      - pull-downs of track_drive (TRKB) and hold_drive (TRK)
    * - M7, M14
-     - 3/0.45, 5/0.45
+     - 2/0.45, 5/0.45
      - pull-downs of TRKHB and TRKH
    * - M15, M16
      - 1/0.45
@@ -178,4 +178,34 @@ Every other pd_toggle row holds on both designs. The fourth attempt meets the de
 and crossing with at least 87 ps of margin, keeps the skew within 29 ps and leaves the other rows where
 they were, so it replaces the former design.
 
-All figures in this note are from the schematic.
+Drawn front end
+---------------
+
+On the extracted front end, with the sizes above, TRKHB rose up to 52 ps before TRKH fell (tt, 105 C),
+against the 50 ps row, because TRKH and TRKHB each carry about 16 fF of wiring and 4.7 fF between them.
+The TRKHB rise waits for M7 to turn off, which M6 does with 1.08 V of gate drive, so the skew moves
+from about -45 ps at VDDH 3.3 V to +27 ps at ss with 3.6 V. In a scratch copy of the testbench on the
+extracted netlist with edited widths, M6 was widened from 4u to 6u, M7 narrowed from 3u to 2u and M11
+from 4u to 2.75u, which centres the skew. The device table gives these sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Delay (ns)
+     - Skew (ps)
+   * - ``signoff sim signoff/goda.toml level_shifter --corner tt,ss,ff``, extracted, tt, ss, ff
+     - 0.265, 0.355, 0.232
+     - 23.5, 16.5, 18.1
+   * - the same run, ss, 105 C at VDDH 3.0 V and 3.6 V
+     - 0.439, 0.456
+     - 28.3, 19.8
+   * - ``signoff sim benches/crossings.toml level_shifter``, extracted, worst of the seven crossings
+     - 0.456 (ss, 105 C, 3.6 V)
+     - 28.3 (ss, 105 C)
+   * - ``signoff sim signoff/goda.toml level_shifter --corner tt,ss,ff --schematic``, tt, ss, ff
+     - 0.194 to 0.300
+     - at most 31.6
+
+The Results figures are from the schematic with the former sizes of M6, M7 and M11 and the estimated
+wire loads of 10 fF on TRKH and TRKHB. The schematic rows in this section have no wire loads.
