@@ -2,17 +2,20 @@ Layout
 ======
 
 The core is drawn by KLayout scripts from the PDK's PCells (library SG13_dev) at explicit coordinates,
-one file a cell (``layout/ladder.py``, ``layout/slice.py``) on the shapes and devices of
-``layout/geometry.py``. ``layout/draw.py`` runs them in one KLayout session. ``make layout`` writes three cells into ``build/layout``: the ladder, the slice
-and ``slice_pair``, two slices side by side at the slice pitch. ``make pex`` extracts the capacitance of
-the ladder and the slice with ``signoff extract`` into ``build/extracted`` and writes the same netlists
-with the fingers of each drawn PCell instance merged into ``build/merged`` (Merged netlist, below). Every
-testbench that includes the ladder or ``design/slice.spice`` simulates the merged netlists, for all 15
-slices, because ``benches/benches.toml`` lists both cells with their layout, ``parasitics = "c"`` and
+one file a cell (``layout/ladder.py``, ``layout/slice.py``, ``layout/front_end.py``) on the shapes and
+devices of ``layout/geometry.py``. ``layout/draw.py`` runs them in one KLayout session. ``make layout``
+writes four cells into ``build/layout``: the ladder, the slice, ``slice_pair`` (two slices side by side at
+the slice pitch) and the front end. ``make pex`` extracts the capacitance of the ladder, the slice and
+the front end with ``signoff extract`` into ``build/extracted`` and writes the same netlists with the
+fingers of each drawn PCell instance merged into ``build/merged`` (Merged netlist, below). Every testbench
+that includes the ladder, ``design/slice.spice`` or ``design/front_end.spice`` simulates the merged
+netlists, because ``benches/benches.toml`` lists these cells with their layout, ``parasitics = "c"`` and
 the ``extracted`` key. ``make pex`` must therefore run before any simulation or sign-off of the drawn
 cells. The preamplifier, StrongARM and SR latch stay listed as schematic cells for their own
-testbenches, which now carry the estimated wire loads that the leaf schematics held before. ``slice_pair`` is not simulated in the
-converter. It serves DRC, LVS, the rule script and the planted layout fault.
+testbenches, and the sample-and-hold and level shifter for the track_hold testbench, which judges the
+hold rows on the schematic front end. These testbenches carry the estimated wire loads that the leaf
+schematics held before. ``slice_pair`` is not simulated in the converter. It serves DRC, LVS, the rule
+script and the planted layout fault.
 
 The ladder lies below the row of slices, with one tap under the centre of each slice (x = 20 um in
 the slice), so 15 slices and the ladder span 600 um.
@@ -223,6 +226,76 @@ includes the leaf netlists, so no device of a leaf is written twice.
      - Metal4
      - as in the slice, across both slices
 
+Front end
+---------
+
+The front end holds the sample-and-hold and the level shifter in one cell of 60.08 um by 33.46 um
+(2010 um2), drawn by ``layout/front_end.py`` and described above the two leaf schematics by
+``design/front_end.spice``. Every device in it is an hv device, so the whole interior lies under one
+ThickGateOx shape, and a ring of substrate ties (ptap1, 1 um wide, on VSS) encloses it at the cell edge.
+The regions, from the bottom edge up, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Height (um)
+     - Contents
+   * - 0 to 1.0
+     - guard ring
+   * - 1.85 to 2.35
+     - VIN line on Metal3 from the left edge to the sample-and-hold
+   * - 2.9 to 3.7
+     - VSS rail on Metal1 over a ptap strip, joined to the ring at both ends
+   * - 4.6 to 10.6
+     - NMOS row: the ten level-shifter NMOS, then the sample-and-hold, then the hold MIM
+   * - 12.4 to 19.6
+     - channel of ten Metal3 tracks at a 0.8 um pitch, one a net
+   * - 22.4 to 28.4
+     - PMOS row in one NWell on VDDH
+   * - 29.6 to 30.6
+     - VDDH rail on Metal1 over the ntap row
+   * - 32.4 to 33.4
+     - guard ring
+
+Each transistor is its own PCell instance, with its poly gate bar on the channel side run out to a
+contact left of the device. NMOS terminals rise to their tracks on Metal2 and PMOS terminals drop to
+theirs on Metal4, so the two rows never share a via layer in the channel. Sources on VSS and VDDH reach
+their rails on Metal1 on the far side of each row.
+
+The switch (two fingers of 6 um, VH on the middle strip) stands between its two dummies, the VIN dummy
+on its left and the VH dummy on its right. Both dummies lie 1.8 um from the switch diffusion and are
+centred on the switch's centre line, so each sees the same neighbours and gate routing. VIN collects the
+outer strips on a Metal2 bar near the bottom of the fingers, and VH the inner ones on Metal4 near their
+top. The hold MIM (cap_cmim, 9.8 um square) has its top plate on VH through a via stack and a
+TopMetal1 strap beside it, and its Metal5 plate on VSS, tied down to the guard ring. VH leaves at the
+right edge on Metal4, at the height where the MIM joins it, and no clock track runs beside it. The
+extraction gives VH 6.8 fF of wiring, 5.5 fF of it to VSS, 0.25 fF to TRKH and 0.24 fF to TRKHB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - VIN
+     - Metal3
+     - left edge, y = 2.1
+   * - VH
+     - Metal4, 0.6 wide
+     - right edge, y = 9.6
+   * - TRK, TRKB, TRKH, TRKHB
+     - Metal3 tracks
+     - left edge, y = 12.4, 13.2, 14.0 and 14.8
+   * - VDDH
+     - Metal3
+     - left edge, y = 30.1
+   * - VSS
+     - Metal1 of the guard ring
+     - left edge
+
+The level shifter has no device on VDD, so the front end has no VDD port. The VH line of the slice lies
+at y = 16.8 um, so the macro must join the two with a short jog on Metal4.
+
 Merged netlist
 --------------
 
@@ -249,6 +322,9 @@ not parallel, on a device that it cannot match, and on a missing or unreadable i
    * - ladder
      - 33
      - 33, since every segment and MIM is one instance
+   * - front_end
+     - 25
+     - 22 (the switch and the two 10 um input devices of the level shifter have two fingers)
 
 Sign-off takes the merged netlists only if they match the schematic and hold at least half of the
 wiring capacitance that Magic finds, which they do in full. The merged netlist changes the mismatch
@@ -279,11 +355,13 @@ specification and of the plan judge the merged figures.
 Hold node
 ---------
 
-``benches/hold_node.sp`` measures the small-signal capacitance of VH at 10 MHz with the sample-and-hold
+``benches/hold_node.sp`` measures the small-signal capacitance of VH at 10 MHz with the drawn front end
 in hold and the 15 drawn slices on the drawn ladder, at five levels of VH from 0.1 V to 1.0 V. Its
 configuration ``benches/hold_node.toml`` lists the three corners and lies outside ``signoff/``, so CI
 does not run it. The hold node must stay within 0.6 pF to 0.75 pF, for the track time constant and the
-pedestal. With the 8.8 um hold MIM it spans:
+pedestal. The hold MIM was trimmed for the drawn wiring. With the 8.8 um MIM of the schematic the drawn
+front end gave 0.587 pF to 0.706 pF, because its 6.8 fF of VH wiring replaces the 30 fF wire estimate of
+the schematic. With the 9.8 um MIM the hold node spans:
 
 .. list-table::
    :header-rows: 1
@@ -293,30 +371,31 @@ pedestal. With the 8.8 um hold MIM it spans:
      - Greatest
    * - tt
      - 0.623 pF
-     - 0.723 pF
+     - 0.724 pF
    * - ss
      - 0.636 pF
      - 0.737 pF
    * - ff
-     - 0.611 pF
-     - 0.714 pF
+     - 0.612 pF
+     - 0.716 pF
 
-These are from ``signoff sim benches/hold_node.toml hold_node --corner tt,ss,ff`` (schematic
-sample-and-hold and bias, merged extracted slices and ladder). At each corner the capacitance is
+These are from ``signoff sim benches/hold_node.toml hold_node --corner tt,ss,ff`` (schematic bias,
+merged extracted front end, slices and ladder). At each corner the capacitance is
 highest with VH between 0.55 V and 0.775 V, about 0.1 pF above its value at 0.1 V, because the load
 of each pair on VH changes with its state. The extracted VH wiring is 10.9 fF in each slice.
 
 Results
 -------
 
-``signoff run signoff/ladder.toml``, ``signoff run signoff/slice.toml`` and ``signoff run
-signoff/slice_pair.toml`` each end in SIGNOFF PASS, with no DRC violation in the kit's KLayout decks
-and an LVS match from Magic and netgen. The drawn areas are 33582 um2 for the ladder, 2066 um2 for the
-slice and 4132 um2 for the two-slice cell, so the ladder and 15 slices take about 64600 um2 before
-the coder, clock and front end are placed. Every simulated figure below is from the extracted layout,
+``signoff run signoff/ladder.toml``, ``signoff run signoff/slice.toml``, ``signoff run
+signoff/slice_pair.toml`` and ``signoff run signoff/front_end.toml`` each end in SIGNOFF PASS, with no
+DRC violation in the kit's KLayout decks and an LVS match from Magic and netgen. The drawn areas are
+33582 um2 for the ladder, 2066 um2 for the slice, 4132 um2 for the two-slice cell and 2010 um2 for the
+front end, so the ladder, 15 slices and the front end take about 66600 um2 before the coder, clock and
+bias are placed. Every simulated figure below is from the extracted layout,
 merged as above, with the schematic figure of the same testbench beside it where one was recorded. The
-runs of ``signoff/slice.toml`` and ``signoff/slice_pair.toml`` simulate Magic's netlist, since those
-configurations have no ``extracted`` key. The bias cell stays a schematic in every testbench. The
+runs of ``signoff/slice.toml``, ``signoff/slice_pair.toml`` and ``signoff/front_end.toml`` simulate
+Magic's netlist, since those configurations have no ``extracted`` key. The bias cell stays a schematic in every testbench. The
 resistance, step error and kick recovery of the ladder are given under Ladder.
 
 .. list-table::
@@ -354,9 +433,54 @@ resistance, step error and kick recovery of the ladder are given under Ladder.
      - the same runs
    * - hold node over VH and the corners
      - tt, ss, ff
-     - 0.611 to 0.737 pF
+     - 0.612 to 0.737 pF
      -
      - ``signoff sim benches/hold_node.toml hold_node --corner tt,ss,ff``
+   * - shifter delay, front end alone
+     - tt, ss, ff
+     - 0.265, 0.354, 0.231 ns
+     -
+     - ``signoff run signoff/front_end.toml``
+   * - shifter delay and skew
+     - tt, ss, ff
+     - 0.265, 0.355, 0.232 ns and 23.5, 16.5, 18.1 ps
+     - 0.222, 0.300, 0.194 ns and 28.1, 31.6, 21.0 ps
+     - ``signoff sim signoff/goda.toml level_shifter --corner tt,ss,ff``, with ``--schematic``
+   * - shifter delay at 105 C, VDDH 3.0 V and 3.6 V
+     - ss
+     - 0.439, 0.456 ns
+     - 0.371, 0.393 ns
+     - the same runs
+   * - rclk_delay, RCLK after TRKH falls
+     - ss
+     - 0.290 ns
+     - 0.288 ns
+     - ``signoff sim signoff/goda.toml clock_gen --corner tt,ss,ff``
+   * - pd_wake_latency
+     - ss
+     - 18.03 ns
+     - 17.97 ns
+     - ``signoff sim signoff/goda.toml pd_toggle --corner tt,ss,ff``
+   * - settling, pedestal and VDDH step of the held value
+     - ss
+     - 0.49, 3.25, 24.3 mV
+     - 0.92, 0.43, 19.9 mV
+     - ``signoff sim signoff/goda.toml track_hold_drawn --corner ss``, and ``track_hold`` for the schematic
+   * - the same at ff, -40 C
+     - ff, -40 C
+     - 0.17, 6.37, 24.6 mV
+     - 0.36, 1.60, 19.9 mV
+     - the same with ``--corner ff --at temp=-40``
+   * - settling and pedestal at 250 MS/s (4 ns period)
+     - ss
+     - 1.01, 2.77 mV
+     - 1.67, 0.35 mV
+     - scratch copies of both testbenches with a 4 ns clock, the held value read 1.8 ns after each hold instant
+   * - converter, 62 conversions
+     - ss
+     - no wrong code, b_setup margin 0.887 ns
+     -
+     - ``signoff sim signoff/goda.toml converter --corner ss``
    * - dnl and inl, nominal devices, extracted ladder and slices
      - tt
      - 1.0e-6 and 3.9e-6 LSB
@@ -367,6 +491,21 @@ The leaf schematics carry no wire loads, so the decisions on the schematic are f
 extraction, whose latch nodes and outputs carry their drawn wiring. The offsets of the schematic, with
 one device a side, and of the merged extraction, with two instances a side, agree within the spread of
 30 samples.
+
+The hold rows of the specification stay judged by ``benches/track_hold.sp`` on the schematic front end,
+driven through 50 ohm into 15 schematic preamplifiers, with the wire loads of 10 fF on TRKH and TRKHB
+and 30 fF on VH in the deck. ``benches/track_hold_drawn.sp`` runs the same stimulus on the extracted
+front end and 15 extracted slices, whose latches load LATB, for the project rows hold_settling_drawn,
+hold_pedestal_drawn and hold_supply_step_drawn. On the drawn core the held value lies 3 mV to 6 mV below
+the input, within the 10 mV row, while the schematic keeps within 1.6 mV. At ff, -40 C the drawn
+pedestal is above the 5 mV that the edge budget of the plan allows for it. The VH dummy was trimmed on
+the schematic (failure note "Hold pedestal with half-width dummies"), so a trim for the drawn core
+would move the schematic rows. The VDDH step row is missed on both front ends, for the cause that the
+failure note "Held value moved by a VDDH step" gives.
+
+The shifter skew on the extracted front end set three device sizes (failure note "Level shifter delay
+at ss, 105 C", section Drawn front end). rclk_delay keeps 10 ps below its 0.3 ns ceiling at ss, since
+the extracted wiring of TRKH slows the end of its fall, which the hv-gate inverter of clock_gen reads.
 
 slice_offset holds three slices on one bias, at taps 1, 8 and 15, each behind the resistance of the
 ladder at its tap and bisected in the same transients. It prints offset_mv for the mid tap, which the
@@ -390,8 +529,8 @@ wider than 0.39 um over a parallel run above 1 um, 0.6 um where width and run bo
 5 um on TopMetal2 wider than 5 um over a run above 50 um). It prints the worst tie distance and the
 worst spacing margin with the place of each. Note that the kit's DRC deck checks the wide-line rules
 with shielding, so it reports nothing between two separate lines, and only the rule script measures
-them. The layout_rules testbench runs the script on the ladder and the two-slice cell, and the project
-rows latchup_ties (at most 20 um) and wide_spacing (at least 0 um) judge its figures.
+them. The layout_rules testbench runs the script on the ladder, the two-slice cell and the front end,
+and the project rows latchup_ties (at most 20 um) and wide_spacing (at least 0 um) judge its figures.
 
 .. list-table::
    :header-rows: 1
@@ -400,14 +539,14 @@ rows latchup_ties (at most 20 um) and wide_spacing (at least 0 um) judge its fig
      - Value
      - Place
    * - worst N+ to tie distance (lub_um)
-     - 2.2 um
-     - NMOS row of the latch in slice_pair; the ladder has no N+ area
+     - 6.9 um
+     - top of the NMOS row of the front end, 2.2 um in slice_pair; the ladder has no N+ area
    * - worst wide-line margin (spacing_margin_um)
      - 0.01 um
-     - Mn.e on Metal2 in the latch channel of slice_pair
+     - Mn.e on Metal2 in the latch channel of slice_pair, 1.61 um (M1.e) in the front end
 
-Both figures are from ``signoff sim signoff/goda.toml layout_rules`` on the GDS that ``make layout``
-wrote.
+The figures are from ``signoff sim signoff/goda.toml layout_rules`` on the GDS that ``make layout``
+wrote, and the front end figures from ``python3 tools/layout_rules.py build/layout/front_end.gds``.
 
 Planted faults
 --------------
@@ -416,7 +555,7 @@ Planted faults
 Metal1 rail and so still matches in LVS. Both slices of the pair lose the strip, because they are one
 cell, and the nearest remaining ties are the strip under the loads. On the patched GDS the rule script
 gives a worst tie distance of 28.15 um (``python3 tools/layout_rules.py build/layout/ladder.gds
-build/layout/slice_pair.gds`` in a patched copy), so row latchup_ties fails.
+build/layout/slice_pair.gds build/layout/front_end.gds`` in a patched copy), so row latchup_ties fails.
 
 ``ladder_segment`` lengthens R9, between T8 and T9, to 3.45 um (1.5 times the 2.3 um of the others) in
 the schematic generator, in its generated schematic and in the layout script alike. Its build (``make
@@ -426,3 +565,14 @@ that way, ``signoff sim signoff/goda.toml transfer_dc --corner tt`` gave a dnl o
 0.35 LSB row, and ``signoff sim -j 2 signoff/goda.toml yield --corner ss --samples 2`` gave a mean error
 of 41.3 % on that segment, a largest absolute DNL of 0.67 LSB to 0.68 LSB and a yield of 88.4 % in both
 samples, so the dnl and yield rows fail (merged extracted ladder and slices).
+
+``dummy_drive`` connects the gates of both sample-and-hold dummies to TRKH in place of TRKHB, in the
+schematic and in the layout script alike, so LVS still matches and the dummies add their channel charge
+at the hold instant instead of taking it back. Its build (``make netlist layout pex``) remakes the
+schematic netlist and the merged extraction of the front end. In a patched copy built that way, the
+merged netlist differs from the clean one in the gates of the two dummies (X4 and X12) and in the wiring
+capacitance that their gate routes move from TRKHB to TRKH (TRKH to VSS rises from 4.18 fF to 6.16 fF,
+TRKHB to VSS falls from 4.84 fF to 2.68 fF), found by diffing the two files
+``build/merged/front_end.spice``, and ``signoff run signoff/front_end.toml --only lvs`` passed. There
+``signoff sim signoff/goda.toml track_hold --corner ss`` gave a pedestal of 85.0 mV against the 10 mV row,
+so hold_pedestal fails (schematic front end).

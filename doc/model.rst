@@ -136,14 +136,14 @@ Block runs
 ----------
 
 ``tools/model_params.py`` writes and runs the decks in the sign-off run folder, with the header and the
-netlist of the corner, so the ladder and the slices are extracted and the front end is schematic.
+netlist of the corner, so the ladder, the slices and the front end are extracted.
 
 The slices run all 15 on the taps of the ladder, each with a hold node of its own. The switch is open
 while a latch decides, so each node floats on the rest of the hold node and is set through 1 Mohm. The
 kickback of LATB then moves the node by the slice's own kick over the whole hold node, and the tap sees
 its own ladder impedance. On the shared hold node of the converter the kicks of the other 14 slices
 cancel, which the agreement below shows. The rest of the hold node comes from the netlist of the corner.
-A run with the sample_hold (switch open) and the 15 slices on one VH, as in goda, probes VH with an AC
+A run with the front end (switch open) and the 15 slices on one VH, as in goda, probes VH with an AC
 current at 20 MHz while VH sits at each tap in turn, and a second set of slices, each alone on its own
 node, gives the input of the slice at that tap. The difference (650 fF to 720 fF at tt, from 690 fF to
 760 fF on VH and 40 fF at one slice) is placed on each slice's node as a plain capacitor, because the
@@ -154,7 +154,7 @@ opposite sign, which is stepped onto the node through the rest of the hold node.
 a slice turns more than 20 mV from its tap, when a slice decides wrong or not at all, or when a clock
 phase does not follow its TRKH edge once in every period.
 
-The front end is sample_hold, level_shifter, clock_gen, bias, the ladder and 15 preamplifiers, with CLK
+The front-end run holds the front end, clock_gen, bias, the ladder and 15 preamplifiers, with CLK
 and VIN each through 50 ohm. Six register clock pins load RCLK, and 150 fF and 15 fF stand for the latch
 and ROM clock gates on LATB and EVAL. Ten inputs from 0.1 V to 1.0 V held still give the pedestal, and
 three levels passed at 70 mV/ns both ways (the steepest slope of a full-scale sine at fs/8) give the
@@ -171,10 +171,10 @@ Mismatch draws
 
 Under a mismatch sample ngspice draws the kit's mismatch of each device as it expands the netlist, one
 instance after another, from the seed of the sample. Two decks of the same seed therefore give a device
-the same draw only if the same devices come before it in the same order. goda instantiates sample_hold,
-level_shifter, clock_gen, bias, the ladder and then the 15 slices, so the ladder run and the slice runs
-place idle copies of sample_hold, level_shifter and clock_gen (every input tied) ahead of the bias, the
-ladder and the slices, and the front-end run keeps the order of goda up to the ladder. The first offset
+the same draw only if the same devices come before it in the same order. goda instantiates the front
+end, clock_gen, bias, the ladder and then the 15 slices, so the ladder run and the slice runs place idle
+copies of the front end and clock_gen (every input tied) ahead of the bias, the ladder and the slices,
+and the front-end run keeps the order of goda up to the ladder. The first offset
 step prints the threshold shift (``delvto``) of the input device of slices 1, 8 and 15 and of the bias
 diode, and every converter run prints the same devices under ``xgoda`` and the 15 taps at its operating
 point. The model testbenches fail unless the threshold shifts agree to the printed digits and the taps
@@ -304,7 +304,8 @@ Results
 -------
 
 All figures are from the model with parameters of block runs on the extracted ladder and slices and the
-schematic front end. No mismatch is drawn, so the offsets are systematic.
+schematic front end, recorded before the front end was drawn. No mismatch is drawn, so the offsets are
+systematic.
 
 .. list-table::
    :header-rows: 1

@@ -15,3 +15,8 @@ the Metal3 strap at the left edge. The VH wiring fell to 10.9 fF a slice (6.6 fF
 same range and corners with that pair (same command). The MIM trim moves the whole range, while the
 width of the range comes from the pair gates, whose load on VH changes with their state across the
 input range.
+
+When the front end was drawn, its 6.8 fF of VH wiring took the place of the 30 fF wire estimate of the
+sample-and-hold schematic, and the 8.8 um MIM gave 0.587 pF to 0.706 pF over the same range and corners
+(same command, merged extracted front end, slices and ladder). The MIM was trimmed to 9.8 um square,
+which gives 0.612 pF to 0.737 pF.

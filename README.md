@@ -106,12 +106,12 @@ its hold instant (`converter` at tt, extracted ladder and slices). `make datashe
 rail, the noise, the yield, the power-down rows and the areas of the drawn cells.
 
 The rows that are not met are listed in `signoff/pending`, which CI prints. Every binding row of the
-specification is met. Three project budgets are missed after three recorded attempts each: the
+specification is met. Two project budgets are missed after three recorded attempts each: the
 preamplifier gain at every corner (3.30 at ss, -40 C, against 4 to 8, shown out of reach by the bound in
-the failure note "Preamplifier gain below budget"), the level shifter delay at ss, 105 C (0.55 ns against
-0.5 ns, failure note "Level shifter delay at ss, 105 C") and the held error under a VDDH step (20.7 mV against
+the failure note "Preamplifier gain below budget") and the held error under a VDDH step (20.7 mV against
 6.4 mV, failure note "Held value moved by a VDDH step", whose third attempt meets it on the schematic and
-needs a redrawn slice). The planted fault that sizes the start-up count at tt is not caught, because the
+needs a redrawn slice), which the drawn front end and slices miss as well. The level shifter met its delay
+at ss, 105 C on its fourth attempt (failure note "Level shifter delay at ss, 105 C"). The planted fault that sizes the start-up count at tt is not caught, because the
 count's margin covers the spread of this bias, and it stays listed. The sign-off run ends SIGNOFF OPEN
 because of them, so GODA is not signed off.
 
