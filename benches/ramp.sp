@@ -13,5 +13,6 @@ vvin vsrc 0 pwl(0 {0.08 + first*step} {stop} {0.08 + (first + stop/period)*step}
 * the extracted cells come first, since ngspice keeps the first definition of a subcircuit
 .include ../build/extracted/ladder.spice
 .include ../build/extracted/slice.spice
+.include ../build/extracted/front_end.spice
 .include converter_rig.inc
 .end
