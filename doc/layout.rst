@@ -497,7 +497,10 @@ driven through 50 ohm into 15 schematic preamplifiers, with the wire loads of 10
 and 30 fF on VH in the deck. ``benches/track_hold_drawn.sp`` runs the same stimulus on the extracted
 front end and 15 extracted slices, whose latches load LATB, for the project rows hold_settling_drawn,
 hold_pedestal_drawn and hold_supply_step_drawn. On the drawn core the held value lies 3 mV to 6 mV below
-the input, within the 10 mV row, while the schematic keeps within 1.6 mV. At ff, -40 C the drawn
+the input, within the 10 mV row, while the schematic keeps within 1.6 mV. The same testbench at ss with
+the schematic front end in place of its extraction (ngspice run by hand in a copy of the run folder)
+gave a pedestal of 1.13 mV, so about 2 mV of it comes from the drawn front end, whose TRKH wiring slows
+the hold edge. At ff, -40 C the drawn
 pedestal is above the 5 mV that the edge budget of the plan allows for it. The VH dummy was trimmed on
 the schematic (failure note "Hold pedestal with half-width dummies"), so a trim for the drawn core
 would move the schematic rows. The VDDH step row is missed on both front ends, for the cause that the
