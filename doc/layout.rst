@@ -499,8 +499,9 @@ front end and 15 extracted slices, whose latches load LATB, for the project rows
 hold_pedestal_drawn and hold_supply_step_drawn. On the drawn core the held value lies 3 mV to 6 mV below
 the input, within the 10 mV row, while the schematic keeps within 1.6 mV. The same testbench at ss with
 the schematic front end in place of its extraction (ngspice run by hand in a copy of the run folder)
-gave a pedestal of 1.13 mV, so about 2 mV of it comes from the drawn front end, whose TRKH wiring slows
-the hold edge. At ff, -40 C the drawn
+gave a pedestal of 1.13 mV, so about 2 mV of it comes from the drawn front end. Its TRKH and TRKHB carry
+about 16 fF of wiring each against the 10 fF of the estimate, but the share of each cause was not
+separated. At ff, -40 C the drawn
 pedestal is above the 5 mV that the edge budget of the plan allows for it. The VH dummy was trimmed on
 the schematic (failure note "Hold pedestal with half-width dummies"), so a trim for the drawn core
 would move the schematic rows. The VDDH step row is missed on both front ends, for the cause that the
