@@ -454,12 +454,12 @@ resistance, step error and kick recovery of the ladder are given under Ladder.
    * - rclk_delay, RCLK after TRKH falls
      - ss
      - 0.290 ns
-     - 0.288 ns
+     -
      - ``signoff sim signoff/goda.toml clock_gen --corner tt,ss,ff``
    * - pd_wake_latency
      - ss
      - 18.03 ns
-     - 17.97 ns
+     -
      - ``signoff sim signoff/goda.toml pd_toggle --corner tt,ss,ff``
    * - settling, pedestal and VDDH step of the held value
      - ss
