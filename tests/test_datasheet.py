@@ -68,7 +68,7 @@ PRINTED = {
     ("yield", "command.log"): {"ss_sample_1": {"yield_pct": 99.7, "offset_sigma_mv": 2.61, "segment_sigma_pct": 0.48, "worst_dnl_lsb": 0.62},
                                "ss_sample_2": {"yield_pct": 99.9, "offset_sigma_mv": 2.55, "segment_sigma_pct": 0.49, "worst_dnl_lsb": 0.58}},
 }
-AREAS = {"ladder": 33582.0, "slice": 2066.0, "slice_pair": 4132.0}
+AREAS = {"ladder": 33582.0, "slice": 2066.0, "slice_pair": 4132.0, "front_end": 2010.0, "bias": 3279.0}
 
 
 def build(tmp_path, rows=ROWS, printed=PRINTED):
@@ -184,7 +184,7 @@ def test_timing_power_noise_and_area(tmp_path, capsys):
     assert entries(text, "Hold node capacitance, switch open") == ["0.755", "pF"]
     assert entries(text, "``offset_sigma_mv``") == ["2.61", "2.55"]
     assert entries(text, "``worst_dnl_lsb``") == ["0.620", "0.580"]
-    assert entries(text, "ladder and 15 slices") == ["64572"]
+    assert entries(text, "ladder, 15 slices, front end and bias") == ["69861"]
 
 
 def test_missed_limit_is_not_met_in_either_order(tmp_path, capsys):

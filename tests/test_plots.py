@@ -64,7 +64,7 @@ def test_spectrum_plot_finds_the_tone(tmp_path):
 
 def test_layout_plot_of_small_cells(tmp_path):
     import klayout.db as db
-    for name in ("ladder", "slice_pair"):
+    for name in ("ladder", *plots.BLOCKS):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = layout.create_cell(name)

@@ -17,7 +17,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|i
 CELL_LINE = re.compile(r"^\* (\S+)(, extracted by [\w ]+)?$")
 MODEL_BENCHES = {"model": "model", "model_mismatch": "model", "model_sine": "model", "yield": "model"}
 OWN_SOURCES = {"logic": "RTL in Icarus", "flow": "gate netlist, stock OpenROAD flow", "layout_rules": "drawn GDS"}
-DRAWN = ("ladder", "slice", "slice_pair")
+DRAWN = ("ladder", "slice", "slice_pair", "front_end", "bias")
 
 # rows of the electrical table, in order, with their short names
 ELECTRICAL = [
@@ -439,14 +439,16 @@ def write(run, plots):
 
     add("Layout\n------\n")
     areas = {cell: run.area(cell) for cell in DRAWN}
-    core = None if areas["ladder"] is None or areas["slice"] is None else areas["ladder"] + 15 * areas["slice"]
-    add(para("The ladder and the slice are drawn with the kit's PCells and extracted with their wiring capacitance. "
-        "The two-slice cell, at the slice pitch, serves DRC, LVS and the latch-up rule. The areas come from the "
-        "runs of ``signoff run`` on the drawn cells' own configurations (``signoff/ladder.toml``, "
-        "``signoff/slice.toml``, ``signoff/slice_pair.toml``), whose reports lie in " + str(run.cells) + ". "
-        "The other blocks are not drawn yet."))
+    parts = [areas["ladder"], areas["front_end"], areas["bias"]] + [areas["slice"]] * 15
+    core = None if None in parts else sum(parts)
+    add(para("The ladder, the slice, the front end and the bias are drawn with the kit's PCells and extracted with "
+        "their wiring capacitance. The two-slice cell, at the slice pitch, serves DRC, LVS and the latch-up rule. The "
+        "areas come from the runs of ``signoff run`` on the drawn cells' own configurations (``signoff/ladder.toml``, "
+        "``signoff/slice.toml``, ``signoff/slice_pair.toml``, ``signoff/front_end.toml``, ``signoff/bias.toml``), "
+        "whose reports lie in " + str(run.cells) + ". clock_gen, the coder and the ROM are not drawn yet, and the "
+        "cells are not yet placed as one macro."))
     add(table(["Cell", "Area (um2)"], [[cell, "" if area is None else number(area)] for cell, area in areas.items()]
-              + [["ladder and 15 slices", "" if core is None else number(core)]], [30, 12]))
+              + [["ladder, 15 slices, front end and bias", "" if core is None else number(core)]], [38, 12]))
 
     add("Stability and start-up\n----------------------\n")
     add(para("No block has feedback around an amplifier, and none biases itself. The preamplifier is open loop with "

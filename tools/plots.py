@@ -17,6 +17,9 @@ LAYERS = [((31, 0), "NWell", "#c8c8a0"), ((1, 0), "Activ", "#3fa34d"), ((128, 0)
           ((5, 0), "GatPoly", "#d62728"), ((8, 0), "Metal1", "#1f77b4"), ((10, 0), "Metal2", "#9467bd"),
           ((30, 0), "Metal3", "#17becf"), ((36, 0), "MIM", "#8c564b")]
 
+# drawn cells below the ladder in the layout plot
+BLOCKS = ("slice_pair", "front_end", "bias")
+
 
 def pyplot():
     import matplotlib
@@ -152,40 +155,47 @@ def spectrum(run, out, corner="tt", fin=None):
 
 # drawn core
 
-def layout(folder, out):
+def draw_cell(axis, path, legend=False):
     import klayout.db as db
     from matplotlib.collections import PolyCollection
+    drawn = db.Layout()
+    drawn.read(str(need(path)))
+    top = drawn.top_cell()
+    for (layer, datatype), label, colour in LAYERS:
+        index = drawn.find_layer(layer, datatype)
+        if index is None:
+            continue
+        shapes = []
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        for polygon in region.each():
+            points = [(point.x * drawn.dbu, point.y * drawn.dbu) for point in polygon.to_simple_polygon().each_point()]
+            shapes.append(points)
+        axis.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45, label=label))
+    box = top.dbbox()
+    axis.set_xlim(box.left, box.right)
+    axis.set_ylim(box.bottom, box.top)
+    axis.set_aspect("equal")
+    axis.grid(False)
+    axis.set_title(f"{top.name}, {box.width():.1f} um by {box.height():.1f} um")
+    axis.set_xlabel("um")
+
+
+def layout(folder, out):
     plt = pyplot()
-    figure, axes = plt.subplots(2, 1, figsize=(7, 4.4), height_ratios=[1, 1.6])
-    for axis, name in zip(axes, ("ladder", "slice_pair")):
-        drawn = db.Layout()
-        drawn.read(str(need(Path(folder) / f"{name}.gds")))
-        top = drawn.top_cell()
-        for (layer, datatype), label, colour in LAYERS:
-            index = drawn.find_layer(layer, datatype)
-            if index is None:
-                continue
-            shapes = []
-            region = db.Region(top.begin_shapes_rec(index)).merged()
-            for polygon in region.each():
-                points = [(point.x * drawn.dbu, point.y * drawn.dbu) for point in polygon.to_simple_polygon().each_point()]
-                shapes.append(points)
-            axis.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45, label=label))
-        box = top.dbbox()
-        axis.set_xlim(box.left, box.right)
-        axis.set_ylim(box.bottom, box.top)
-        axis.set_aspect("equal")
-        axis.grid(False)
-        axis.set_title(f"{name}, {box.width():.1f} um by {box.height():.1f} um")
-        axis.set_xlabel("um")
-    axes[1].legend(loc="center left", bbox_to_anchor=(1.02, 0.5), fontsize=7)
+    figure = plt.figure(figsize=(8, 4.2))
+    grid = figure.add_gridspec(2, len(BLOCKS), height_ratios=[1, 1.5])
+    draw_cell(figure.add_subplot(grid[0, :]), Path(folder) / "ladder.gds")
+    axes = [figure.add_subplot(grid[1, column]) for column in range(len(BLOCKS))]
+    for axis, name in zip(axes, BLOCKS):
+        draw_cell(axis, Path(folder) / f"{name}.gds")
+    axes[-1].legend(loc="center left", bbox_to_anchor=(1.02, 0.5), fontsize=7)
     save(figure, out / "layout.png")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="sign-off folder, e.g. build/signoff/goda")
-    parser.add_argument("--layout", type=Path, default=Path("build/layout"), help="folder of ladder.gds and slice_pair.gds")
+    parser.add_argument("--layout", type=Path, default=Path("build/layout"), help="folder of the drawn GDS")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--only", nargs="+", choices=PLOTS, default=list(PLOTS))
     args = parser.parse_args(argv)
