@@ -488,19 +488,19 @@ the schematic. With the 9.8 um MIM the hold node spans:
      - Least
      - Greatest
    * - tt
-     - 0.613 pF
-     - 0.715 pF
+     - 0.614 pF
+     - 0.716 pF
    * - ss
-     - 0.625 pF
-     - 0.728 pF
+     - 0.627 pF
+     - 0.730 pF
    * - ff
-     - 0.602 pF
-     - 0.706 pF
+     - 0.603 pF
+     - 0.708 pF
 
 These are from ``signoff sim -j 2 benches/hold_node.toml hold_node --corner tt,ss,ff`` (merged extracted
 front end, bias, slices and ladder). At each corner the capacitance is
 highest with VH between 0.55 V and 0.775 V, about 0.1 pF above its value at 0.1 V, because the load
-of each pair on VH changes with its state. The least value, at ff and 0.1 V, lies 2 fF above the
+of each pair on VH changes with its state. The least value, at ff and 0.1 V, lies 3 fF above the
 0.6 pF floor. The extracted VH wiring is 10.85 fF in each slice, of which 5.92 fF lie on the well net,
 which the MIM holds at AC ground, and none on VDDH.
 
@@ -555,7 +555,7 @@ of the bias under Bias.
      - the same runs
    * - hold node over VH and the corners
      - tt, ss, ff
-     - 0.602 to 0.728 pF
+     - 0.603 to 0.730 pF
      -
      - ``signoff sim benches/hold_node.toml hold_node --corner tt,ss,ff``
    * - shifter delay, front end alone
@@ -585,13 +585,13 @@ of the bias under Bias.
      - ``signoff sim signoff/goda.toml pd_toggle --corner tt,ss,ff``
    * - settling, pedestal and VDDH step of the held value
      - ss
-     - 0.49, 3.25, 24.3 mV
-     - 0.92, 0.43, 19.9 mV
+     - 0.64, 3.21, 2.50 mV
+     - 1.06, 0.25, 2.17 mV
      - ``signoff sim signoff/goda.toml track_hold_drawn --corner ss``, and ``track_hold`` for the schematic
    * - the same at ff, -40 C
      - ff, -40 C
-     - 0.17, 6.37, 24.6 mV
-     - 0.36, 1.60, 19.9 mV
+     - 0.35, 6.50, 3.16 mV
+     - 0.51, 1.51, 2.73 mV
      - the same with ``--corner ff --at temp=-40``
    * - settling and pedestal at 250 MS/s (4 ns period)
      - ss
@@ -628,8 +628,8 @@ about 16 fF of wiring each against the 10 fF of the estimate, but the share of e
 separated. At ff, -40 C the drawn
 pedestal is above the 5 mV that the edge budget of the plan allows for it. The VH dummy was trimmed on
 the schematic (failure note "Hold pedestal with half-width dummies"), so a trim for the drawn core
-would move the schematic rows. The VDDH step row is missed on both front ends, for the cause that the
-failure note "Held value moved by a VDDH step" gives.
+would move the schematic rows. The VDDH step row is met on both front ends, with the filtered pair wells
+of the slice (failure note "Held value moved by a VDDH step").
 
 The shifter skew on the extracted front end set three device sizes (failure note "Level shifter delay
 at ss, 105 C", section Drawn front end). rclk_delay keeps 10 ps below its 0.3 ns ceiling at ss, since

@@ -19,4 +19,6 @@ input range.
 When the front end was drawn, its 6.8 fF of VH wiring took the place of the 30 fF wire estimate of the
 sample-and-hold schematic, and the 8.8 um MIM gave 0.587 pF to 0.706 pF over the same range and corners
 (same command, merged extracted front end, slices and ladder). The MIM was trimmed to 9.8 um square,
-which gives 0.612 pF to 0.737 pF.
+which gives 0.612 pF to 0.737 pF. With the drawn slice whose pair wells are filtered, whose VH wiring no longer
+runs beside VDDH, the same command gives 0.603 pF to 0.730 pF (merged extracted front end, bias, slices
+and ladder).

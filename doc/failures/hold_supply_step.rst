@@ -320,3 +320,9 @@ Status
 The third attempt is adopted. The row is met on the schematic front end with 2.27 mV at ss and 2.80 mV
 at ff, -40 C, and the drawn slices give 2.68 mV at ss in the scratch copy above. The row is no longer
 pending.
+
+With the drawn front end and the mirror-driven level shifter, ``signoff sim -j 2 signoff/goda.toml
+track_hold --corner ss,ff`` gives 2.17 mV at ss and 2.73 mV at ff, -40 C on the schematic front end and
+preamplifiers, and the project row hold_supply_step_drawn, on the extracted front end and 15 extracted
+slices, gives 2.50 mV at ss (``signoff sim signoff/goda.toml track_hold_drawn --corner ss``) and 3.16 mV at
+ff, -40 C (``--corner ff --at temp=-40``).
