@@ -22,7 +22,7 @@ setup margin (``signoff sim signoff/goda.toml converter --corner ss --at temp=10
 converter_fast reads every code right with 0.325 ns (``--corner ss``).
 
 The crossing is kept as two project rows at ss, 105 C: speed_250_hot (a stretch row, wrong codes at
-250 MS/s) and b_setup_fast_hot (the setup margin at 250 MS/s, at least 0.3 ns). Both fail and stand on the
-pending list. The fix is the rework of the capture timing against EVAL that the 300 MS/s stretch row needs
+250 MS/s) and b_setup_fast_hot (the setup margin at 250 MS/s, at least 0.3 ns). b_setup_fast_hot fails and
+stands on the pending list, and speed_250_hot is printed beside it. The fix is the rework of the capture timing against EVAL that the 300 MS/s stretch row needs
 (GODA architecture, Timing): RCLK must move later against the end of the evaluation, or EVAL earlier, so
 that the slowest bit line has discharged before the capture.
