@@ -372,7 +372,7 @@ Start-up runs
 -------------
 
 ``make startup`` runs two testbenches of the whole converter through ``benches/startup.toml``, on the
-merged extracted bias, ladder and slices and the schematics of the other blocks. The input visits the 16
+merged extracted front end, bias, ladder and slices and the schematics of the other blocks. The input visits the 16
 mid-code levels in full-scale steps, one level a conversion. ``tools/startup.py`` prints when VALID rises
 after the event and how long after a DCLK rise, the captures until then, and the wrong codes among the
 conversions read once VALID is high, with the time of the first of them. The startup_codes and wake_codes
@@ -405,23 +405,27 @@ rows ask for none. CI never runs them, and their figures go to ``build/startup/s
      - 24
    * - Wrong codes, first of them
      - none
-     - 8, the first code judged (hold instant at 0.465 us)
+     - 23, the first code judged (hold instant at 0.465 us)
    * - Wall time, one ngspice thread
-     - 12.5 min
-     - 10.5 min
+     - 11.3 min
+     - 9.3 min
 
 The runs are ``signoff sim benches/startup.toml startup --corner ss`` and ``signoff sim
 benches/startup.toml startup_wake --corner ss_hot``, which ``make startup`` makes side by side.
 
 The wrong codes of the wake-up run come from the converter at 250 MS/s and ss, 105 C, not from the
-recovery. They are codes 15, 14, 13 and 11, read as 0, and code 7, read as 1, and the same five are wrong
-in both passes of the 16 levels after VALID, 64 ns apart. The
-converter_fast testbench without any power-down reads the same five codes wrong at ss, 105 C, with 0.145 ns
-of B setup margin against the 0.3 ns of the b_setup_fast row (``signoff sim signoff/goda.toml
-converter_fast --corner ss --at temp=105``). The speed_250 and b_setup_fast rows are judged at ss, -40 C
-only, so this crossing is not in the rows. The wake-up at 250 MS/s therefore cannot show a clean code after
-VALID at ss, 105 C until the converter itself converts there (failure note "Wrong codes at 250 MS/s and
-ss, 105 C").
+recovery. Before the front end was drawn, the same run read 8 of 24 codes wrong (codes 15, 14, 13 and 11
+read as 0 and code 7 as 1, in both passes of the 16 levels), and the converter_fast testbench without any
+power-down read the same five codes wrong at ss, 105 C, with 0.145 ns of B setup margin against the
+0.3 ns of the b_setup_fast row. With the drawn front end the converter_fast testbench registers no code at
+that corner (``signoff sim signoff/goda.toml converter_fast --corner ss --at temp=105``), and the wake-up
+run reads 23 of 24 codes wrong. The rows speed_250_hot and b_setup_fast_hot keep this crossing in
+sign-off. The wake-up at 250 MS/s cannot show a clean code after VALID at ss, 105 C until the converter
+itself converts there (failure note "Wrong codes at 250 MS/s and ss, 105 C"). VALID itself rises after
+the 109 captures at 0.447 us, after the 0.378 us recovery of the recovery testbench at that corner.
+
+The wall times are those of the two runs of one ``make startup`` side by side, from the start of each
+run to its last line in the run folder.
 
 ``make startup`` in a scratch copy with ``SETTLE_CONVERSIONS`` at 8 and the stop time cut to 28 periods
 took 219 s of CPU at ss on the former bias. VALID rose 38 ns after RST_N, long before VB had recovered, and

@@ -90,9 +90,9 @@ the converter draws 0.063 uA at tt and 2.31 uA at ff, against 0.128 uA and 2.36 
 running it draws 14.5 uA at tt and 18.9 uA at ff (`signoff sim signoff/goda.toml standby`, merged
 extracted bias, ladder and slices). The whole converter through its start-up at ss, -40 C and 200 MS/s
 (`make startup`, outside CI) raised VALID 0.543 us after RST_N and read all 21 codes right once VALID was high. Its wake-up from a PD release at ss, 105 C and 250 MS/s raised
-VALID 0.447 us after PD fell, but read 8 of 24 codes wrong after it, the same five codes that the
-converter reads wrong at 250 MS/s and ss, 105 C without any power-down (`doc/power_down.rst`, failure note
-"Wrong codes at 250 MS/s and ss, 105 C").
+VALID 0.447 us after PD fell, but read 23 of 24 codes wrong after it, because the converter registers no
+code at 250 MS/s and ss, 105 C even without any power-down (`doc/power_down.rst`, failure note "Wrong
+codes at 250 MS/s and ss, 105 C").
 
 The output logic, its reset test and testbench in Icarus, and its run through the stock OpenROAD flow are
 described in `doc/logic.rst` with the figures of each run. Every transistor run of the converter
