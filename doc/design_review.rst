@@ -211,7 +211,7 @@ front end, coder and macro.
        (``layout/merge_fingers.py``), and sign-off simulates that netlist through the ``extracted`` key
        of the slice and the ladder. The input pair was lengthened to 36u/0.5u to regain the margin.
      - Rows ``offset`` and ``slice_sigma`` (slice_offset, ss, 30 samples, both temperatures), the
-       yield's fitted sigmas and ``make mc``, all on the merged netlist. doc/layout.rst gives both
+       yield's fitted sigmas and ``make mc``, all on the merged netlist. The layout notes give both
        figures.
    * - 20
      - VALID rose two conversions after RST_N while VB was still slewing on the 10 uA of IBIAS (99 %
@@ -222,7 +222,7 @@ front end, coder and macro.
        states that IBIAS must be applied no later than RST_N rises.
      - Project rows ``vb_recovery``, ``vb_recovery_hot``, ``settle_count`` and ``settle_count_hot``
        (recovery testbench, every corner, with the count simulated in Icarus), the logic testbench and
-       reset test, and ``make startup``, recorded in doc/power_down.rst.
+       reset test, and ``make startup``, recorded in the power-down notes.
    * - 21
      - A wake-up of 20 conversions could not hold, because VB slews about 8 pF on 10 uA.
      - serious
@@ -242,7 +242,7 @@ front end, coder and macro.
      - serious
      - The power-down rows run on short testbenches (recovery, pd_toggle, standby), and the
        whole-converter start-up is a make target outside CI.
-     - doc/cpu_time.rst and the CI time on a clean clone; ``make startup``.
+     - The CPU notes and the CI time on a clean clone; ``make startup``.
    * - 24
      - dummy_drive and coder_gate8 patch only a schematic, so once front_end and the coder are drawn
        their testbenches would simulate the unchanged GDS.
@@ -344,8 +344,9 @@ the plan for drawing the rest of the macro. It changed no requirement.
      - The margin counts (captures - 2) periods. The recovery testbench clocks LATB at 250 MHz with VH
        alternating full scale, and the count is sized again from it. ``make startup`` also runs at ss,
        105 C, at 250 MS/s from a PD release.
-     - Project rows ``settle_count`` and ``settle_count_hot`` (recovery, every corner and ss at 105 C), and
-       the two ``make startup`` records in the power-down notes.
+     - Project rows ``settle_count`` and ``settle_count_hot`` (recovery, after the IBIAS step) and
+       ``settle_count_wake`` and ``settle_count_wake_hot`` (wake, after a PD release), every corner and ss at
+       105 C, and the two ``make startup`` records in the power-down notes.
    * - 35
      - The coder testbench loads each word line with 5 fF, while the drawn word lines will run up to
        600 um to the ROM, so ``coder_late_c8`` never sees a late decision on a long line.

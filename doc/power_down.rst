@@ -204,22 +204,28 @@ signoff/goda.toml preamp --corner tt,ss,ff``, schematic preamplifier on the merg
 VB recovery and the start-up count
 ----------------------------------
 
-The recovery testbench (``benches/recovery.sp``) holds the bias and the 15 slices on the ladder, with
-VREFP and VREFN from the testbench. IBIAS rises from 0 to 10 uA in 10 ns at 10 ns, with VB starting at
-VDDH. 0.648 us later PD is high for 0.104 us with IBIAS applied, and the run stops 0.548 us after PD falls.
-LATB is clocked at 250 MHz through 50 ohm with 50 ps edges, low in the second half of each 4 ns period, and
-held high while PD is high, as clock_gen holds it. VH alternates between 0.1 V and 1.0 V through 50 ohm,
-one level a period, and moves 0.1 ns after LATB rises, so the tail drains of all 15 preamplifiers move as
-they do while converting.
+Two testbenches hold the bias and the 15 slices on the ladder, with VREFP and VREFN from the testbench,
+and share their circuit and measurement in ``benches/recovery_rig.inc``. In both, LATB is clocked at
+250 MHz through 50 ohm with 50 ps edges, low in the second half of each 4 ns period, and VH alternates
+between 0.1 V and 1.0 V through 50 ohm, one level a period, moving 0.1 ns after LATB rises, so the tail
+drains of all 15 preamplifiers move as they do while converting.
+
+- ``benches/recovery.sp`` switches IBIAS from 0 to 10 uA in 10 ns at 10 ns, with VB starting at VDDH, and
+  runs for 0.65 us with PD low.
+- ``benches/wake.sp`` applies IBIAS from the start, so the operating point holds VB where it settles,
+  clocks for 0.1 us, raises PD for 0.104 us with IBIAS applied and stops 0.556 us after PD falls. LATB is
+  held high while PD is high, as clock_gen holds it.
 
 The preamplifier common mode of slices 1, 8 and 15 is sampled 0.1 ns before each LATB fall, where the
 latches take the preamplifier outputs and the kick of the last reset has died away. The samples with VH
-high and those with VH low settle apart, each against its own last sample before PD rises, because the
-common mode differs between the two levels. The recovery is the time after the IBIAS step, or after PD
-falls, until every series stays within 1 % of its final value, interpolated between samples of the same
-series (8 ns apart). ``tools/recovery.py`` measures it and runs ``benches/settle_count.sv`` in Icarus on
-the RTL, which counts the captures of goda_logic at 250 MS/s from RST_N rising, from PDS falling, and
-from a reset pulse inside the count, until VALID is high.
+high and those with VH low settle apart, because the common mode differs between the two levels. After the
+IBIAS step each series settles against its last sample, and the recovery must end at least 0.1 us before
+the run does. After PD falls each series settles against its last sample before PD rose. The recovery is
+the time after the event until every series stays within 1 % of its final value, interpolated between
+samples of the same series (8 ns apart). ``tools/recovery.py`` measures it and runs
+``benches/settle_count.sv`` in Icarus on the RTL, which counts the captures of goda_logic at 250 MS/s from
+RST_N rising, from PDS falling, and from a reset pulse inside the count, until VALID is high. Each testbench
+holds the count against its own recovery.
 
 .. list-table::
    :header-rows: 1
@@ -227,52 +233,49 @@ from a reset pulse inside the count, until VALID is high.
    * - Corner
      - After the IBIAS step
      - After PD falls
-     - Count margin at 250 MS/s
+     - Count margin, IBIAS and PD
      - VB ripple
    * - tt
-     - 0.354 us
-     - 0.338 us
-     - 0.074 us
-     - 7.3 mV
+     - 0.353 us
+     - 0.332 us
+     - 0.075 us, 0.096 us
+     - 6.9 mV
    * - ss, -40 C
-     - 0.342 us
-     - 0.328 us
-     - 0.086 us
-     - 7.0 mV
+     - 0.341 us
+     - 0.324 us
+     - 0.087 us, 0.104 us
+     - 6.7 mV
    * - ss, 105 C
-     - 0.396 us
-     - 0.378 us
-     - 0.032 us
-     - 7.0 mV
+     - 0.395 us
+     - 0.371 us
+     - 0.033 us, 0.057 us
+     - 6.6 mV
    * - ff
      - 0.371 us
-     - 0.352 us
-     - 0.057 us
-     - 7.8 mV
+     - 0.345 us
+     - 0.057 us, 0.083 us
+     - 7.3 mV
 
-The recovery figures are from ``signoff sim signoff/goda.toml recovery`` at each corner (``--corner tt
---at temp=27``, ``--corner ss``, which also runs ss at 105 C, and ``--corner ff --at temp=105``), on the
-merged extracted bias, slices and ladder. The count margins are from ``tools/recovery.py`` run again on
-the same run folders with SETTLE_CONVERSIONS at 109. The VB ripple is the peak-to-peak VB over the ten
-periods before PD rises. The former testbench, with LATB held high and VH at 0.55 V, gave 0.335 us,
-0.346 us, 0.386 us and 0.362 us at ss, -40 C, tt, ss, 105 C and ff on the schematic bias without the
-mirror switch. The clocked testbench, run the same way at ss before the bias was listed as a drawn cell,
-gave 0.337 us at ss, -40 C and 0.389 us at ss, 105 C on the schematic bias with the switch, so the
-clocking and the switch add 2 ns to 3 ns and the drawn wiring about 5 ns.
-VB recovers slowest hot, and the plan's slowest corner, ss at -40 C, is the fastest of the four.
+The figures are from ``signoff sim -j 4 signoff/goda.toml recovery --corner tt,ss,ff`` and the same for
+``wake``, which also run ss at 105 C, on the merged extracted bias, slices and ladder, with
+SETTLE_CONVERSIONS at 109. The VB ripple is the peak-to-peak VB over the last ten periods of the
+recovery run. The IBIAS figures agree within 1 ns with those of the single testbench that ran both events
+in one 1.3 us transient, and the PD figures lie 4 ns to 7 ns below its 0.338 us, 0.328 us, 0.378 us and
+0.352 us, because that testbench settled VB for 0.64 us after its IBIAS step before PD rose, where the
+wake testbench starts from the operating point and runs 0.1 us. The single testbench took about
+7.5 minutes of CPU a corner and ran again in the settle faults, which made CI pass 30 minutes, so it was
+split. The former testbench, with LATB held high and VH at 0.55 V, gave 0.335 us, 0.346 us, 0.386 us and
+0.362 us at ss, -40 C, tt, ss, 105 C and ff on the schematic bias without the mirror switch.
 
-``SETTLE_CONVERSIONS`` is 109. D at capture n holds the sample of hold instant n - 1, and the first
-capture may follow the event at once, so the first code that VALID marks was decided 107 periods after the
-event. At 250 MS/s that is 0.428 us, which must cover the recovery. The count is sized from the 0.342 us at
-ss, -40 C with a margin of 25 %. The recovery at ss grows by 16 % from -40 C to 105 C, which the sizing
-corner does not see, and the rest covers what the testbench leaves out, such as slower IBIAS edges and
-the mismatch of the mirror that sets the 40 uA. The count margin is the time of 107 periods less the
-longer of the two recoveries. Icarus gives 109 captures from RST_N rising, from PDS falling and after a
-reset pulse inside the count alike.
+``SETTLE_CONVERSIONS`` is 109. 107 captures of 4 ns (0.428 us) cover the recovery after the IBIAS step
+at ss, -40 C (0.342 us in the single testbench) with a margin of 25 %, the rule by which the count has
+always been sized. The recovery at ss grows by 16 % from -40 C to 105 C, which the sizing corner does
+not see, and the rest of the margin covers what the testbench leaves out, such as slower IBIAS edges and
+the mismatch of the mirror that sets the 40 uA. Icarus gives 109 captures from RST_N rising, from PDS
+falling and after a reset pulse inside the count alike.
 
 The wake-up, from PD falling until VALID rises at 200 MS/s, is 3.5 periods of the synchroniser, 108 more
-captures and 1 ns, 0.559 us against the 2 us budget of the wake_up row. The start-up with IBIAS applied as
-RST_N rises takes 108 periods after the first capture, 0.54 us at 200 MS/s.
+captures and 1 ns, 0.559 us against the 2 us budget of the wake_up row.
 
 Power-down testbenches
 ----------------------
@@ -422,7 +425,7 @@ that corner (``signoff sim signoff/goda.toml converter_fast --corner ss --at tem
 run reads 23 of 24 codes wrong. The rows speed_250_hot and b_setup_fast_hot keep this crossing in
 sign-off. The wake-up at 250 MS/s cannot show a clean code after VALID at ss, 105 C until the converter
 itself converts there (failure note "Wrong codes at 250 MS/s and ss, 105 C"). VALID itself rises after
-the 109 captures at 0.447 us, after the 0.378 us recovery of the recovery testbench at that corner.
+the 109 captures at 0.447 us, after the 0.371 us recovery of the wake testbench at that corner.
 
 The wall times are those of the two runs of one ``make startup`` side by side, from the start of each
 run to its last line in the run folder.
@@ -444,14 +447,14 @@ schematic). The RCLK and EVAL pulses fall as far.
 ``settle_cold`` sizes the count from the recovery at ss, -40 C alone, without the margin, to 88 captures.
 At ss, 105 C the count margin is then -0.052 us and the settle_count_hot row fails, so the fault is
 caught (``signoff sim signoff/goda.toml recovery --corner ss --at temp=105`` in a copy of the tree with the
-patch applied and ``make netlist`` run).
+patch applied and ``make netlist`` run, on the single testbench of both events).
 
 ``settle_tt`` sizes the count at tt with the same 25 % margin, to 113 captures. That is more than the count
 sized at ss, -40 C, because VB recovers a little slower at tt (0.354 us) than at ss, -40 C (0.342 us), so
-every count row holds and the fault is not caught. It stays on the pending list as a listed miss. In a
-patched copy, ``signoff sim signoff/goda.toml recovery --corner ff --at temp=105`` gave a count margin of
-0.073 us at ff, and ``tools/recovery.py`` of the patched copy on the run folders of the table above
-gave 0.090 us at tt and 0.102 us at ss, -40 C.
+every count row holds and the fault is not caught. It stays on the pending list as a listed miss. Its
+entry names settle_count_hot, the row at the slowest recovery, which a count sized at a faster corner would
+fail first. In a patched copy, the single testbench gave count margins of 0.073 us at ff, 0.090 us at tt
+and 0.102 us at ss, -40 C.
 
 CPU time
 --------

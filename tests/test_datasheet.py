@@ -35,6 +35,10 @@ ROWS = {
     "vb_recovery_hot": [("ss temp=105", 0.387)],
     "settle_count": [("tt", 0.073), ("ss", 0.084), ("ff", 0.058)],
     "settle_count_hot": [("ss temp=105", 0.033)],
+    "vb_wake": [("tt", 0.338), ("ss", 0.328), ("ff", 0.352)],
+    "vb_wake_hot": [("ss temp=105", 0.378)],
+    "settle_count_wake": [("tt", 0.09), ("ss", 0.1), ("ff", 0.076)],
+    "settle_count_wake_hot": [("ss temp=105", 0.05)],
     "wake_up": [("ss", 0.544)],
     "standby": [("tt", 0.147)],
     "standby_hot": [("ff", 2.41)],
@@ -49,7 +53,7 @@ BENCHES = {
     "transfer_dc": ["tt", "ss", "ff"], "converter": ["tt", "ss", "ff"], "converter_sine": ["tt"],
     "slice_offset": ["ss_temp_-40_sample_1", "ss_temp_105_sample_1"], "slice_decision": ["tt", "ss", "ff"],
     "track_hold": ["ss"], "converter_fast": ["tt", "ss", "ff"], "noise": ["tt"],
-    "recovery": ["tt", "ss", "ff"], "standby": ["tt", "ff"], "pd_toggle": ["tt", "ss", "ff"],
+    "recovery": ["tt", "ss", "ff"], "wake": ["tt", "ss", "ff"], "standby": ["tt", "ff"], "pd_toggle": ["tt", "ss", "ff"],
 }
 PRINTED = {
     ("converter", "post.log"): {"tt": {"latency_ns": 5.43, "d_after_dclk_ns": 0.143, "d_after_dclk_min_ns": 0.113},

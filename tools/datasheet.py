@@ -58,10 +58,14 @@ TIMING = [("latency_ns", "Hold instant to the last move of its code on D"),
           ("d_after_dclk_ns", "D after DCLK rises, latest"),
           ("d_after_dclk_min_ns", "D after DCLK rises, earliest")]
 POWER_DOWN = [
-    ("vb_recovery", "VB recovery after IBIAS or PD"),
-    ("vb_recovery_hot", "VB recovery, ss at 105 C"),
-    ("settle_count", "Start-up count at 250 MS/s less the recovery"),
+    ("vb_recovery", "VB recovery after the IBIAS step"),
+    ("vb_recovery_hot", "The same, ss at 105 C"),
+    ("vb_wake", "VB recovery after PD falls"),
+    ("vb_wake_hot", "The same, ss at 105 C"),
+    ("settle_count", "Start-up count at 250 MS/s less the recovery after IBIAS"),
     ("settle_count_hot", "The same, ss at 105 C"),
+    ("settle_count_wake", "Start-up count at 250 MS/s less the recovery after PD"),
+    ("settle_count_wake_hot", "The same, ss at 105 C"),
     ("wake_up", "PD falling to VALID at 200 MS/s"),
     ("standby", "Standby current, CLK stopped, IBIAS applied"),
     ("standby_hot", "The same, ff at 105 C"),
@@ -461,7 +465,8 @@ def write(run, plots):
     add(para("With PD high the clocks stop at the start of a track phase with the hold switch open, RCLK and DCLK low, "
         "LATB high and EVAL low, the preamplifier tails carry no current and VALID is low. PD is synchronised to CLK "
         "by two flip-flops in clock_gen, so CLK must keep running for three periods after PD rises. The recovery "
-        "figures come from the bias with the 15 slices (``recovery``, " + run.source("recovery", "tt") + "), the "
+        "figures come from the bias with the 15 slices, after an IBIAS step (``recovery``, "
+        + run.source("recovery", "tt") + ") and after a power-down (``wake``, " + run.source("wake", "tt") + "), the "
         "standby current from the whole converter after its clocks have stopped, with IBIAS applied but its own pin "
         "current left out and the references at zero (``standby``, " + run.source("standby", "tt") + "), and the "
         "pulse figures from clock_gen with its loads while PD toggles at eight phases of CLK (``pd_toggle``, "

@@ -1,7 +1,9 @@
 """VB recovery of the bias and 15 slices clocked at 250 MHz, and the start-up count of goda_logic held against it.
 
-Reads recovery.txt that the recovery deck wrote in its run folder (VB, PD, LATB, VH and the common mode of three
-preamplifiers), counts the captures of goda_logic until VALID in Icarus, and prints figures as name = number.
+Reads recovery.txt that the recovery or wake deck wrote in its run folder (VB, PD, LATB, VH and the common mode of
+three preamplifiers), counts the captures of goda_logic until VALID in Icarus, and prints figures as
+name = number. The first argument names the event that the deck holds: ibias (the IBIAS step) or pd (a
+power-down release).
 """
 
 import re
@@ -18,8 +20,11 @@ SOURCES = [ROOT / "rtl" / "goda_logic.sv", ROOT / "benches" / "settle_count.sv"]
 SLICES = ("cm1", "cm8", "cm15")
 BAND = 0.01
 
-# the ibias step of the recovery deck; the power-down edges are read from PD
+# the ibias step of the recovery deck; the power-down edges of the wake deck are read from PD
 STEP_AT = 10e-9
+
+# the start-up run must hold its settled state this long after the recovery
+SETTLED_SPAN = 0.1e-6
 
 # the common mode is read this long before each LATB fall, where the latches take the preamplifier outputs
 # and the kick of the last reset has died away
@@ -63,9 +68,9 @@ def power_down_edges(time, pd):
     """The single rise and fall of PD."""
     half = adc.midpoint(pd)
     rises, falls = adc.crossings(time, pd, half, "rise"), adc.crossings(time, pd, half, "fall")
-    if len(rises) != 1 or len(falls) != 1 or not STEP_AT < rises[0] < falls[0]:
-        raise adc.MeasurementError(f"PD must rise once after the IBIAS step and fall once after that; it rose {len(rises)} "
-                                   f"and fell {len(falls)} times")
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise adc.MeasurementError(f"PD must rise once and fall once after that; it rose {len(rises)} and fell "
+                                   f"{len(falls)} times")
     return float(rises[0]), float(falls[0])
 
 
@@ -81,43 +86,76 @@ def sample_instants(time, latb, vh):
     return instants, high
 
 
-def recovery(waves):
-    """Start-up and wake-up recovery in s, the settled common mode in V and the common mode while powered down.
-
-    Each slice's common mode is sampled just before every LATB fall, and the samples taken with VH high and
-    with VH low are settled apart, each against its own last value before PD rises.
-    """
+def sampled_levels(waves):
+    """Each slice's common mode sampled just before every LATB fall, split by the level of VH there, so that
+    the samples of each level settle against a final value of their own."""
     time = adc.column(waves, "time")
-    sleep, wake = power_down_edges(time, adc.column(waves, "v(pd)"))
-    if time[-1] <= wake + 0.3e-6:
-        raise adc.MeasurementError(f"the run stops at {time[-1] * 1e6:g} us, too soon after the wake-up at {wake * 1e6:g} us")
     instants, high = sample_instants(time, adc.column(waves, "v(latb)"), adc.column(waves, "v(vh)"))
-    figures = {"start_recovery_us": 0.0, "wake_recovery_us": 0.0, "end_error_pct": 0.0, "power_down_cm_mv": 0.0}
-    finals = []
     for name in SLICES:
         cm = adc.column(waves, name)
         for level in (True, False):
             t = instants[high == level]
-            sampled = np.interp(t, time, cm)
-            before = np.flatnonzero(t < sleep)
-            if not len(before):
-                raise adc.MeasurementError("no latch was clocked before PD rose")
-            final = float(sampled[before[-1]])
-            start = settled_time(t, sampled, final, STEP_AT, sleep) - STEP_AT
-            woken = settled_time(t, sampled, final, wake, time[-1]) - wake
-            figures["start_recovery_us"] = max(figures["start_recovery_us"], start * 1e6)
-            figures["wake_recovery_us"] = max(figures["wake_recovery_us"], woken * 1e6)
-            figures["end_error_pct"] = max(figures["end_error_pct"], 100 * abs(sampled[-1] / final - 1))
-            if name == "cm8":
-                finals.append(final)
-        figures["power_down_cm_mv"] = max(figures["power_down_cm_mv"], 1e3 * float(np.interp(wake, time, cm)))
-    figures["cm_v"] = float(np.mean(finals))
+            yield name, t, np.interp(t, time, cm)
+
+
+def settled_state(waves, until, figures):
+    """Mean and ripple of VB over the last 10 periods before until."""
+    time = adc.column(waves, "time")
     vb = adc.column(waves, "v(vb)")
-    last = (time > sleep - 10 * FAST_PERIOD) & (time < sleep)
+    last = (time > until - 10 * FAST_PERIOD) & (time < until)
     figures["vb_v"] = float(np.mean(vb[last]))
     figures["vb_ripple_mv"] = 1e3 * float(np.ptp(vb[last]))
-    figures["recovery_us"] = max(figures["start_recovery_us"], figures["wake_recovery_us"])
     return figures
+
+
+def start_recovery(waves):
+    """Recovery after the IBIAS step in s, from a run that holds PD low and ends in the settled state.
+
+    The final value of each level is its last sample, so the recovery must end at least 0.1 us before the
+    run does, which shows that the common mode has stopped moving.
+    """
+    time = adc.column(waves, "time")
+    pd = adc.column(waves, "v(pd)")
+    if np.ptp(pd) > 0.1:
+        raise adc.MeasurementError("PD moved in the start-up run, which must hold it low")
+    figures = {"recovery_us": 0.0}
+    finals = []
+    for name, t, sampled in sampled_levels(waves):
+        final = float(sampled[-1])
+        settled = settled_time(t, sampled, final, STEP_AT, time[-1])
+        if settled > time[-1] - SETTLED_SPAN:
+            raise adc.MeasurementError(f"the common mode of {name} settles at {settled * 1e6:g} us, less than "
+                                       f"{SETTLED_SPAN * 1e6:g} us before the run stops, so its final value is not known")
+        figures["recovery_us"] = max(figures["recovery_us"], (settled - STEP_AT) * 1e6)
+        if name == "cm8":
+            finals.append(final)
+    figures["cm_v"] = float(np.mean(finals))
+    return settled_state(waves, time[-1], figures)
+
+
+def wake_recovery(waves):
+    """Recovery after PD falls in s, against the state before PD rose, and the common mode while powered down."""
+    time = adc.column(waves, "time")
+    sleep, wake = power_down_edges(time, adc.column(waves, "v(pd)"))
+    if time[-1] <= wake + 0.3e-6:
+        raise adc.MeasurementError(f"the run stops at {time[-1] * 1e6:g} us, too soon after the wake-up at {wake * 1e6:g} us")
+    figures = {"recovery_us": 0.0, "end_error_pct": 0.0, "power_down_cm_mv": 0.0}
+    finals = []
+    for name, t, sampled in sampled_levels(waves):
+        before = np.flatnonzero(t < sleep)
+        if not len(before):
+            raise adc.MeasurementError("no latch was clocked before PD rose")
+        final = float(sampled[before[-1]])
+        woken = settled_time(t, sampled, final, wake, time[-1]) - wake
+        figures["recovery_us"] = max(figures["recovery_us"], woken * 1e6)
+        figures["end_error_pct"] = max(figures["end_error_pct"], 100 * abs(sampled[-1] / final - 1))
+        if name == "cm8":
+            finals.append(final)
+    for name in SLICES:
+        cm = adc.column(waves, name)
+        figures["power_down_cm_mv"] = max(figures["power_down_cm_mv"], 1e3 * float(np.interp(wake, time, cm)))
+    figures["cm_v"] = float(np.mean(finals))
+    return settled_state(waves, sleep, figures)
 
 
 def counts(log):
@@ -161,13 +199,21 @@ def held(found, captured):
             "valid_in_power_down": captured["valid_in_power_down"]}
 
 
-def measure(folder):
-    found = recovery(adc.read_waves(folder / "recovery.txt"))
+EVENTS = {"ibias": start_recovery, "pd": wake_recovery}
+
+
+def measure(folder, event):
+    found = EVENTS[event](adc.read_waves(folder / "recovery.txt"))
     return found | held(found, simulate_count(folder))
 
 
 def main(argv=None):
-    return adc.print_figures(__doc__.split("\n")[0], measure, argv)
+    argv = list(sys.argv[1:] if argv is None else argv)
+    event = argv.pop(0) if argv and argv[0] in EVENTS else None
+    if event is None:
+        print(f"error: the first argument names the event, one of {', '.join(EVENTS)}")
+        return 1
+    return adc.print_figures(__doc__.split("\n")[0], lambda folder: measure(folder, event), argv)
 
 
 if __name__ == "__main__":
