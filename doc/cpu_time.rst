@@ -122,6 +122,99 @@ run after the command line of the post scripts was shared took 25.1 minutes of w
 of user CPU (1174 s in the spec check, 288 s in the faults), with the same figures and a datasheet equal to
 the committed one.
 
+Drawn front end and bias
+------------------------
+
+With the front end and the bias drawn, the slice redrawn with its filtered pair wells and the clocked
+recovery testbench, the whole of ``bash .ci/run`` in a fresh clone of 510ba53 with an empty HOME and
+CI=true, on 8 cores, took 48.4 minutes of wall time and 193.3 minutes of user CPU (``/usr/bin/time``
+around the command), with 1438 s in the spec check and 1412 s in the faults. The recovery testbench of
+that commit ran both events, the IBIAS step and a power-down release, in one 1.3 us transient with LATB
+clocked at 250 MHz, which took 7.7 to 8.3 minutes a corner and ran again in both settle faults. The
+settle_tt fault reran it at three corners, two at a time, and took 23.5 minutes alone. The model's
+mismatch samples, started late by the order of the rows, ended the spec check.
+
+Three changes followed, before any record was shortened:
+
+- The recovery testbench was split into two testbenches that run in parallel, ``recovery`` (the IBIAS
+  step, 0.65 us) and ``wake`` (a power-down release, 0.76 us), each holding the count against its own
+  recovery. The settle faults rerun only the first.
+- ``wake`` steps at most 50 ps, as the converter testbenches do. With 20 ps and 50 ps the recovery
+  testbench gave the same recovery and count margin at tt to 0.01 ns (0.35313 us after the IBIAS step and
+  0.33237 us after PD falls) and took 137 s and 154 s against 249 s and 281 s of wall time, six runs
+  sharing the machine (``signoff sim signoff/goda.toml recovery --corner tt`` and the same for ``wake``).
+  ``recovery`` keeps 20 ps, because at ff with 50 ps its run stops with a timestep too small at the
+  floating IBIAS node before the step.
+- settle_tt names settle_count_hot, the row at the slowest recovery, which runs at one corner.
+- The project rows of the longest testbenches (the mismatch samples of the model, the power-down rows and
+  the drawn track and hold) come first in ``signoff/goda.toml``, because sign-off starts its runs in the
+  order of the rows.
+
+The same command on 042a1f4 then took 24.8 minutes of wall time and 168.3 minutes of user CPU, with 1142 s
+in the spec check and 291 s in the faults. The longest runs, as wall time of each run folder in that run
+with every core busy, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corners
+     - Wall time of one run
+   * - model, model_mismatch (two samples)
+     - tt
+     - 10.3 min each, 617 s, 614 s and 617 s of CPU (``cpu_s``)
+   * - converter, converter_sine
+     - tt, ss, ff
+     - 6.2 to 6.8 min
+   * - track_hold_drawn (extracted front end and 15 slices)
+     - ss
+     - 4.6 min
+   * - recovery
+     - tt, ss, ss at 105 C, ff
+     - 4.0 to 4.4 min
+   * - standby
+     - tt, ff
+     - 4.2 and 4.3 min
+   * - wake
+     - tt, ss, ss at 105 C, ff
+     - 2.4 to 2.6 min
+   * - track_hold (schematic front end)
+     - ss, ff at -40 C
+     - 2.1 min
+
+Each drawn cell's effect on the CPU time of its testbenches was measured as it landed, one ngspice run on
+one thread (user CPU of the ngspice process, ``tools/cputime.py``, or ``/usr/bin/time`` around ``signoff
+sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Testbench and corner
+     - Before
+     - After
+   * - slice with filtered pair wells
+     - transfer_dc, tt
+     - 27.6 s
+     - 35.5 s
+   * - slice with filtered pair wells
+     - slice_offset, one sample at ss, -40 C and 105 C
+     - 4.2 s, 3.9 s
+     - 5.0 s, 4.3 s
+   * - front end
+     - converter, ss
+     - 356 s
+     - 348 s, within the spread of runs on a shared machine
+   * - bias
+     - standby, tt
+     - 220 s
+     - 236 s, with the standby testbench changed to keep IBIAS applied
+
+After the merge the extracted front end holds 22 devices, as its two schematics do, and the bias 19 against
+15 (its four dummies), with 73 and 47 wiring capacitors, so neither changes the size of a converter run by
+much. The clocked recovery testbenches cost
+more than the drawn cells: the former recovery testbench, with LATB held high, took 45 s at ss.
+
 First cut
 ---------
 

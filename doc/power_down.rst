@@ -468,15 +468,12 @@ the measurement script and Icarus), from ``/usr/bin/time``.
    * - Testbench
      - Corner
      - User CPU
-   * - recovery
+   * - recovery and wake in one testbench, before the split
      - tt, ff
      - 441 s, 449 s
-   * - recovery
+   * - the same
      - ss at -40 C and 105 C together
      - 909 s
-   * - recovery, settle_cold and settle_tt copies
-     - ss, 105 C and ff
-     - 467 s, 431 s
    * - standby
      - tt, ff
      - 236 s, 224 s
@@ -496,5 +493,7 @@ the measurement script and Icarus), from ``/usr/bin/time``.
      - ss
      - 52 s
 
-The clocked recovery testbench costs about ten times the 45 s of the former one at ss, and it runs at four
-corners and in the settle faults.
+The clocked testbench of both events cost about ten times the 45 s of the former one at ss, and ran at four
+corners and in the settle faults, so it was split into ``recovery`` and ``wake``. In the CI run of
+042a1f4, with every core busy, one run of ``recovery`` took 4.0 to 4.4 minutes of wall time and one of
+``wake`` 2.4 to 2.6 minutes (the CPU notes).
