@@ -652,7 +652,7 @@ sampled by ``tools/cputime.py`` in the folder that ``signoff sim`` wrote.
 Rule script
 -----------
 
-``tools/layout_rules.py`` measures two rules of the kit on the drawn GDS, in addition to the kit's DRC
+``layout/layout_rules.py`` measures two rules of the kit on the drawn GDS, in addition to the kit's DRC
 deck: LU.b (every part of an N+ area outside an NWell lies within 20 um of a substrate tie) and the
 wide-line spacing rules (0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to Metal5
 wider than 0.39 um over a parallel run above 1 um, 0.6 um where width and run both pass 10 um, and
@@ -679,7 +679,7 @@ figures.
        the PD inverter) and 1.61 um (M1.e) in the front end
 
 Both figures are from ``signoff sim signoff/goda.toml layout_rules`` on the GDS that ``make layout``
-wrote, and the figures of the bias and the front end alone from ``python3 tools/layout_rules.py`` on
+wrote, and the figures of the bias and the front end alone from ``python3 layout/layout_rules.py`` on
 ``build/layout/bias.gds`` and ``build/layout/front_end.gds``.
 
 Planted faults

@@ -122,7 +122,7 @@ next RCLK rise follows that CLK rise by at least 2.32 ns (the 0.324 ns hold dela
 Verification
 ------------
 
-The ``logic`` testbench (``tools/logic.py``) first elaborates the RTL in Icarus to read SETTLE_CONVERSIONS,
+The ``logic`` testbench (``rtl/logic.py``) first elaborates the RTL in Icarus to read SETTLE_CONVERSIONS,
 then runs three Icarus simulations and fails when any of them cannot be compiled or run, or does not
 print its figures. It prints ``failures``, the sum over all three (row ``logic_bench``), and
 ``unknown_outputs``, the sum of both reset runs (row ``logic_reset``), beside the figures of each run.

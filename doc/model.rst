@@ -135,7 +135,7 @@ value, an index out of range, unsorted table points or VREFP below VREFN stop th
 Block runs
 ----------
 
-``tools/model_params.py`` writes and runs the decks in the sign-off run folder, with the header and the
+``model/model_params.py`` writes and runs the decks in the sign-off run folder, with the header and the
 netlist of the corner, so the ladder, the slices and the front end are extracted.
 
 The slices run all 15 on the taps of the ladder, each with a hold node of its own. The switch is open

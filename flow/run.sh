@@ -22,4 +22,4 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
 fi
 echo "flow_seconds = $((SECONDS - start))"
 
-python3 tools/flow_report.py "$work/logs/ihp-sg13g2/goda_logic/base"
+python3 flow/flow_report.py "$work/logs/ihp-sg13g2/goda_logic/base"

@@ -1,4 +1,6 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+ROOT = Path(__file__).resolve().parents[1]
+for folder in ("tools", "model", "layout", "rtl", "flow"):
+    sys.path.insert(0, str(ROOT / folder))

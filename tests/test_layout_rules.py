@@ -215,7 +215,7 @@ def test_missing_layer_fails(tmp_path, capsys, layer, name):
 
 def test_command_line(tmp_path):
     path = write(tmp_path / "a.gds", nplus(0, 0) + tie(19, 0) + lines(METAL1, 10, 10, 0.5, 5.0, 0.25))
-    script = Path(__file__).resolve().parents[1] / "tools" / "layout_rules.py"
+    script = Path(__file__).resolve().parents[1] / "layout" / "layout_rules.py"
     done = subprocess.run([sys.executable, str(script), path], capture_output=True, text=True)
     assert done.returncode == 0
     assert "lub_um = 19.000" in done.stdout

@@ -1,7 +1,7 @@
 """The command testbenches of the real-number model: model and model_mismatch (agreement with the transistors,
 nominal and on one mismatch sample) and model_sine.
 
-Each runs the block runs of the corner first (tools/model_params.py), writes the model's parameter file in
+Each runs the block runs of the corner first (model/model_params.py), writes the model's parameter file in
 $SIGNOFF_DIR and prints figures as name = number. Any failed simulation exits non-zero.
 """
 
@@ -15,8 +15,10 @@ from pathlib import Path
 
 import numpy as np
 
-import adc
 import model_params
+
+# model_params puts tools on the path
+import adc  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = [ROOT / "model" / "goda_model.sv", ROOT / "rtl" / "goda_logic.sv"]

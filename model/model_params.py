@@ -8,11 +8,14 @@ import csv
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
-import adc
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import adc  # noqa: E402
 
 SLICES = 15
 PERIOD = 5e-9

@@ -184,11 +184,11 @@ pending list.
 | Folder | Contents |
 |---|---|
 | design | xschem leaf cells, and the hand-written SPICE of slice, front_end, coder and the top level goda |
-| layout | the KLayout scripts that draw the ladder, the slice, the two-slice cell, the front end and the bias, one file a cell, and the script that merges the extracted fingers of each drawn instance |
-| model | the real-number SystemVerilog model of the converter and its Icarus testbenches |
+| layout | the KLayout scripts that draw the ladder, the slice, the two-slice cell, the front end and the bias, one file a cell, the script that merges the extracted fingers of each drawn instance, and the rule script (LU.b and wide-line spacing) |
+| model | the real-number SystemVerilog model of the converter, its Icarus testbenches, and the scripts of its block runs and its sign-off testbench |
 | benches | ngspice testbenches, the Icarus testbenches of the output logic, with the generators of the longer stimuli, and the configurations of the crossings and the mismatch set |
-| rtl | the output logic in SystemVerilog, and the script that writes its synthesised netlist as SPICE |
-| flow | the configuration, constraints and run script of the stock OpenROAD flow for the output logic |
+| rtl | the output logic in SystemVerilog, the script that writes its synthesised netlist as SPICE, and the runner of its Icarus testbench and reset test |
+| flow | the configuration, constraints, run script and report reader of the stock OpenROAD flow for the output logic |
 | tools | Python measurements: codes to CSV, transitions, DNL and endpoint INL, SNDR from a sine fit, wrong codes, pin timing, power, the summaries of run sets, the VB recovery and start-up count, the power-down pulses, the start-up run, the datasheet and its plots |
 | tests | pytest tests of the measurements, their input cases, and the planted faults |
 | signoff | the sign-off configurations of the converter and of the drawn cells, the locked limits and the pending list |
