@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {nand3: nwl = !(a & b & cn)} -300 -300 0 0 0.3 0.3 {}
-T {wl = !nwl, drives up to four rom cells} 300 -300 0 0 0.3 0.3 {}
+T {wl = !nwl, drives the word line to the rom at the left end of the row} 300 -300 0 0 0.3 0.3 {}
 T {three-high stack 0.9u so the fall matches one 0.3u device} -300 320 0 0 0.2 0.2 {}
 T {0.8u pull-ups: a row must drop within 0.3 ns of a late cb at ss} -300 -260 0 0 0.2 0.2 {}
 T {inverter 1:1, low threshold so the old row falls before the new one rises} 300 -260 0 0 0.2 0.2 {}
-T {row wire across four bit lines} 500 -60 0 0 0.2 0.2 {}
+T {inverter 2u/2u: every gate drives the 600 um line of wl15 in time} 300 -230 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -340 0 0 {name=p1 lab=A}
 C {ipin.sym} -400 -320 0 0 {name=p2 lab=B}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=CN}
@@ -46,16 +46,13 @@ C {lab_pin.sym} -140 170 0 0 {name=l21 lab=n2}
 C {lab_pin.sym} -180 200 0 0 {name=l22 lab=CN}
 C {lab_pin.sym} -140 230 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} -140 200 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -150 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -150 0 0 {name=M7 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -180 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 320 -150 0 0 {name=l26 lab=nwl}
 C {lab_pin.sym} 360 -120 0 0 {name=l27 lab=WL}
 C {lab_pin.sym} 360 -150 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=M8 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l29 lab=WL}
 C {lab_pin.sym} 320 0 0 0 {name=l30 lab=nwl}
 C {lab_pin.sym} 360 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 360 0 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 -60 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 -90 0 0 {name=l33 lab=WL}
-C {lab_pin.sym} 500 -30 0 0 {name=l34 lab=VSS}
