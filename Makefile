@@ -9,7 +9,7 @@ SYNTH := read_liberty -lib $(LIBERTY); read_slang rtl/goda_logic.sv; synth -top 
 SYNTH += dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY);
 SYNTH += hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; check -assert;
 SYNTH += write_verilog -noattr build/netlist/goda_logic.v; write_json build/netlist/goda_logic.json
-LAYOUTS := $(addprefix build/layout/,ladder.gds slice.gds slice_pair.gds bias.gds front_end.gds)
+LAYOUTS := $(addprefix build/layout/,ladder.gds slice.gds slice_pair.gds bias.gds front_end.gds coder_strip.gds rom.gds)
 RUN := build/run
 JOBS ?= $(shell nproc)
 SPICE := PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b
@@ -69,7 +69,7 @@ $(LAYOUTS) &: $(wildcard layout/*.py)
 
 # capacitance of the drawn cells into build/extracted, and the same netlists with the fingers of each drawn PCell
 # instance merged into build/merged, which the testbenches simulate
-EXTRACTED := ladder slice bias front_end
+EXTRACTED := ladder slice bias front_end coder_strip rom
 
 pex: layout netlist
 	@for cell in $(EXTRACTED); do \

@@ -6,8 +6,10 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from bias import draw_bias  # noqa: E402
+from coder_strip import draw_coder_strip  # noqa: E402
 from front_end import draw_front_end  # noqa: E402
 from ladder import draw_ladder  # noqa: E402
+from rom import draw_rom  # noqa: E402
 from slice import draw_slice, draw_slice_pair  # noqa: E402
 
 OUT = "build/layout"
@@ -31,6 +33,8 @@ def main():
     write(layout, pair, "slice_pair")
     write(layout, draw_bias(layout), "bias")
     write(layout, draw_front_end(layout), "front_end")
+    write(layout, draw_coder_strip(layout), "coder_strip")
+    write(layout, draw_rom(layout), "rom")
 
 
 main()
