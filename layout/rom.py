@@ -61,17 +61,17 @@ def draw_array(cell):
         y = row_y(k)
 
         # cells, drain on the bit line and source down to the foot rail of the row
-        for j in range(BITS):
-            if not k >> j & 1:
-                continue
+        bits = [j for j in range(BITS) if k >> j & 1]
+        for j in bits:
             device = Device(cell, "nmos", CELL_W, 0.13, 1, j * COLUMN, y)
             device.gate_bar()
             device.extend(1, y - 0.35)
             via(cell, device.strip(0), y + CELL_W / 2, 1, 2)
-        wire(cell, "Metal1", FOOT_X, y - 0.35, (BITS - 1) * COLUMN + 0.66, y - 0.35, 0.3)
 
-        # word line on Metal1 through the gate contacts, up to Metal4 at the right edge
-        wire(cell, "Metal1", 0.25, wl_y(k), right - 0.5, wl_y(k), 0.3)
+        # The foot rail stops at the last cell of its row and the word line at the first, because the two
+        # run side by side and the foot carries the discharge of every bit line.
+        wire(cell, "Metal1", FOOT_X, y - 0.35, max(bits) * COLUMN + 0.66, y - 0.35, 0.3)
+        wire(cell, "Metal1", min(bits) * COLUMN + 0.25, wl_y(k), right - 0.5, wl_y(k), 0.3)
         via(cell, right - 0.5, wl_y(k), 1, 4)
         wire(cell, "Metal4", right - 0.5, wl_y(k), right, wl_y(k), 0.3)
         label(cell, "Metal4", f"WL{k}", right - 0.2, wl_y(k))
