@@ -2,14 +2,15 @@ Layout
 ======
 
 The core is drawn by KLayout scripts from the PDK's PCells (library SG13_dev) at explicit coordinates,
-one file a cell (``layout/ladder.py``, ``layout/slice.py``, ``layout/bias.py``, ``layout/front_end.py``) on
-the shapes and devices of ``layout/geometry.py``. ``layout/draw.py`` runs them in one KLayout session.
-``make layout`` writes five cells into ``build/layout``: the ladder, the slice, ``slice_pair`` (two slices
-side by side at the slice pitch), the bias and the front end. ``make pex`` extracts the capacitance of the
-ladder, the slice, the bias and the front end with ``signoff extract`` into ``build/extracted`` and writes
-the same netlists with the fingers of each drawn PCell instance merged into ``build/merged`` (Merged
-netlist, below). Every testbench that includes the ladder, ``design/slice.spice``, the bias or
-``design/front_end.spice`` simulates the merged netlists, because ``benches/benches.toml`` lists these
+one file a cell (``layout/ladder.py``, ``layout/slice.py``, ``layout/bias.py``, ``layout/front_end.py``,
+``layout/coder_strip.py``, ``layout/rom.py``) on the shapes and devices of ``layout/geometry.py``.
+``layout/draw.py`` runs them in one KLayout session. ``make layout`` writes seven cells into
+``build/layout``: the ladder, the slice, ``slice_pair`` (two slices side by side at the slice pitch), the
+bias, the front end, the coder strip and the ROM. ``make pex`` extracts the capacitance of every cell but
+``slice_pair`` with ``signoff extract`` into ``build/extracted`` and writes the same netlists with the
+fingers of each drawn PCell instance merged into ``build/merged`` (Merged netlist, below). Every testbench
+that includes the ladder, ``design/slice.spice``, the bias, ``design/front_end.spice`` or
+``design/coder.spice`` simulates the merged netlists, because ``benches/benches.toml`` lists these
 cells with their layout, ``parasitics = "c"`` and the ``extracted`` key. ``make pex`` must therefore run
 before any simulation or sign-off of the drawn
 cells. The preamplifier, StrongARM and SR latch stay listed as schematic cells for their own
@@ -407,6 +408,324 @@ extraction gives VH 6.8 fF of wiring, 5.5 fF of it to VSS, 0.25 fF to TRKH and 0
 The level shifter has no device on VDD, so the front end has no VDD port. The VH line of the slice lies
 at y = 16.8 um, so the macro must join the two with a short jog on Metal4.
 
+Coder strip
+-----------
+
+The coder strip holds the 15 boundary gates, gate k under slice k at the slice pitch, and the 15 word
+lines from the gates to the ROM at the left end of the row. It is drawn by ``layout/coder_strip.py`` and
+described by the hand-written ``design/coder_strip.spice`` above the boundary_gate leaf.
+``design/coder.spice`` holds the strip and the ROM, so the word lines keep their names (``xcoder.wl1`` to
+``xcoder.wl15``). C and CB enter at the top edge of the strip where they leave the slice (x = 16.945 um
+and 22.255 um in each pitch), so the slice row, mirrored about the x axis, abuts the strip from above
+with the ladder beyond it. The ROM is placed left of x = 0, where the word lines leave.
+
+The strip is 16 um high over its 600 um of gates. The regions, from the bottom edge up, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Height (um)
+     - Contents
+   * - 0.3 to 1.3
+     - ptap strip under the VSS rail on Metal1
+   * - 2.0 to 3.0
+     - NMOS row: the three 0.9 um devices of the NAND3 stack (A, B, CN from left to right) and the inverter
+       NMOS
+   * - 3.25 to 4.55
+     - gate columns on Metal1, each joining an NMOS and a PMOS gate, with the input vias at y = 3.9
+   * - 4.8 to 5.8
+     - PMOS row in one NWell on VDD: the three 0.8 um pull-ups and the inverter PMOS
+   * - 6.6 to 7.6
+     - ntap strip under the VDD rail on Metal1
+   * - 8.6 and 9.4
+     - Metal2 tracks of CB and C between neighbouring gates
+   * - 1.1 to 15.1
+     - the 15 word lines on Metal4 at a 1 um pitch over the gates, WL1 on top
+
+Gate k takes C(k) on input B straight down on Metal3, C(k-1) on input A from the C track and CB(k+1) on
+input CN from the CB track. Each C runs right on its track from the place where it enters to input A of
+the next gate, and each CB left to input CN of the gate before, so every track segment spans less than
+one pitch and none overlaps the next. Input A of gate 1 and input CN of gate 15 are taken from the VDD
+rail. CB1 has no load, so it is no port of the strip. The ntap strip runs the full pitch, because the
+buried layer that the PDK draws around it may leave no gap between two gates (NBL.b).
+
+The output of gate k rises on Metal3 at x = 20.86 um in its pitch to track k and runs left on Metal4. Track
+k lies 1 um below track k - 1, and every line of a gate further left has ended before gate k, so no riser
+crosses a line. Left of x = 0 each line except WL8 jogs on Metal3 from the 1 um pitch of the tracks to the
+1.8 um pitch of the ROM rows, the outer lines first (WL1 and WL15 at x = -1.0 um, WL7 and WL9 at
+x = -5.8 um), and leaves at the left edge (x = -7.4 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - C1 to C15
+     - Metal3, 0.3 wide
+     - top edge (y = 16), x = 16.945 + 40 (k - 1)
+   * - CB2 to CB15
+     - Metal3, 0.3 wide
+     - top edge (y = 16), x = 22.255 + 40 (k - 1)
+   * - WL1 to WL15
+     - Metal4, 0.3 wide
+     - left edge (x = -7.4), y = 8.1 + 1.8 (8 - k)
+   * - VDD
+     - Metal1 rail
+     - left edge, y = 7.1
+   * - VSS
+     - Metal1 rail
+     - left edge, y = 0.8
+
+Every gate has the same inverter (2u/2u, two fingers of 1 um), sized for WL14 and WL15, the longest lines,
+because all 15 gates are one leaf. A shorter line therefore switches sooner. The inverter keeps the 1:1
+ratio of the schematic, whose low threshold lets the old row fall before the new one rises. The word lines
+lie 0.7 um apart on Metal4, well above the substrate, so most of their capacitance is to the neighbouring
+lines, which move the other way when the code steps by one. The extraction of ``make pex`` gives each line
+(merged netlist, wiring capacitors only, the run of the line including its jog at the left end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Length (um)
+     - Wiring (fF)
+     - Of it to other word lines (fF)
+   * - WL1
+     - 34
+     - 5.8
+     - 2.7
+   * - WL2
+     - 73
+     - 11.3
+     - 7.6
+   * - WL3
+     - 112
+     - 17.2
+     - 13.2
+   * - WL4
+     - 152
+     - 23.1
+     - 18.8
+   * - WL5
+     - 191
+     - 29.2
+     - 24.4
+   * - WL6
+     - 230
+     - 35.7
+     - 30.0
+   * - WL7
+     - 269
+     - 43.0
+     - 35.6
+   * - WL8
+     - 308
+     - 48.4
+     - 41.2
+   * - WL9
+     - 349
+     - 54.5
+     - 46.9
+   * - WL10
+     - 390
+     - 60.3
+     - 52.6
+   * - WL11
+     - 431
+     - 66.2
+     - 58.3
+   * - WL12
+     - 472
+     - 72.2
+     - 64.1
+   * - WL13
+     - 512
+     - 77.0
+     - 69.9
+   * - WL14
+     - 553
+     - 82.4
+     - 75.2
+   * - WL15
+     - 594
+     - 63.4
+     - 39.0
+
+WL15 lies on the bottom track with one neighbour, so it carries less than WL14. The riser of each line
+adds 0.4 um to 12.6 um on Metal3. Each C and CB carries about 8 fF of wiring (C8 8.0 fF, CB9 8.1 fF) and
+the nwl node of a gate 2.75 fF. The whole strip holds 618 fF of wiring (``coder_strip.wiring_fF``).
+
+The row of ``signoff/coder_strip.toml`` takes the strip alone from code 14 to 15 and back
+(``benches/coder_strip_cell.sp``), C15 and CB15 driven through 1 kOhm like an SR latch output, with the ROM
+cells of rows 14 and 15 on their lines. It holds the fall of WL14 or WL15 at the left edge, after the
+input at VDD/2, to 0.3 ns, the time within which the schematic asks a row to drop after a late CB at ss.
+The rise is slower by design and is printed beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - word line fall, WL14 or WL15 (wl_fall_ns), row at most 0.3 ns
+     - 0.187 ns
+     - 0.283 ns
+     - 0.137 ns
+   * - word line rise, WL14 or WL15 (wl_rise_ns)
+     - 0.355 ns
+     - 0.543 ns
+     - 0.254 ns
+
+These are from ``signoff run signoff/coder_strip.toml``, which simulates Magic's netlist of the strip.
+
+ROM
+---
+
+The ROM is drawn by ``layout/rom.py`` in one cell of 30.5 um by 41 um (1250 um2, cell coordinates x = -4.0
+to 26.5 um). Rows run along x, one bit line a column, and the word lines enter at the right edge at the
+1.8 um pitch at which the strip delivers them. B0 to B3 and EVAL leave at the left edge, towards goda_logic
+and clock_gen. Row k stores k, so it has a cell on bit line j where bit j of k is set, 32 cells in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Height (um)
+     - Contents
+   * - 0.0 to 1.0
+     - ptap strip under the lower VSS rail
+   * - 2.0 to 3.0
+     - footer (4 um, four fingers), its gate run out to the left
+   * - 3.5 to 30.25
+     - array: rows 15 (bottom) to 1 (top) at a 1.8 um pitch, each a Metal1 foot rail under its cells (0.5 um
+       NMOS) and its word line on Metal1 over them; bit lines on Metal2 at x = 0.15 + 6.5 j
+   * - 30.8 to 31.8
+     - ptap strip under the upper VSS rail
+   * - 32.4 to 32.9
+     - output inverter NMOS of each bit line
+   * - 33.3 to 34.7
+     - gate contacts, the EVAL line on Metal3 at y = 34.0
+   * - 35.1 to 36.1
+     - PMOS row in one NWell on VDD: precharge, keeper and inverter PMOS of each bit line
+   * - 36.8 to 37.8
+     - ntap strip under the VDD rail
+   * - 38.6 to 40.4
+     - the output tracks B0 to B3 on Metal3, B0 lowest
+
+The foot rails join at x = -1.0 um on a Metal1 spine that runs down to the footer. Each foot rail ends at
+the last cell of its row, and each word line begins at the first, because the word line of a row runs
+beside the foot rail of the row above. This took the foot node from 71.5 fF to 48.0 fF of wiring. EVAL
+reaches the precharge gates along its Metal3 line and the footer through a Metal3 spine at x = -2.2 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - WL1 to WL15
+     - Metal4
+     - right edge (x = 26.5), y = 4.9 + 1.8 (15 - k)
+   * - EVAL
+     - Metal3
+     - left edge, y = 34.0
+   * - B0 to B3
+     - Metal3
+     - left edge, y = 38.6, 39.2, 39.8 and 40.4
+   * - VDD
+     - Metal1 rail
+     - left edge, y = 37.3
+   * - VSS
+     - Metal1 rail
+     - left edge, y = 0.5
+
+The 0.15 um keeper is placed by its measured contact heads (strips at 0.15 um and 1.09 um from its
+origin), since the PDK draws wider heads on so narrow a device than the shared Device helper assumes. The
+extraction gives 110 fF of wiring in all (``rom.wiring_fF``): 6.3 fF to 6.5 fF on each bit line, 3.4 fF to
+7.7 fF on each output, 7.6 fF on EVAL and 48 fF on the foot node. The schematic carried estimated loads
+of 15 fF a bit line, 10 fF an output, 10 fF on EVAL and 20 fF on the foot node, which the drawn leaf no
+longer has.
+
+The rows of ``signoff/rom.toml`` read rows 15, 5 and 10 and then no row, one evaluation window each, with
+the ROM alone (``benches/rom_cell.sp``), the word lines driven through 1 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - EVAL rise to B at VDD/2, slowest bit (discharge_ns), row at most 1.0 ns
+     - 0.189 ns
+     - 0.311 ns
+     - 0.138 ns
+   * - wrong bits (wrong_bits), row 0
+     - 0
+     - 0
+     - 0
+
+These are from ``signoff run signoff/rom.toml`` on Magic's netlist.
+
+A footer for each bit line was tried on the schematic ROM with its estimated loads, in a scratch copy whose
+generator took the footer as a variable, with ``signoff sim signoff/goda.toml coder --corner ss --at
+temp=105`` and the testbench as it was before the neighbour codes. The slowest discharge was 0.491 ns with
+one 4 um footer, 0.436 ns with four of 2 um, 0.435 ns with one of 8 um and 0.408 ns with four of 4 um. Split
+footers gain nothing at the same total width, and a wider footer adds its gate to EVAL, which clock_gen
+drives, so the ROM keeps one footer of 4 um. The clock_gen testbench loads EVAL with the ROM and now
+simulates its merged extraction: eval_rise_gap at ff, -40 C moved from 0.347 ns on the schematic ROM to
+0.343 ns (``signoff sim signoff/goda.toml clock_gen --corner ff --at temp=-40``, against the 0.3 ns row).
+
+Coder on the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The coder testbench (``benches/coder.sp``, written by ``benches/gen_coder.py``) simulates the merged
+extractions of the strip and the ROM. Beside the 16 clean codes, the single bubbles and the late C8
+decision it reads codes 5, 10, 11 and 13, whose ones and zeros alternate, each entered from the code below
+and from the code above, so that the word line on the next track falls as its own rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 105 C
+   * - wrong codes (coder_codes)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - vectors with more than one row (coder_rows)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - B other than 7 or 8 after the late C8 (coder_late_c8)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - slowest discharge (coder_discharge), row at most 1.0 ns
+     - 0.192 ns
+     - 0.441 ns
+     - 0.137 ns
+     - 0.435 ns
+
+These are from ``signoff sim signoff/goda.toml coder --corner tt,ss,ff`` and ``signoff sim
+signoff/goda.toml coder --corner ss --at temp=105``. The slowest discharge at every corner is that of the
+late C8 vector, where WL8 still rises as EVAL rises. The other vectors discharge within 0.30 ns at ss.
+Before the foot rails were shortened the same runs gave 0.210, 0.469, 0.145 and 0.464 ns, and the
+schematic with its estimated loads 0.500 ns at ss (the testbench before the neighbour codes were added).
+
+One run of the coder testbench took 19.8 s of ngspice CPU at ss on the merged strip and ROM (47 vectors),
+against 12.7 s on the schematic with its estimated loads and the 31 vectors before. One converter run at ss
+took 375.5 s with the merged strip and ROM and 390.1 s with the schematic boundary gates and ROM, the other
+cells extracted in both. Each figure is that of the ngspice process, sampled by ``tools/cputime.py`` in the
+folder that ``signoff sim`` wrote.
+
 Merged netlist
 --------------
 
@@ -442,6 +761,12 @@ not parallel, on a device that it cannot match, and on a missing or unreadable i
    * - front_end
      - 25
      - 22 (the switch and the two 10 um input devices of the level shifter have two fingers)
+   * - coder_strip
+     - 150
+     - 120 (the inverter PMOS and NMOS of each gate have two fingers)
+   * - rom
+     - 52
+     - 49 (the footer has four fingers)
 
 Sign-off takes the merged netlists only if they match the schematic and hold at least half of the
 wiring capacitance that Magic finds, which they do in full. The merged netlist changes the mismatch
@@ -508,11 +833,15 @@ Results
 -------
 
 ``signoff run signoff/ladder.toml``, ``signoff run signoff/slice.toml``, ``signoff run
-signoff/slice_pair.toml``, ``signoff run signoff/bias.toml`` and ``signoff run signoff/front_end.toml``
-each end in SIGNOFF PASS, with no DRC violation in the kit's KLayout decks and an LVS match from Magic and
-netgen. The drawn areas are 33582 um2 for the ladder, 2066 um2 for the slice, 4132 um2 for the two-slice
-cell, 3279 um2 for the bias and 2010 um2 for the front end, so the ladder, 15 slices, the bias and the
-front end take about 69900 um2 before the coder and clock are placed. Every simulated figure below is from the extracted layout,
+signoff/slice_pair.toml``, ``signoff run signoff/bias.toml``, ``signoff run signoff/front_end.toml``,
+``signoff run signoff/coder_strip.toml`` and ``signoff run signoff/rom.toml`` each end in SIGNOFF PASS, with
+no DRC violation in the kit's KLayout decks and an LVS match from Magic and netgen. The drawn areas are
+33582 um2 for the ladder, 2066 um2 for the slice, 4132 um2 for the two-slice cell, 3279 um2 for the bias,
+2010 um2 for the front end, 15559 um2 for the coder strip and 1250 um2 for the ROM, so the ladder, 15
+slices, the bias, the front end, the strip and the ROM take about 86700 um2 before the clock and the
+output logic are placed. The figure of the strip is its bounding box, which the word lines widen to
+25.5 um at the left end. Its gates and lines take 600 um by 16 um, and the fan-out 7.4 um by 25.5 um
+beside the ROM. Every simulated figure below is from the extracted layout,
 merged as above, with the schematic figure of the same testbench beside it where one was recorded. The
 runs of ``signoff/slice.toml``, ``signoff/slice_pair.toml``, ``signoff/bias.toml`` and
 ``signoff/front_end.toml`` simulate Magic's netlist, since those configurations have no ``extracted``
@@ -603,6 +932,12 @@ of the bias under Bias.
      - no wrong code, b_setup margin 0.887 ns
      -
      - ``signoff sim signoff/goda.toml converter --corner ss``
+   * - converter, 62 conversions, with the extracted coder strip and ROM
+     - ss
+     - no wrong code, b_hold margin 1.482 ns, b_setup margin 1.033 ns
+     - no wrong code, 1.643 ns and 0.825 ns
+     - ``signoff sim signoff/goda.toml converter --corner ss``, the schematic figures from the same command
+       with the schematic boundary gates and ROM, the other cells extracted
    * - dnl and inl, nominal devices, extracted ladder and slices
      - tt
      - 1.0e-6 and 3.9e-6 LSB
@@ -659,8 +994,8 @@ wider than 0.39 um over a parallel run above 1 um, 0.6 um where width and run bo
 5 um on TopMetal2 wider than 5 um over a run above 50 um). It prints the worst tie distance and the
 worst spacing margin with the place of each. Note that the kit's DRC deck checks the wide-line rules
 with shielding, so it reports nothing between two separate lines, and only the rule script measures
-them. The layout_rules testbench runs the script on the ladder, the two-slice cell, the bias and the
-front end, and the project rows latchup_ties (at most 20 um) and wide_spacing (at least 0 um) judge its
+them. The layout_rules testbench runs the script on the ladder, the two-slice cell, the bias, the front
+end, the coder strip and the ROM, and the project rows latchup_ties (at most 20 um) and wide_spacing (at least 0 um) judge its
 figures.
 
 .. list-table::
@@ -670,17 +1005,20 @@ figures.
      - Value
      - Place
    * - worst N+ to tie distance (lub_um)
-     - 7.9 um
-     - lower edge of the hv NMOS row of the bias, below its ptap row; 6.9 um at the top of the NMOS row
-       of the front end, 2.2 um in slice_pair, and the ladder has no N+ area
+     - 14.3 um
+     - middle of the ROM array (row 8, between bit lines 1 and 2), whose ties lie under the footer and
+       over row 1; 7.9 um at the lower edge of the hv NMOS row of the bias, 6.9 um at the top of the NMOS
+       row of the front end, 2.2 um in slice_pair, 1.7 um in the coder strip, and the ladder has no N+
+       area
    * - worst wide-line margin (spacing_margin_um)
      - 0.01 um
      - Mn.e on Metal2 in the latch channel of slice_pair; 0.05 um in the bias (M1.e beside the VSS line of
-       the PD inverter) and 1.61 um (M1.e) in the front end
+       the PD inverter), 0.36 um in the ROM and 0.91 um in the coder strip (M1.e beside a rail), 1.61 um
+       (M1.e) in the front end
 
 Both figures are from ``signoff sim signoff/goda.toml layout_rules`` on the GDS that ``make layout``
-wrote, and the figures of the bias and the front end alone from ``python3 layout/layout_rules.py`` on
-``build/layout/bias.gds`` and ``build/layout/front_end.gds``.
+wrote, and the figures of single cells from ``python3 layout/layout_rules.py`` on the GDS of that cell in
+``build/layout``.
 
 Planted faults
 --------------
@@ -689,7 +1027,8 @@ Planted faults
 Metal1 rail and so still matches in LVS. Both slices of the pair lose the strip, because they are one
 cell, and the nearest remaining ties are the strip under the loads. On the patched GDS the rule script
 gives a worst tie distance of 28.15 um (``signoff sim signoff/goda.toml layout_rules`` in a patched copy
-built with ``make layout``, which reads the bias and the front end as well), so row latchup_ties fails.
+built with ``make layout``, which reads the bias, the front end, the coder strip and the ROM as well), so
+row latchup_ties fails.
 
 ``ladder_segment`` lengthens R9, between T8 and T9, to 3.45 um (1.5 times the 2.3 um of the others) in
 the schematic generator, in its generated schematic and in the layout script alike. Its build (``make
@@ -710,3 +1049,15 @@ TRKHB to VSS falls from 4.84 fF to 2.68 fF), found by diffing the two files
 ``build/merged/front_end.spice``, and ``signoff run signoff/front_end.toml --only lvs`` passed. There
 ``signoff sim signoff/goda.toml track_hold --corner ss`` gave a pedestal of 85.0 mV against the 10 mV row,
 so hold_pedestal fails (schematic front end).
+
+``coder_gate8`` ties input A of boundary gate 8 to VDD in place of C7, in ``design/coder_strip.spice``
+and in the layout script alike, where the gate takes its A from the VDD rail as gate 1 does. A bubble at
+C7 then selects rows 6 and 8 together. Its build (``make netlist layout pex``) remakes the GDS and the
+merged extraction of the strip. In a patched copy built that way, the merged netlist
+``build/merged/coder_strip.spice`` differs from the clean one in the gates of the two A devices of gate 8
+(X14 and X58 on VDD in place of C7) and in the wiring capacitance of C7, whose track now ends short of the
+drop into gate 8, which belongs to VDD (C7 to C8 falls from 0.22 fF to 0.013 fF), found by diffing the two
+files, and ``signoff run
+signoff/coder_strip.toml --only lvs,drc`` passed. There ``signoff sim signoff/goda.toml coder --corner
+tt,ss,ff`` gave one wrong code and one vector with two rows at every corner, so coder_codes fails
+(merged extracted strip and ROM).
