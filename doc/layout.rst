@@ -938,6 +938,12 @@ of the bias under Bias.
      - no wrong code, 1.643 ns and 0.825 ns
      - ``signoff sim signoff/goda.toml converter --corner ss``, the schematic figures from the same command
        with the schematic boundary gates and ROM, the other cells extracted
+   * - converter_fast at 250 MS/s, 17 mid-code levels, with the extracted coder strip and ROM
+     - ss, 105 C
+     - no wrong code, b_setup margin 0.302 ns
+     - no code registered
+     - ``signoff sim signoff/goda.toml converter_fast --corner ss --at temp=105``, the schematic figure
+       from the failure note "Wrong codes at 250 MS/s and ss, 105 C"
    * - dnl and inl, nominal devices, extracted ladder and slices
      - tt
      - 1.0e-6 and 3.9e-6 LSB
