@@ -15,11 +15,11 @@ WELL = (4.2, 8.0)
 INPUT_Y = 3.9
 OUTPUT_Y = 2.5
 
-# C(k) runs right to gate k + 1 on one Metal2 track, CB(k) left to gate k - 1 on the other
+# tracks of C and CB between gates
 CB_TRACK = 8.6
 C_TRACK = 9.4
 
-# gate columns in the pitch: inputs A, B (under C), CN, then the inverter
+# gate columns in the pitch
 A_X = 15.2
 B_X = C_X
 CN_X = 18.7
@@ -34,7 +34,7 @@ STACK = 0.9
 INVERTER_W = 2.0
 INVERTER_NG = 2
 
-# word lines on Metal4 over the gates, WL1 on top; at the left end they spread to the row pitch of the rom
+# word lines, WL1 on top, and their fan-out to the rom rows
 WL_TOP = 15.1
 WL_PITCH = 1.0
 WL_WIDTH = 0.3
@@ -68,8 +68,8 @@ def draw_gate(layout):
     """One boundary gate in the slice pitch, with its rails, ties and the vias for its inputs and output."""
     cell = layout.create_cell("boundary_gate")
 
-    # rails across the pitch, so neighbouring gates join
-    # the ties run the full pitch, because the buried layer of the well ties may not leave a gap between gates
+    # The ntap runs the full pitch, because the buried layer that the PDK draws around it may leave no gap
+    # between two gates.
     ptap(cell, 0, VSS_TIE[0], PITCH, VSS_TIE[1])
     box(cell, "Metal1", 0, VSS_TIE[0] + 0.1, PITCH, VSS_TIE[1] - 0.1)
     ntap(cell, 0, VDD_TIE[0], PITCH, VDD_TIE[1])
@@ -78,7 +78,7 @@ def draw_gate(layout):
     vss = sum(VSS_TIE) / 2
     vdd = sum(VDD_TIE) / 2
 
-    # nand3: pull-ups in parallel, stack A (top) to CN (bottom)
+    # nand3
     columns = (A_X, B_X, CN_X)
     pmos = [Device(cell, "pmos", PULL_UP, 0.13, 1, x - 0.405, PMOS_BOTTOM, gate_below=True) for x in columns]
     nmos = [Device(cell, "nmos", STACK, 0.13, 1, x - 0.405, NMOS_TOP - STACK) for x in columns]
@@ -87,7 +87,7 @@ def draw_gate(layout):
     for x in columns:
         wire(cell, "Metal1", x, NMOS_TOP + 0.4, x, PMOS_BOTTOM - 0.4, 0.3)
 
-    # pull-up sources to VDD, drains onto one Metal2 line of nwl
+    # pull-ups onto nwl
     nwl_y = PMOS_BOTTOM + PULL_UP / 2
     drains = []
     for device, source in zip(pmos, (0, 1, 0)):
@@ -96,7 +96,7 @@ def draw_gate(layout):
     for x in drains:
         via(cell, x, nwl_y, 1, 2)
 
-    # stack: nwl, n1, n2, VSS
+    # stack nodes
     stack_y = NMOS_TOP - STACK / 2
     wire(cell, "Metal1", nmos[0].strip(1), stack_y, nmos[1].strip(0), stack_y, 0.3)
     wire(cell, "Metal1", nmos[1].strip(1), stack_y, nmos[2].strip(0), stack_y, 0.3)
@@ -106,7 +106,7 @@ def draw_gate(layout):
     wire(cell, "Metal1", nwl_left, stack_y, nwl_left, nwl_y, 0.3)
     via(cell, nwl_left, nwl_y, 1, 2)
 
-    # inverter, both gates run out to the nwl column
+    # inverter
     p = Device(cell, "pmos", INVERTER_W, 0.13, INVERTER_NG, INVERTER_X, PMOS_BOTTOM, gate_below=True)
     n = Device(cell, "nmos", INVERTER_W, 0.13, INVERTER_NG, INVERTER_X, NMOS_TOP - INVERTER_W / INVERTER_NG)
     for device in (p, n):
@@ -120,7 +120,7 @@ def draw_gate(layout):
     wire(cell, "Metal1", RISER_X, n.y, RISER_X, p.top, 0.16)
     via(cell, RISER_X, OUTPUT_Y, 1, 3)
 
-    # inputs: A and B from Metal3 above, CN along Metal2 from its drop
+    # input vias
     via(cell, A_X, INPUT_Y, 1, 3)
     via(cell, B_X, INPUT_Y, 1, 3)
     via(cell, CN_X, INPUT_Y, 1, 2)
@@ -138,21 +138,21 @@ def draw_coder_strip(layout):
         x0 = (k - 1) * PITCH
         cell.insert(pya.DCellInstArray(gate.cell_index(), pya.DTrans(pya.DVector(x0, 0))))
 
-        # C(k) down to input B, and on to input A of the next gate
+        # C to this gate and the next
         wire(cell, "Metal3", x0 + C_X, INPUT_Y, x0 + C_X, HEIGHT, 0.3)
         label(cell, "Metal3", f"C{k}", x0 + C_X, HEIGHT - 0.2)
         if k < GATES:
             via(cell, x0 + C_X, C_TRACK, 2, 3)
             wire(cell, "Metal2", x0 + C_X, C_TRACK, x0 + PITCH + A_X, C_TRACK, 0.3)
 
-        # CB(k) back to input CN of the gate before
+        # CB to the gate before
         if k > 1:
             wire(cell, "Metal3", x0 + CB_X, CB_TRACK, x0 + CB_X, HEIGHT, 0.3)
             via(cell, x0 + CB_X, CB_TRACK, 2, 3)
             wire(cell, "Metal2", x0 + CB_X, CB_TRACK, x0 - PITCH + CN_DROP, CB_TRACK, 0.3)
             label(cell, "Metal3", f"CB{k}", x0 + CB_X, HEIGHT - 0.2)
 
-        # A from the track, or from VDD for the first gate; CN from the track, or from VDD for the last
+        # A and CN, from VDD at the ends
         if k == 1:
             via(cell, x0 + A_X, vdd, 1, 3)
             wire(cell, "Metal3", x0 + A_X, INPUT_Y, x0 + A_X, vdd, 0.3)
@@ -166,10 +166,10 @@ def draw_coder_strip(layout):
             via(cell, x0 + CN_DROP, CB_TRACK, 2, 3)
             wire(cell, "Metal3", x0 + CN_DROP, INPUT_Y, x0 + CN_DROP, CB_TRACK, 0.3)
 
-        # word line: riser to its own track, then left to the end of the row
+        # word line
         x = x0 + RISER_X
         y = wl_y(k)
-        # a short riser is as wide as its via pads, to leave no notch between them
+        # A short riser is as wide as its via pads, because a narrower one leaves a notch between them.
         wire(cell, "Metal3", x, OUTPUT_Y, x, y, 0.4 if abs(y - OUTPUT_Y) < 1.0 else 0.3)
         via(cell, x, y, 3, 4)
         draw_word_line(cell, k, x)

@@ -4,20 +4,20 @@ from geometry import Device, box, contact, label, ntap, ptap, via, wire
 ROWS = 15
 BITS = 4
 
-# array: one column a bit line, rows at the pitch at which coder_strip delivers the word lines
+# array
 COLUMN = 6.5
 ROW_PITCH = 1.8
 ROW_BASE = 4.0
 CELL_W = 0.5
 FOOT_X = -1.0
 
-# footer under the array, its gate run out to the left
+# footer
 FOOTER_W = 4.0
 FOOTER_NG = 4
 FOOTER_Y = 2.0
 BOTTOM_TIE = (0.0, 1.0)
 
-# periphery over the array, one slot a bit line: precharge, keeper and inverter PMOS, inverter NMOS
+# periphery, one slot a bit line
 TOP_TIE = (30.8, 31.8)
 NMOS_Y = 32.4
 GATE_N = NMOS_Y + CELL_W + 0.4
@@ -60,7 +60,7 @@ def draw_array(cell):
     for k in range(1, ROWS + 1):
         y = row_y(k)
 
-        # cells, drain on the bit line and source down to the foot rail of the row
+        # cells
         bits = [j for j in range(BITS) if k >> j & 1]
         for j in bits:
             device = Device(cell, "nmos", CELL_W, 0.13, 1, j * COLUMN, y)
@@ -93,7 +93,7 @@ def draw_footer(cell):
     via(cell, FOOT_X, top, 1, 2)
     wire(cell, "Metal2", FOOT_X, top, footer.strip(FOOTER_NG - 1), top, 0.3)
 
-    # EVAL from its spine to the footer gate
+    # EVAL to the footer
     via(cell, -0.6, footer.gate_y(), 1, 3)
     wire(cell, "Metal3", EVAL_SPINE, footer.gate_y(), -0.6, footer.gate_y(), 0.3)
 
@@ -112,7 +112,7 @@ def draw_slot(cell, j):
     precharge.extend(1, vdd)
     inverter.extend(1, vdd)
 
-    # keeper, placed by hand because of its contact heads
+    # keeper
     keeper = Device(cell, "pmos", 0.15, KEEPER_L, 1, sx + KEEPER[1], PMOS_Y, gate_below=True)
     gate_x = sx + KEEPER[1] + KEEPER_GATE
     box(cell, "GatPoly", sx + KEEPER[0] - 0.15, GATE_P - 0.15, gate_x + KEEPER_L / 2, GATE_P + 0.15)
@@ -123,7 +123,7 @@ def draw_slot(cell, j):
     box(cell, "Metal1", supply_x - 0.08, keeper.y + 0.1, supply_x + 0.08, vdd)
     box(cell, "Metal1", bit_x - 0.08, keeper.y + 0.1, bit_x + 0.08, BIT_Y + 0.15)
 
-    # bit line to the precharge and keeper drains, and to the inverter gates
+    # bit line
     line_x = sx + 0.15
     wire(cell, "Metal2", line_x, BIT_Y, bit_x, BIT_Y, 0.3)
     via(cell, precharge.strip(0), BIT_Y, 1, 2)
@@ -132,7 +132,7 @@ def draw_slot(cell, j):
     wire(cell, "Metal2", line_x, GATE_N, sx + INVERTER[0], GATE_N, 0.3)
     via(cell, sx + INVERTER[0], GATE_N, 1, 2)
 
-    # output: both drains, the keeper gate, and up to its track
+    # output
     out_x = nmos.strip(0)
     wire(cell, "Metal1", out_x, NMOS_Y, out_x, PMOS_Y + 1.0, 0.16)
     via(cell, out_x, GATE_P, 1, 3)
@@ -143,7 +143,7 @@ def draw_slot(cell, j):
     wire(cell, "Metal3", LEFT_EDGE, track, out_x, track, 0.3)
     label(cell, "Metal3", f"B{j}", LEFT_EDGE + 0.3, track)
 
-    # precharge gate down to the EVAL line
+    # precharge gate
     wire(cell, "Metal1", sx + PRECHARGE[0], EVAL_Y, sx + PRECHARGE[0], GATE_P, 0.3)
     via(cell, sx + PRECHARGE[0], EVAL_Y, 1, 3)
 
@@ -156,20 +156,20 @@ def draw_rom(layout):
     for j in range(BITS):
         draw_slot(cell, j)
 
-    # VSS rails with their ties below the footer and over the array, joined at the left
+    # VSS rails
     for y1, y2 in (BOTTOM_TIE, TOP_TIE):
         ptap(cell, LEFT_EDGE + 0.2, y1, right - 1.0, y2)
         box(cell, "Metal1", LEFT_EDGE, y1 + 0.1, right - 1.0, y2 - 0.1)
     wire(cell, "Metal1", VSS_SPINE, sum(BOTTOM_TIE) / 2, VSS_SPINE, sum(TOP_TIE) / 2, 0.6)
     label(cell, "Metal1", "VSS", LEFT_EDGE + 0.3, sum(BOTTOM_TIE) / 2)
 
-    # VDD rail on the well ties
+    # VDD rail
     box(cell, "NWell", 0.3, WELL[0], right - 0.7, WELL[1])
     ntap(cell, 0.6, VDD_TIE[0], right - 1.0, VDD_TIE[1])
     box(cell, "Metal1", LEFT_EDGE, VDD_TIE[0] + 0.1, right - 1.0, VDD_TIE[1] - 0.1)
     label(cell, "Metal1", "VDD", LEFT_EDGE + 0.3, sum(VDD_TIE) / 2)
 
-    # EVAL along the precharge gates and down its spine to the footer
+    # EVAL line and spine
     wire(cell, "Metal3", LEFT_EDGE, EVAL_Y, (BITS - 1) * COLUMN + PRECHARGE[0], EVAL_Y, 0.3)
     wire(cell, "Metal3", EVAL_SPINE, FOOTER_Y - 0.4, EVAL_SPINE, EVAL_Y, 0.3)
     label(cell, "Metal3", "EVAL", LEFT_EDGE + 0.3, EVAL_Y)
