@@ -642,7 +642,7 @@ reaches the precharge gates along its Metal3 line and the footer through a Metal
 
 The 0.15 um keeper is placed by its measured contact heads (strips at 0.15 um and 1.09 um from its
 origin), since the PDK draws wider heads on so narrow a device than the shared Device helper assumes. The
-extraction gives 110 fF of wiring in all (``rom.wiring_fF``): 6.3 fF to 6.5 fF on each bit line, 3.4 fF to
+extraction gives 110 fF of wiring in all (``rom.wiring_fF``): 6.2 fF to 6.4 fF on each bit line, 3.4 fF to
 7.7 fF on each output, 7.6 fF on EVAL and 48 fF on the foot node. The schematic carried estimated loads
 of 15 fF a bit line, 10 fF an output, 10 fF on EVAL and 20 fF on the foot node, which the drawn leaf no
 longer has.

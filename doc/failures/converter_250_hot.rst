@@ -30,8 +30,7 @@ that the slowest bit line has discharged before the capture.
 With the coder strip and the ROM drawn, the same run reads all 17 codes right and gives 0.302 ns of B setup
 margin, so both rows are met (``signoff sim signoff/goda.toml converter_fast --corner ss --at temp=105``,
 merged extracted front end, bias, ladder, slices, coder strip and ROM). The drawn bit lines, outputs and
-EVAL carry less than the estimated loads of the schematic ROM (6.4 fF against 15 fF a bit line, 3.4 fF to
-7.7 fF against 10 fF an output), which is the likely cause, but the share of each load was not separated.
-The margin is 2 ps, so the rework of the capture
-timing is still wanted for this crossing as well as for 300 MS/s.
-
+EVAL carry less than the estimated loads of the schematic ROM (6.2 fF to 6.4 fF against 15 fF a bit line,
+3.4 fF to 7.7 fF against 10 fF an output), which is the likely cause, but the share of each load was not
+separated. The margin is 2 ps, so the rework of the capture timing is still wanted for this crossing as well
+as for 300 MS/s.
