@@ -720,6 +720,10 @@ late C8 vector, where WL8 still rises as EVAL rises. The other vectors discharge
 Before the foot rails were shortened the same runs gave 0.210, 0.469, 0.145 and 0.464 ns, and the
 schematic with its estimated loads 0.500 ns at ss (the testbench before the neighbour codes were added).
 
+The model's block runs and whole-converter transients list the strip and the ROM as drawn cells, and
+``signoff sim signoff/goda.toml model --corner tt`` on them gave a model agreement of 0.021 LSB (row at
+most 0.15 LSB) in 617 s of CPU.
+
 One run of the coder testbench took 19.8 s of ngspice CPU at ss on the merged strip and ROM (47 vectors),
 against 12.7 s on the schematic with its estimated loads and the 31 vectors before. One converter run at ss
 took 375.5 s with the merged strip and ROM and 390.1 s with the schematic boundary gates and ROM, the other
